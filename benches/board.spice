@@ -1,0 +1,24 @@
+* parts of the node outside the macro
+
+* transducer, two antiphase comb capacitors to the proof mass at vss
+* charge-based: bq holds c(t) v in picocoulomb as a voltage, and the 1 pf copy of its derivative is mirrored onto
+* the electrode, so i = d(c(t) v)/dt. The 1 pf starts charged to the starting charge so that uic gives no kick.
+.param c_mid=5.39p c_swing=3.234p f_vib=500 v_start=0
+.subckt transducer cv1 cv2 vss
+bq1 q1 vss v = 1e12*(c_mid + c_swing*sin(6.283185307*f_vib*time))*v(cv1, vss)
+cq1 q1 d1 1p ic={1e12*c_mid*v_start}
+vq1 d1 vss 0
+fq1 cv1 vss vq1 1
+bq2 q2 vss v = 1e12*(c_mid - c_swing*sin(6.283185307*f_vib*time))*v(cv2, vss)
+cq2 q2 d2 1p ic={1e12*c_mid*v_start}
+vq2 d2 vss 0
+fq2 cv2 vss vq2 1
+.ends
+
+* flyback inductor, 10 mH with q = 20 at 1/sqrt(l cs), and pad plus board on lx
+.subckt inductor lx cres vss
+lfly lx mid 10m
+rfly mid sense 477
+vsense sense cres 0
+cpad lx vss 1p
+.ends

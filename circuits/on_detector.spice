@@ -1,0 +1,108 @@
+.subckt on_detector vs vdd vss sw_b conn_b rst_on clr vbp on
+
+* vs divider, 5 of 16 units above the mid node
+xcs1 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of about 50 fF
+xcs2 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs3 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs4 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs5 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs6 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs7 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs8 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs9 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs10 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs11 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs12 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs13 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs14 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs15 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs16 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* vdd divider, 8 of 16 units above the mid node
+xcr1 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr2 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr3 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr4 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr5 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr6 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr7 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr8 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr9 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr10 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr11 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr12 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr13 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr14 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr15 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr16 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* estimated wire loads, equal on both mid nodes
+cwire_s vs_mid vss 3f
+cwire_r vdd_mid vss 3f
+
+* estimated wire loads on the latch
+cwire_set set_b vss 2f
+cwire_decide decide vss 2f
+
+* series switches
+xmps vs_top sw_b vs vs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpr vdd_top conn_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* top plate resets, cascoded at vdd
+* the vs path also needs sw_b high, so it never conducts while the series pfet is closed
+xmts1 vs_top vdd vs_cascode vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmts2 vs_cascode sw_b vs_gated vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmts3 vs_gated rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtr1 vdd_top vdd vdd_cascode vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtr2 vdd_cascode rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* mid node resets
+xmms vs_mid rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for femtoamp leakage on the floating node
+xmmr vdd_mid rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bias from the reference tap
+xmpb bias vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the reference mirror
+xmnb bias bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input pair in weak inversion
+xmtail common bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmin1 left vs_mid common vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large for low offset
+xmin2 right vdd_mid common vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmld1 left left vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmld2 right right vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* current comparison, four times the vs branch against twice the tail
+xmup1 decide left vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmup2 decide left vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmup3 decide left vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmup4 decide left vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdn1 decide bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdn2 decide bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdclr decide clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* clear is clr or rst_on
+xmnor1 nor_mid clr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnor2 clear_b rst_on nor_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnor3 clear_b clr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnor4 clear_b rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmclp clear clear_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmcln clear clear_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output latch
+* the pull-up of set_b is starved to the tap current, so the decide node only has to beat tens of pA
+xmlim latch_supply vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the tap current
+xmlatp set_b state latch_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlatn set_b state vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak so that clear wins
+xmset set_b decide set_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmen set_enable clear_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmclr set_b clear_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmstp state set_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmstn state set_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output buffer
+xmbufp on_b state vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmbufn on_b state vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoutp on on_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoutn on on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends
