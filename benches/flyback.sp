@@ -16,15 +16,15 @@ xdut vdd vres vs lx cv1 cv2 0 harvester
 ccv1 cv1 0 5.39p
 ccv2 cv2 0 5.39p
 
-* vs reaches the trip at 100 v/s from a source behind 10 megohm
-vramp ramp 0 pwl(0 {1.6*vdd-0.03} 2m {1.6*vdd+0.17})
+* vs reaches the trip at 100 v/s from a source behind 10 megohm, about 4.5 ms after power-up, once the reference has settled
+vramp ramp 0 pwl(0 {1.5*vdd} 6m {1.5*vdd+0.6})
 rramp ramp vs 10meg
 
-.ic v(cres)={vdd} v(vs)={1.6*vdd-0.03} v(cv1)={vdd} v(cv2)={vdd}
+.ic v(cres)={vdd} v(vs)={1.5*vdd} v(cv1)={vdd} v(cv2)={vdd}
 
 .control
 save v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb)
-tran 100n 1.2m uic
+tran 1u 5.5m uic
 wrdata flyback.txt v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb)
 .endc
 .end

@@ -26,13 +26,16 @@ meas tran t_ok when v(ok)=$&half rise=1
 meas tran i_late avg i(vsupply) from=20m to=30m
 meas tran i_tail avg i(vtail) from=20m to=30m
 meas tran vbn_late avg v(vbn) from=20m to=30m
+meas tran vbn_peak max v(vbn) from=t_ok to=30m
 let iref_start_ms = t_ok*1e3
 let iref_pa = -i_late*1e12
 let tail_ua = -i_tail*1e6
 let vbn_v = vbn_late
+let vbn_overshoot_mv = (vbn_peak-vbn_late)*1e3
 echo "iref_start_ms = $&iref_start_ms"
 echo "iref_pa = $&iref_pa"
 echo "tail_ua = $&tail_ua"
 echo "vbn_v = $&vbn_v"
+echo "vbn_overshoot_mv = $&vbn_overshoot_mv"
 .endc
 .end

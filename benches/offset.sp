@@ -46,15 +46,22 @@ tran 1n 6.2u
 meas tran t_cross when v(vl)=0 fall=1 td=3.2u
 meas tran t_off when v(off)=1.5 rise=1
 meas tran tail_current avg i(vmeas) from=3.35u to=4.65u
-meas tran idle_current avg i(vmeas) from=2.0u to=2.75u
 let delay_ns = (t_off - t_cross)*1e9
 let tail_ua = tail_current*1e6
-let idle_pa = idle_current*1e12
 echo "delay_ns = $&delay_ns"
 echo "tail_ua = $&tail_ua"
+
+* idle with rst high and en low, from 100 us after power-up
+* Nodes charged through subthreshold devices settle as 1/t, so an earlier window reads the settling and not the leakage.
+alterparam tsw=1
+reset
+tran 100n 200u
+meas tran idle_current avg i(vmeas) from=100u to=200u
+let idle_pa = idle_current*1e12
 echo "idle_pa = $&idle_pa"
 
 * offset on two slow ramps through vdd, whose delay term is taken out by linear extrapolation to zero slope
+alterparam tsw=3u
 alterparam vstart={vdd+0.1}
 alterparam slope=0.1e6
 reset

@@ -16,7 +16,7 @@ xt cv1 cv2 0 transducer
 
 .control
 save v(vs) v(cres) v(xdut.sw_fb) v(xdut.ok)
-tran 100n 25m uic
+tran 5u 25m uic
 wrdata startup.txt v(vs) v(cres) v(xdut.sw_fb) v(xdut.ok)
 .endc
 .end

@@ -16,7 +16,24 @@ xt cv1 cv2 0 transducer
 
 .control
 save v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) i(vam_vdd)
-tran 100n 110m uic
+* stop at the phase zero after the fifth closing, or at 200 ms
+stop when v(xdut.sw_fb) > 1.2
+tran 5u 200m uic
+let closings = 1
+while closings < 5
+  delete all
+  stop when v(xdut.sw_fb) < 1.2
+  resume
+  delete all
+  stop when v(xdut.sw_fb) > 1.2
+  resume
+  let closings = closings + 1
+end
+delete all
+let now = time[length(time)-1]
+let last_reading = (floor(now/2m)+1)*2m + 0.2m
+stop when time > $&last_reading
+resume
 wrdata system.txt v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) i(vam_vdd)
 .endc
 .end
