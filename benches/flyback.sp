@@ -20,7 +20,8 @@ ccv2 cv2 0 5.39p
 vramp ramp 0 pwl(0 {1.5*vdd} 6m {1.5*vdd+0.6})
 rramp ramp vs 10meg
 
-.ic v(cres)={vdd} v(vs)={1.5*vdd} v(cv1)={vdd} v(cv2)={vdd}
+* lx starts at vres, where the inductor holds it
+.ic v(cres)={vdd} v(lx)={vdd} v(vs)={1.5*vdd} v(cv1)={vdd} v(cv2)={vdd}
 
 .control
 save v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb)

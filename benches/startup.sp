@@ -12,7 +12,8 @@ vam_vres cres vres 0
 xdut vdd vres vs lx cv1 cv2 0 harvester
 xt cv1 cv2 0 transducer
 
-.ic v(cres)={vdd} v(vs)={vdd} v(cv1)={vdd} v(cv2)={vdd}
+* lx starts at vres, where the inductor holds it
+.ic v(cres)={vdd} v(lx)={vdd} v(vs)={vdd} v(cv1)={vdd} v(cv2)={vdd}
 
 .control
 save v(vs) v(cres) v(xdut.sw_fb) v(xdut.ok)

@@ -21,11 +21,12 @@ xcvd7 inn vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcvd8 inn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * common mode and equalizer
-* rst sets both mid nodes to one level a threshold below vdd and shorts them while lx = vdd. The level is made
-* here rather than left to the charge of power-up, because a start onto a charged Cres leaves the mid nodes at 0 v.
+* the followers raise both mid nodes to one level a threshold below vdd while rst is high, and the equalizer
+* shorts them. The level is made here rather than left to the charge of power-up, and the followers also restore
+* the lx-side node after the freewheel pulls it below vss.
 xcm1 vdd rst inp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower, off with rst low
 xcm2 vdd rst inn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xeq inp rst inn vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a volt of overdrive at that level, settles within microseconds
+xeq inp rst inn vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about a volt of overdrive at the followers' level
 
 * input pair, three matched units a side plus a narrow correlator unit, common centroid
 xm1a a1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2 units, sigma 1.7 mV per side of three, weak inversion

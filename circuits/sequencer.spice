@@ -91,6 +91,9 @@ xdto sw_fb tmo vdd vss vbn seq_delay wsrc=1 lsrc=1 wcap=8.2 lcap=8.2
 xfbi sw_fb fbb vdd vss seq_inv
 xd450 fbb d450 vdd vss vbn seq_delay wsrc=2 lsrc=1 wcap=4.5 lcap=4.5
 xlsw d450 lsw vdd vss seq_inv
+* damping waits 0.3 us more, so the freewheel diode carries the rest of the current into Cres
+xd750 fbb d750 vdd vss vbn seq_delay wsrc=2 lsrc=1 wcap=5.8 lcap=5.8
+xtail d750 tailw vdd vss seq_inv
 
 * switch command, after damping is off and the low side is off
 xsc1 fly dmp_fbb lsb swnb vdd vss seq_nand3
@@ -111,8 +114,8 @@ xen2 enb en vdd vss seq_inv
 xls1 fbb lsw dmp_fbb lsnb vdd vss seq_nand3
 xls2 lsnb ls_on vdd vss seq_inv
 
-* damping back on once the low side is off
-xdm1 fly sw_fb lsw dmb1 vdd vss seq_nor3
+* damping back on once the low side is off and the freewheel has ended
+xdm1 fly sw_fb tailw dmb1 vdd vss seq_nor3
 xdm2 dmb1 lsb damp_b vdd vss seq_nand2
 xdm3 damp_b damp vdd vss seq_inv
 

@@ -127,4 +127,17 @@ Delay over budget
 Common mode left to the charge of power-up
    In the whole macro started onto a charged Cres, the divider mid nodes began at 0 V, the pair could not conduct,
    and every flyback ended by timeout. Two followers from vdd, gated by rst, now set the common mode a threshold
-   below vdd whenever it is lower, and the equalizer closes with a volt of overdrive.
+   below vdd whenever it is lower, and the equalizer closes with about a volt of overdrive.
+
+Mid nodes apart by 0.4 V at the first flyback
+   The whole-macro benches started lx at 0 V, so the lx-side mid node was raised by 0.85 times vdd when lx rose to
+   Cres, and the equalizer at a common mode near 2.5 V could not remove it. The off-event came 0.3 us late, just
+   before the timeout. lx is joined to Cres by the inductor, so the benches now start it at Vres. A pulse that
+   pulled both mid nodes to vss at every reset also cured it, but drew about 15 pC from vdd a flyback, and was
+   taken out.
+
+Damping switch closed on the freewheel tail
+   With the off-event at the current peak, 44 uA still flowed when the low-side window ended, and the damping
+   switch, closing at once, shorted that current round through Cres, where it decayed in the inductor's resistance.
+   Efficiency fell to 86.3 % at tt. The damping switch now waits 0.3 us more, so the freewheel diode carries the
+   tail into Cres, and efficiency is 91.2 % at tt and 3.0 V.
