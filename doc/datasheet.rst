@@ -138,7 +138,90 @@ Timed freewheel
 Results
 -------
 
-RESULTS_TABLE
+All figures come from one ``signoff run signoff/harvester.toml`` of this revision on the schematic (no block is drawn
+yet), with the corners of the locked limits: tt (tt, 3.0 V, 27 C), slow (ss, 2.5 V, 0 C) and fast (ff, 3.0 V, 70 C).
+Rows at 2.5 V and 3.0 V were run at both supplies at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - status
+   * - first flyback from Vres = Vs = 2.5 V (ms)
+     - at most 20
+     - 15.6
+     - 17.8
+     - 14.3
+     - met
+   * - highest Vs during start-up (V)
+     - at most 5.0
+     - 4.00
+     - 3.99
+     - 3.99
+     - met
+   * - net gain over five flybacks from 3.0 V (pJ)
+     - at least 0
+     - 420
+     - 360
+     - 229
+     - met
+   * - switch opening from the current peak (% of T/4)
+     - -12 to 12
+     - 1.0 to 8.5
+     - 6.1 to 7.0 at 3.0 V, no value at 2.5 V
+     - 0.2 to 6.8 at 3.0 V, no value at 2.5 V
+     - open at 2.5 V
+   * - quiescent current at 3.0 V (nA)
+     - at most 0.6
+     - 0.82
+     - 
+     - 
+     - missed
+   * - flyback efficiency at 2.5 V and 3.0 V (%)
+     - at least 88
+     - 91.1, 91.2
+     - 91.8, 92.1
+     - 85.7, 87.6
+     - missed at fast
+   * - on-event ratio, 30 samples
+     - 1.536 to 1.664
+     - 1.500 to 1.632
+     - 1.572 to 1.638
+     - 1.500 to 1.614
+     - missed: 7 false sets
+   * - detector offset, mean and 3 sigma of 30 samples (mV)
+     - -80 to 80
+     - -13.0 to 13.3
+     - -12.9 to 13.0
+     - -11.4 to 16.6
+     - met on the schematic
+   * - detector response at 1.5 V/us (ns)
+     - at most 40
+     - 31.0
+     - 31.8
+     - 31.1
+     - met
+   * - pump alone from 2.5 V to 4.0 V (ms)
+     - at most 19
+     - 15.4
+     - 17.4
+     - 14.2
+     - met
+
+The model and the sequencer's logic rows are not built yet. ``signoff/pending`` lists every open row with its
+reason.
+
+.. figure:: system_tt.png
+
+   Five flybacks at tt and 3.0 V, system bench of the same sign-off run, schematic.
+
+.. figure:: flyback_tt.png
+
+   One flyback at tt and 3.0 V, flyback bench of the same sign-off run, schematic.
 
 Known limitations
 -----------------

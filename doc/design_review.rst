@@ -122,7 +122,8 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - The comparator latch is not cleared at power-up, so a false first flyback passes the start-up row.
      - serious
      - clr is held while ok is low. first_flyback_ms counts only a flyback whose Vs/Vres lies between 1.536 and
-       1.664 when the switch closes.
+       1.664 when the switch closes. ok should also wait until the comparator's bias has settled, which the
+       reference does not do yet (ok rises at 16 us, the bias settles in about 2 ms), and that part is open.
      - ``startup`` prints first_flyback_ms and false_flybacks, and a unit test covers the counting rule in both
        orders.
    * - S3
@@ -130,7 +131,7 @@ yet, the row says so, and the part stands in ``signoff/pending``.
        flyback.
      - serious
      - rst_on grounds both mid nodes with the top plates.
-     - ``ratio`` starts with charged mid nodes and applies one reset before the ramp.
+     - ``ratio`` starts with mid nodes at +0.3 V and -0.2 V and applies one reset before the ramp.
    * - S4
      - offset_mv read on a ramp of the real slope includes the detector delay, which can hide an offset well over
        80 mV.

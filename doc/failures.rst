@@ -141,3 +141,22 @@ Damping switch closed on the freewheel tail
    switch, closing at once, shorted that current round through Cres, where it decayed in the inductor's resistance.
    Efficiency fell to 86.3 % at tt. The damping switch now waits 0.3 us more, so the freewheel diode carries the
    tail into Cres, and efficiency is 91.2 % at tt and 3.0 V.
+
+Whole macro at the corners
+--------------------------
+
+Lock-up at 2.5 V at slow and fast (open)
+   In the system bench from 2.5 V, the macro stops after its first flyback at slow and after its second at fast.
+   Vs then rises past the trip to the ceiling stack, so the next on-event is never acted on. At tt and 2.5 V, and
+   at every corner at 3.0 V, five flybacks run. The cause has not been found. The on_detector's vs-side series pfet
+   now follows Vs only once Vs exceeds Vres by a pfet threshold, which leaves a thin margin at the 2.5 V trip, and
+   is the first suspect.
+
+Efficiency at fast (open)
+   The flyback delivers 85.7 % at fast and 2.5 V and 87.6 % at fast and 3.0 V, against 91 % to 92 % at tt and
+   slow. The loss has not been broken down yet. The first suspect is the delay cells, which run faster at fast, so
+   the low-side window and the damping delay may end before the freewheel does.
+
+Ceiling stack at the corners (open)
+   The stack leaks 25.8 pA at 5.0 V at fast and 70 C, and holds Vs at 7.30 V at slow and 0 C, against 10 pA and
+   7 V. At tt it leaks 1.5 pA and holds 6.67 V.
