@@ -13,7 +13,7 @@ rsup sup vdd 10
 cres vdd 0 10n
 vmeas vdd vdd_block 0
 
-* bias until the reference cell exists
+* bias made in the bench, in place of the reference cell, which this bench does not load yet
 vbias bias 0 {vdd}
 ibias bias vbn 1u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
