@@ -52,7 +52,9 @@ On a fresh machine of this project's kind, from the project's root:
 | `make system` | the main job: five flybacks of the whole macro at the typical corner (`signoff sim`) |
 | `make test` | the tests: the measurement code's unit tests, then `signoff run` on `signoff/harvester.toml` |
 
-`bash .ci/run` installs what the tests need and runs `make test`, as CI does.
+`bash .ci/run` installs what the tests need and runs `make test`, as CI does. On a clean clone of this revision
+with 8 cores it took 40.8 minutes (2447 s), over the 30-minute aim. The 90 ratio and 90 offset mismatch runs take
+most of it, and the reference's 333 devices most of each ratio run.
 
 ## Sign-off
 
