@@ -16,7 +16,7 @@ xdut vdd vres vs lx cv1 cv2 0 harvester
 ccv1 cv1 0 5.39p
 ccv2 cv2 0 5.39p
 
-* vs reaches the trip at 100 v/s from a source behind 10 megohm, about 4.5 ms after power-up, once the reference has settled
+* vs reaches the trip at 100 v/s from a source behind 10 megohm, about 4 ms after power-up, once the reference has settled
 vramp ramp 0 pwl(0 {1.5*vdd} 6m {1.5*vdd+0.6})
 rramp ramp vs 10meg
 

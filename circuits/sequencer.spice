@@ -84,7 +84,7 @@ xar2 arr arrb vdd vss seq_inv
 xarm rdy arrb arm vdd vss seq_latch
 
 * delays from the switch state
-* 0.2 us reset pulse, 0.3 us blanking, about 2.5 us timeout, 0.45 us low-side window after opening
+* 0.2 us reset pulse, 0.3 us blanking, about 2.0 us timeout (window 1.85 us to 3.29 us), 0.45 us low-side window
 xd200 sw_fb d200 vdd vss vbn seq_delay wsrc=2 lsrc=1 wcap=2.8 lcap=2.8
 xd300 sw_fb d300 vdd vss vbn seq_delay wsrc=2 lsrc=1 wcap=3.5 lcap=3.5
 xdto sw_fb tmo vdd vss vbn seq_delay wsrc=1 lsrc=1 wcap=8.2 lcap=8.2
