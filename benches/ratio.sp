@@ -1,52 +1,61 @@
-on-event ratio with one reset and a 100 V/s ramp of vs
+on-event ratio after a flyback clear, vs ramped at 100 V/s
 
-.param t_reset=300u t_ramp=500u
-.param ramp_time={0.2*vdd/100}
+* the clear comes once the reference has settled, in the sequencer's order: switch closed (sw_b, conn_b high),
+* rst_on pulse, switch open, sw_b and conn_b low 0.45 us later, clr low after that
+.param t_fly=6m
+.param vs_before={1.65*vdd} vs_after={vdd} vs_start={1.5*vdd} vs_end={1.7*vdd}
+.param t_start={t_fly+3u+(vs_start-vs_after)/1000} t_end={t_start+(vs_end-vs_start)/100}
 
-* reservoir supply, vs and the reference
+* reservoir supply and the reference
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 10
-vstore store 0 pwl(0 0 10u {1.5*vdd} {t_ramp} {1.5*vdd} {t_ramp+ramp_time} {1.7*vdd})
-rstore store vs 1k
-vmeter vdd vdd_det 0
 xref vdd 0 vbp vbn ok iref
+
+* vs rises past the trip at power-up, so that on is set before the clear, falls to vres in the flyback, then the pump raises it,
+* at 1000 V/s up to 1.5 vres and at 100 V/s through the trip
+vstore store 0 pwl(0 0 10u {vdd} 1m {vs_before} {t_fly+0.1u} {vs_before} {t_fly+1.75u} {vs_after}
++ {t_fly+3u} {vs_after} {t_start} {vs_start} {t_end} {vs_end})
+rstore store vs 1k
+
+vmeter vdd vdd_det 0
 xdet vs vdd_det 0 sw_b conn_b rst_on clr vbp on on_detector
 
-* reset sequence, 20 ns edges through 1 kohm
-vswb swb_src 0 pwl(0 0 {t_reset} 0 {t_reset+20n} {1.5*vdd} {t_reset+3u} {1.5*vdd} {t_reset+3u+20n} 0)
+* sequencer outputs, 20 ns edges through 1 kohm
+vswb swb_src 0 pwl(0 0 {t_fly+0.1u} 0 {t_fly+0.12u} {vs_before} {t_fly+2.2u} {vs_before} {t_fly+2.22u} 0)
 rswb swb_src sw_b 1k
-vconn conn_src 0 pwl(0 0 {t_reset} 0 {t_reset+20n} {vdd} {t_reset+3u} {vdd} {t_reset+3u+20n} 0)
+vconn conn_src 0 pwl(0 0 {t_fly+0.1u} 0 {t_fly+0.12u} {vdd} {t_fly+2.2u} {vdd} {t_fly+2.22u} 0)
 rconn conn_src conn_b 1k
-vrst rst_src 0 pwl(0 0 {t_reset+1u} 0 {t_reset+1u+20n} {vdd} {t_reset+1.2u} {vdd} {t_reset+1.2u+20n} 0)
+vrst rst_src 0 pwl(0 0 {t_fly+0.2u} 0 {t_fly+0.22u} {vdd} {t_fly+0.4u} {vdd} {t_fly+0.42u} 0)
 rrst rst_src rst_on 1k
-vclr clr_src 0 pwl(0 0 10u {vdd} {t_reset+10u} {vdd} {t_reset+10u+20n} 0)
+vclr clr_src 0 pwl(0 0 10u {vdd} {t_fly+2.5u} {vdd} {t_fly+2.52u} 0)
 rclr clr_src clr 1k
+
+* stops the run once on has risen after the clear
+bstop stop 0 v = time > {t_fly+3u} ? v(on)/{vdd} : 0
 
 * sequencer input on on
 xloadp on_b on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadn on_b on 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* charge left on the mid nodes before the reset
-.ic v(xdet.vs_mid)=0.3 v(xdet.vdd_mid)=-0.2
-
 .control
 set num_threads=1
-save v(vs) v(vdd) v(on) v(ok) i(vmeter) v(xdet.vs_mid) v(xdet.vdd_mid) v(xdet.decide) v(vbp)
-tran 0.1u 7m 0 1u uic
-meas tran vres find v(vdd) at=400u
+save v(vs) v(vdd) v(on) v(ok) i(vmeter) v(vbn) v(stop)
+stop when v(stop) > 0.9
+tran 1u 17m 0 2u uic
+meas tran vres find v(vdd) at=5m
 let half = vres/2
-let vtrip = 1.6*vres
-meas tran t_on when v(on)=$&half rise=1
-meas tran t_ideal when v(vs)=$&vtrip rise=1
+meas tran t_on when v(on)=$&half rise=1 from=6.003m
 meas tran vs_on find v(vs) at=t_on
 meas tran vdd_on find v(vdd) at=t_on
-meas tran i_det avg i(vmeter) from=1m to=2m
-meas tran on_before max v(on) from=320u to=1m
+meas tran ok_at_fly find v(ok) at=6m
+meas tran vbn_fly find v(vbn) at=6m
+meas tran vbn_early find v(vbn) at=5m
+meas tran i_det avg i(vmeter) from=6.2m to=7m
 let on_ratio = vs_on/vdd_on
-let on_delay_us = (t_on - t_ideal)*1e6
 let on_detector_pa = i_det*1e12
+let vbn_drift_mv = (vbn_fly - vbn_early)*1e3
 echo "on_ratio = $&on_ratio"
-echo "on_delay_us = $&on_delay_us"
 echo "on_detector_pa = $&on_detector_pa"
+echo "vbn_drift_mv = $&vbn_drift_mv"
 .endc
 .end

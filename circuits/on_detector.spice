@@ -111,8 +111,10 @@ xmsetn set_b decide set_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 
 xmen set_enable clear_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmclr set_b clear_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* regeneration, set_b falling pulls decide to vdd and holds the set state
-xmfb decide set_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold, once state rises it keeps set_b low until the clear
+* the latch sits on set_b, which the limiter holds with nanoamps, and not on decide, whose low level rests on
+* picoamps at almost zero drain voltage and flipped within one large time step
+xmhold set_b state set_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffer
 xmstp state set_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
