@@ -1,4 +1,6 @@
-iref power-up and levels
+reference power-up, settling, ok and bursts on vbn
+
+.param t_end=40m t_burst=30m
 
 * supply step from 0 with a 10 us edge
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -6,36 +8,52 @@ rsupply supply vdd 100
 
 xref vdd 0 vbp vbn ok iref
 
-* burst tail device at vbn, drain on its own source
-vtail tail 0 {vdd}
-xtail tail vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* probe of the tail current that vbn sets, drain at vdd
+vprobe probe 0 {vdd}
+xprobe probe vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* burst tail as the off_detector switches it, at its source, on for 2 us, from a supply of its own
+ven en 0 pwl(0 0 {t_burst} 0 {t_burst+20n} {vdd} {t_burst+2u} {vdd} {t_burst+2.02u} 0)
+xtail tail vbn tail_source 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xswitch tail_source en 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xidle tail en burst_supply burst_supply sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vburst burst_supply 0 {vdd}
+xload tail tail burst_supply burst_supply sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * sequencer input load on ok
 xloadp okb ok vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadn okb ok 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-.ic v(vbp)=0 v(vbn)=0 v(ok)=0 v(xref.kick)=0 v(xref.kickb)=0
-
 .control
 set num_threads=1
-save v(supply) v(ok) v(vbn) v(vbp) v(xref.kick) i(vsupply) i(vtail)
-tran 1u 30m 0 20u uic
-meas tran vend find v(supply) at=29m
+save v(supply) v(ok) v(vbn) v(vbp) i(vsupply) i(vprobe)
+tran 5u 40m 0 5u uic
+meas tran vend find v(supply) at=39m
 let half = vend/2
 meas tran t_ok when v(ok)=$&half rise=1
-meas tran i_late avg i(vsupply) from=20m to=30m
-meas tran i_tail avg i(vtail) from=20m to=30m
-meas tran vbn_late avg v(vbn) from=20m to=30m
-meas tran vbn_peak max v(vbn) from=t_ok to=30m
+meas tran i_settled find i(vprobe) at=29.9m
+meas tran i_at_ok find i(vprobe) at=t_ok
+let before = time lt 29.9e-3
+let error = before*(abs(i(vprobe)/i_settled - 1) - 0.05) - (1 - before)*0.05
+meas tran t_settle when error=0 fall=last
+meas tran i_late avg i(vsupply) from=25m to=29.9m
+meas tran vbn_before find v(vbn) at=29.999m
+meas tran vbn_low min v(vbn) from=30m to=30.0021m
+meas tran vbn_high max v(vbn) from=30m to=30.0021m
+meas tran vbn_after find v(vbn) at=30.1m
 let iref_start_ms = t_ok*1e3
+let iref_settle_ms = t_settle*1e3
+let bias_error_pct = 100*(i_at_ok - i_settled)/i_settled
 let iref_pa = -i_late*1e12
-let tail_ua = -i_tail*1e6
-let vbn_v = vbn_late
-let vbn_overshoot_mv = (vbn_peak-vbn_late)*1e3
+let tail_ua = -i_settled*1e6
+let vbn_burst_mv = 1e3*max(vbn_high - vbn_before, vbn_before - vbn_low)
+let vbn_after_mv = 1e3*(vbn_after - vbn_before)
 echo "iref_start_ms = $&iref_start_ms"
+echo "iref_settle_ms = $&iref_settle_ms"
+echo "bias_error_pct = $&bias_error_pct"
 echo "iref_pa = $&iref_pa"
 echo "tail_ua = $&tail_ua"
-echo "vbn_v = $&vbn_v"
-echo "vbn_overshoot_mv = $&vbn_overshoot_mv"
+echo "vbn_burst_mv = $&vbn_burst_mv"
+echo "vbn_after_mv = $&vbn_after_mv"
 .endc
 .end

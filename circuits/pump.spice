@@ -3,28 +3,32 @@
 .subckt pump vres vs cv1 cv2 vss
 
 * rectifiers vres to cv1, vres to cv2
-* each body is its own p-well over a deep n-well at vs. The kit's well-junction diodes are left out: pw2dn shows no
-* capacitance and ps2dn kilofarads with the combined models, and the n+/p-well diode standing in for them sinks
-* tens of nanoamps to ground from a floating anode, so the wells are held by their switches alone
+* each rectifier is one 40 um finger in a p-well of 43 um by 4.5 um, inside a deep n-well of 46 um by 8 um at vs
+* the p-well to deep n-well junctions (pw2dn, 194 um2 and 95 um each) are left out: the kit model's series
+* resistance of a few picohms, on a well that floats near Vs = Vres, stops the transient within nanoseconds
 xrect1 vres vres cv1 well1 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lowest drop at 30 nA to 45 nA within the pin budget
 xlow1 cv1 vres well1 well1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, well to cv1
 xhigh1 vres cv1 well1 well1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, well to vres
+xdn1 vss vs sky130_fd_pr__model__parasitic__diode_ps2dn area=368 perim=108
 
 xrect2 vres vres cv2 well2 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xlow2 cv2 vres well2 well2 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhigh2 vres cv2 well2 well2 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdn2 vss vs sky130_fd_pr__model__parasitic__diode_ps2dn area=368 perim=108
 
 * rectifiers cv1 to vs, cv2 to vs
 xrect3 cv1 cv1 vs well3 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xlow3 vs cv1 well3 well3 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhigh3 cv1 vs well3 well3 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdn3 vss vs sky130_fd_pr__model__parasitic__diode_ps2dn area=368 perim=108
 
 xrect4 cv2 cv2 vs well4 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xlow4 vs cv2 well4 well4 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhigh4 cv2 vs well4 well4 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdn4 vss vs sky130_fd_pr__model__parasitic__diode_ps2dn area=368 perim=108
 
 * ceiling sense string, each pfet in its own n-well
-xstring1 tap1 tap1 vs vs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and narrow, so each drops about 0.7 V at the sink current
+xstring1 tap1 tap1 vs vs sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and narrow, so each drops about 0.6 V at picoamps
 xstring2 tap2 tap2 tap1 tap1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xstring3 tap3 tap3 tap2 tap2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xstring4 tap4 tap4 tap3 tap3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -32,12 +36,13 @@ xstring5 tap5 tap5 tap4 tap4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as
 xstring6 tap6 tap6 tap5 tap5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xstring7 tap7 tap7 tap6 tap6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xstring8 tap8 tap8 tap7 tap7 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xstring9 clamp clamp tap8 tap8 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstring9 tap9 tap9 tap8 tap8 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstring10 clamp clamp tap9 tap9 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sink and clamp
 * the sink is an off nfet whose leakage tracks the string's own subthreshold current over process and
 * temperature, so the clamp gate stays low until vs passes about six volts at every corner
-xsink clamp vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xclamp vs clamp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the full pump current at 1 V of gate
+xsink clamp vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp vs clamp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow and long, its own leakage at 5 V was half of the stack's at fast
 
 .ends
