@@ -41,7 +41,7 @@ xloadn on_b on 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 p
 set num_threads=1
 save v(vs) v(vdd) v(on) v(ok) i(vmeter) v(vbn) v(stop)
 stop when v(stop) > 0.9
-tran 1u 17m 0 2u uic
+tran 1u 17m 0 5u uic
 meas tran vres find v(vdd) at=5m
 let half = vres/2
 meas tran t_on when v(on)=$&half rise=1 from=6.003m

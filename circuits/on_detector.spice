@@ -1,7 +1,7 @@
 .subckt on_detector vs vdd vss sw_b conn_b rst_on clr vbp on
 
 * vs divider, 5 of 16 units above the mid node
-xcs1 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of about 50 fF
+xcs1 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ 6 % larger than a unit of about 50 fF, so the trip sits 1.2 % low against the response delay
 xcs2 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs3 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs4 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -34,7 +34,7 @@ xcr12 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr13 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr14 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr15 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcr16 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr16 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ keeps both mid nodes equal in total
 
 * estimated wire loads, equal on both mid nodes
 cwire_s vs_mid vss 3f
@@ -71,7 +71,7 @@ xmms vs_mid rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=
 xmmr vdd_mid rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias from the reference tap
-xmpb bias vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the reference mirror
+xmpb bias vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=10 ad=0.203 as=0.203 pd=2 ps=2 $ 0.7 of the reference branch, within the current budget
 xmnb bias bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair in weak inversion

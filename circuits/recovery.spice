@@ -1,6 +1,6 @@
 .subckt recovery vs vdd vss sw_b conn_b rst_on clr vbp high
 
-* vs divider, 7 of 19 units above the mid node
+* vs divider, 10 of 27 units above the mid node
 xcs1 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ unit of about 20 fF
 xcs2 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs3 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -8,9 +8,9 @@ xcs4 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs5 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs6 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs7 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcs8 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcs9 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcs10 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs8 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs9 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs10 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs11 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs12 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs13 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -20,8 +20,16 @@ xcs16 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs17 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs18 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs19 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs20 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs21 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs22 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs23 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs24 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs25 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs26 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs27 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* vdd divider, 12 of 19 units above the mid node, so the trip is Vs = 12/7 Vres
+* vdd divider, 17 of 27 units above the mid node, so the trip is Vs = 1.7 Vres before the comparator's delay
 xcr1 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr2 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr3 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -34,13 +42,21 @@ xcr9 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr10 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr11 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr12 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcr13 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcr14 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcr15 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcr16 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcr17 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr13 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr14 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr15 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr16 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr17 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr18 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr19 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr20 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr21 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr22 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr23 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr24 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr25 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr26 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr27 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * estimated wire loads, equal on both mid nodes
 cwire_s vs_mid vss 3f
