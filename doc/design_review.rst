@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, by working concrete cases through it against the specification
 alone. Each fault below was shown with a failing case. The plan was changed as the fix column states, and no limit
 was eased. A second reading of the plan against the specification added the cases S1 to S5, which were not
-simulated when they were found.
+simulated when they were found. The first whole circuit was then reviewed at the corners (D1 to D13), and the
+revised plan was read once more (P1 to P6). Both tables follow the first.
 
 Runs named here are benches of ``signoff/harvester.toml``. Where the covering run needs a part that does not exist
 yet, the row says so, and the part stands in ``signoff/pending``.
@@ -145,3 +146,161 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - serious
      - Both readings are corrected for the charge held on Cs, valued at Vres.
      - net_gain_pj, and a unit test of the correction.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read against its netlists and benches, its corners were worked through by hand, and the
+system bench was run at the slow corner and 2.5 V with and without its stop-and-resume control. Only faults shown
+by a waveform, a device model or a worked case are kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - System bench at slow and 2.5 V. The deck with stop-and-resume gave one flyback in 200 ms, and the same circuit
+       in a plain run gave a second at 34.17 ms, so a state was decided by an event shorter than a step.
+     - serious
+     - The deciding state was the arm latch. on rising removed the latch's own set input (rdy) in the step that
+       needed its output, so the latch fell into reset, and it could not set again while on stayed high. rdy now
+       also needs arm low, the arm latch and the on_detector are cleared only once the damping switch is seen open,
+       en follows the blanking delay of the switch state alone, and a request or a loss of ok must last about 0.1 us.
+     - ``system`` at 2.5 V at every corner, a plain run with no stop-and-resume, prints five flybacks and
+       false_flybacks. One run outside CI at slow and 2.5 V with the step cap halved (datasheet, Verification).
+   * - D2
+     - A lost on-event, or an on_detector that never sets, stops the flybacks, and Vs parks at the ceiling stack
+       with up to 7.3 V across the vs-domain gates.
+     - serious
+     - The recovery path: on high for about 3 us while unarmed clears the on_detector and re-arms, and a recovery
+       comparator at about 1.72 Vres (its own dividers, block ``recovery``) forces a flyback.
+     - ``recovery`` prints the trip ratio and the block's current. The planted fault on_event_held_low holds the
+       on_detector's output low in the whole macro.
+   * - D3
+     - Slow, 2.5 V. Every delay was a subthreshold current from vbn, which drifted 20 mV between two flybacks. The
+       low-side window grew from 0.50 us to 0.70 us, outlasted the freewheel, and lx rose 0.86 V above vs. The timeout
+       fell near 1.66 us at 2.5 V.
+     - serious
+     - Delay cells discharge a MIM ramp through long nfets whose gates sit at vdd, so no delay rests on vbn. The
+       low-side window starts once lx has fallen below about 1 V, and the damping switch closes on lx back above
+       about 1 V or after its own maximum delay.
+     - ``sequencer`` prints timeout_us and lowside_window_us at every corner and both supplies. ``flyback`` and
+       ``system`` print timeouts, il_lowside_off_ua and lx_over_vs_v, and ``flyback`` prints sequencer_slack_ns.
+   * - D4
+     - Quiescent at tt and 3.0 V. The figure read only the current into vdd, while the off low-side nfet leaked about
+       88 pA from Cres through the inductor, and 0.27 nA of the 0.82 nA read had no named consumer.
+     - serious
+     - quiescent_na adds the inductor current outside the flybacks to the vdd current. The low-side nfet is two
+       10/1 devices in place of one 10/0.5.
+     - ``quiescent`` feeds each block's vdd pin through its own ammeter and prints the breakdown at tt. A unit test
+       reads a known resistor from lx to vss back from the inductor current.
+   * - D5
+     - Reference at slow and 2.5 V. vbn was still falling at 45 ms, each burst kicked it by about 20 mV, and ok rose
+       at 16 us. The flyback bench hid it by tripping 4 ms after power-up.
+     - serious
+     - ok only once the bias has settled, a bias that the bursts do not move, the reference within 80 pA.
+       Not reached: four designs of a smaller reference failed (doc/failures.rst), and the reference stands.
+     - ``iref`` prints bias_error_pct, iref_settle_ms, iref_pa and vbn_burst_mv at every corner and both supplies.
+       The rows are open in ``signoff/pending``.
+   * - D6
+     - The pump's well junctions were left out, and the freewheel diode was a 2 um2 diode of about 1.5 fF.
+     - serious
+     - Each deep n-well to substrate junction is in the pump with its drawn area and perimeter. The freewheel diode
+       is 100 um2 with a 40 um perimeter. The p-well to deep n-well junctions stall the transient (the kit model's
+       picohm series resistance on a floating p-well) and stay open.
+     - ``pump`` and ``startup`` at every corner.
+   * - D7
+     - on_event_ratio, 7 of 90 samples set falsely after the clear.
+     - serious
+     - Seed 10 at tt: after the clear the comparison node rested at 0.16 mV on picoamps inside the regenerative
+       loop, and flipped within one step with no input moving. The latch now holds on set_b, which the limiter holds
+       with nanoamps. The ratio bench clears in the sequencer's order after the bias has settled.
+     - ``ratio`` with 30 samples at every corner.
+   * - D8
+     - The sensed switch states flip near 1.0 V on the sensed gate, while the pfets conduct until about
+       Vres - abs(Vtp), so every break-before-make gap was a few gate delays and unmeasured.
+     - serious
+     - The locked row logic_slack, read from drain currents.
+     - ``flyback`` prints sequencer_slack_ns at slow and fast, both supplies, from ``benches/slack.py``, which has
+       its own unit tests.
+   * - D9
+     - After the freewheel pulls lx below vss, the lx-side mid node of the off_detector gains charge that the
+       followers cannot remove.
+     - minor
+     - A shown bound on the residue.
+     - ``system`` prints mid_difference_mv at each closing.
+   * - D10
+     - CI took 40.8 minutes against the 30-minute aim, mostly 90 ratio runs each carrying the reference.
+     - serious
+     - Shorter ratio runs that stop once on rises. The offset rows run on the drawn block in its own configuration.
+     - CI's wall time and each bench's time in ``build/signoff/*/report.json``.
+   * - D11
+     - Vs at a +4 % trip at 3.0 V reaches 5.08 V, and no row read the highest Vs of a running macro.
+     - minor
+     - An own row.
+     - ``system`` prints vs_max_v at both supplies at every corner.
+   * - D12
+     - The switch and damping level shifters were written out twice.
+     - minor
+     - One subcircuit serves both.
+     - ``circuits/flyback_switch.spice``.
+   * - D13
+     - The datasheet called 7 V on Vs safe, which holds for drains only.
+     - minor
+     - The absolute-limits table gives each rating with its source.
+     - ``doc/datasheet.rst``.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A sensed end of the freewheel errs by tens of microamps at lx, so a late sample opens on a reversed current.
+     - serious
+     - A low-side window that ends before the current can reverse at every corner, and the freewheel diode for the
+       tail.
+     - ``flyback`` and ``system`` print il_lowside_off_ua at every corner and both supplies, and ``sequencer``
+       prints lowside_window_us.
+   * - P2
+     - A flyback that opens at low current never pulls lx to vss, so an edge-sensed end never comes.
+     - serious
+     - The damping switch closes on lx above about 1 V or after a maximum delay, and the low-side window always
+       ends.
+     - The planted fault off_event_cut, in which the timeout ends the flyback.
+   * - P3
+     - If the on_detector never sets, no on-event goes unanswered, and Vs climbs to the ceiling.
+     - serious
+     - on high while unarmed clears and re-arms, and Vs above about 1.72 Vres forces a flyback. The datasheet states
+       the highest Vs in operation and after a lost event against the device rating.
+     - The planted fault on_event_held_low, and ``recovery``.
+   * - P4
+     - logic_slack as first worded passed any positive gap, and sensed states flip before the pfets stop.
+     - serious
+     - Both delays from the first device's command edge, by drain current at 1 % of the on current, the early path
+       derated by 0.95 and the late by 1.05.
+     - logic_slack, and ``tests/test_slack.py`` with two gate ramps of known overlap.
+   * - P5
+     - switch_timing ran with no mismatch and detector_offset with no flyback. The offset bench biased the detector
+       from a bench current.
+     - moderate
+     - A mismatch run of the whole flyback at slow and 2.5 V, and the offset bench biased from the reference's
+       schematic.
+     - flyback_mismatch rows with 10 samples, and ``offset`` in ``signoff/off_detector.toml``.
+   * - P6
+     - Summing the vres current adds the pump's 13.7 nA to the quiescent figure.
+     - minor
+     - The vdd current plus the inductor current outside the flybacks, with the vres share stated as a bound.
+     - ``quiescent`` and its known-answer unit test.

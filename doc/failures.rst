@@ -17,10 +17,15 @@ Ceiling sink of an off pfet
 
 Well-junction diodes of the kit
    Transients of the pump with the p-well/deep-n-well and deep-n-well/substrate junctions took minutes for
-   microseconds, and the pump did not pump. Measured alone with the combined models, the kit's pw2dn diode shows no
-   capacitance, ps2dn shows kilofarads for 320 um2, and the n+/p-well diode used in their place sank about 40 nA to
-   ground from each floating well and hung an operating point. The junctions are left out of the schematic, and the
-   wells are held by their body switches alone. The well current row reads the body-switch currents.
+   microseconds. A one-device AC run with the combined models (tt, 2 V reverse, area 320 um2, perimeter 72 um) gives
+   92.7 fF for pw2dn and 54.6 fF for ps2dn, so the models themselves are sound, and the earlier reason (no
+   capacitance, kilofarads) was not reproduced. Each deep n-well to substrate junction (ps2dn, area 368 um2,
+   perimeter 108 um, from a 46 um by 8 um deep n-well) is now in the pump, and the pump rises as before. With pw2dn
+   in, a pump deck driven through 1 Mohm does not reach 0.1 us in 60 s, while the same deck without it runs 0.2 ms in
+   0.26 s. Both models carry a series resistance of a few picohms. On ps2dn its end is vss, on pw2dn it is the
+   p-well, which the body switches leave floating near Vs = Vres, so the matrix holds a link of about 1e11 S on a node
+   otherwise tied by femtosiemens. Attempts: all eight junctions, ps2dn alone (kept), pw2dn alone (stalls). The
+   p-well junctions stay out and are listed as open.
 
 Ceiling leakage read through the rectifiers
    The first ceiling bench tied cv1 and cv2 to vs with vres at vdd, so the reverse leakage of two rectifiers was
@@ -85,13 +90,46 @@ vbn overshoot after power-up (open)
    that aimed at about 40 devices did not produce a working loop: with 16 long nfets the loop's return ratio moved
    only from 0.187 to 0.141 over two decades of current.
 
+Smaller reference with a settled ok (open)
+   The reference takes 102 pA at tt and 3.0 V against its own 80 pA, ok rises at 16 us while the tail current that
+   vbn sets reaches 5 % of its final value only after 27 ms, and its 333 devices slow every run that carries it.
+   Attempt 1, a self-cascode core sized from the EKV relations with a pair ratio of 50: the loop first ran the wrong
+   way, then had a false state at 3 uA, and once mended sat at 10 pA with vbn still moving 90 mV over 19 ms on 1.3 pF
+   of gate. Attempt 2, a shorter pair device (2.1/4): a second stable state at 8 nA to 14 nA, and with the vbn diode
+   fed from the core a dead state with vbn at the rail. Attempt 3, sizing from open-loop runs with ideal branch
+   currents: the ratio of the pair's currents is flat at 1.03 to 1.12 below 30 pA and defines a current only where
+   the self-cascode leaves weak inversion, which at 20 pA a branch takes about 180 plus 90 long units, the size of
+   the present reference, and about 6 pF of gate at picoamps, which settles in about 10 ms. Attempt 4, a core set by
+   the leakage of an off nfet: the tail would move by a factor of 340 over the corners. The kit's combined models
+   bin this nfet only up to L = 20.2 um, so a longer device cannot shorten the stacks. The present reference stands,
+   and its rows are open.
+
 On-event detector
 -----------------
 
 False set after the clear
    2 of 30 mismatch samples set about 48 us after clr fell, because the latch node was held only by tens of
    picoamps and flipped within one large step. Wire loads of 2 fF on the latch nodes, a limiter four times
-   stronger and a 1 us step cap left 2 of 30 failing, and a stronger hold is the next change.
+   stronger and a 1 us step cap left 2 of 30 failing. The sample of seed 10 at tt was then traced from its
+   waveforms: after the release the comparison node sat at 0.16 mV, where its two pull-downs carried 0.02 pA to
+   0.3 pA against 2.2 pA from the pull-up copies, inside the regenerative loop from decide through set_b. decide
+   went from 0.16 mV to 3 V in one 1 us step with no input moving, a 0.1 us step cap gave no set, and a 5 us cap set
+   it earlier. The regeneration now acts on set_b, which the limiter holds with nanoamps, so no picoamp node is
+   bistable, and the sample reads 1.622 with either step cap.
+
+Output stages drawing from vdd before the trip
+   With the latch on set_b, the state inverter followed a slowly falling set_b and drew 82 pC from vdd in the 50 us
+   before each trip, and the flyback lost its off-event. The state and on_b stages now draw through vbp-gated
+   limiters, regenerate between themselves, and on_b is pulled up at full strength during the clear.
+
+Trip high at slow
+   With 30 samples at slow, 3 read above 1.664, because the comparator's response at picoamps adds 0.8 % to the trip
+   at tt and 1.8 % at slow on the 100 V/s ramp. One vs-top unit and one vdd-bottom unit are drawn 5.15 um square, so
+   the trip by unit count is 1.58, and every sample at every corner now lies within 1.557 to 1.650.
+
+Flyback bench still ramping after the trip
+   The flyback bench's vs source kept ramping through 10 Mohm, and with the trip 1.2 % lower it reached the trip a
+   second time at fast and 2.5 V, so the bench saw two flybacks.
 
 Off-event detector
 ------------------
@@ -157,6 +195,11 @@ Efficiency at fast (open)
    slow. The loss has not been broken down yet. The first suspect is the delay cells, which run faster at fast, so
    the low-side window and the damping delay may end before the freewheel does.
 
-Ceiling stack at the corners (open)
-   The stack leaks 25.8 pA at 5.0 V at fast and 70 C, and holds Vs at 7.30 V at slow and 0 C, against 10 pA and
-   7 V. At tt it leaks 1.5 pA and holds 6.67 V.
+Ceiling stack at the corners
+   The stack leaked 25.8 pA at 5.0 V at fast and 70 C, and the bench read 7.30 V at slow and 0 C, against 10 pA
+   and 7 V. At fast the leakage was 14.6 pA of string current and 11.2 pA of the clamp nfet (2/1) with 5 mV on its
+   gate. At slow the bench's 300 V/s ramp was more than twice what the pump can deliver (137 V/s at 5 V), and the
+   string's picoamps at 0 C could not follow it. Attempt 1, a clamp of L = 2, 4 and 8: 17.7, 14.8 and 14.7 pA at fast.
+   Attempt 2, two clamps in series: 24.6 pA. Attempt 3, ten string pfets, a 2/0.5 sink and a 0.42/4 clamp: 5.2 pA at
+   fast. The bench now charges Cs with the pump's own current law, and the stack holds 6.52 V at tt, 6.93 V at slow
+   and 6.71 V at fast.
