@@ -40,45 +40,52 @@ proc via2 {x y} {rect metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [ex
 proc via3 {x y} {rect metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]; rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]}
 
 # generator call, with the device origin moved to x y
-proc place {name type w l x y} {
+# gate contact on one side only, up or down, so that the other side is free for the source and drain wires
+proc place {name type w l x y {flip 0}} {
     box values 0 0 0 0
     if {$type eq "mim"} {
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
     } else {
-        magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 $name w $w l $l nf 1 guard 0 botc 0
+        magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 $name w $w l $l nf 1 guard 0 topc [expr {!$flip}] botc $flip
     }
     select cell $name
     lassign [box values] llx lly urx ury
     set originx [expr {($llx + $urx) / 2}]
+    set margin [um [expr {$w / 2.0 + ($type eq "pfet" ? 0.5 : 0.44)}]]
     if {$type eq "mim"} {
         set originy [expr {($lly + $ury) / 2}]
+    } elseif {$flip} {
+        set originy [expr {$lly + $margin}]
     } else {
-        set top [expr {$type eq "pfet" ? 0.5 : 0.44}]
-        set originy [expr {$ury - [um [expr {$w / 2.0 + $top}]]}]
+        set originy [expr {$ury - $margin}]
     }
     move to [expr {[um $x] - $originx + $llx}] [expr {[um $y] - $originy + $lly}]
     select clear
 }
 
-# rows, top to bottom: logic pfets, bias pfets, mirrors, input pair, bias nfets, logic nfets
+# rows, top to bottom: analog pfets, analog nfets, logic pfets, logic nfets
+# The nfet rows are flipped, so each faces the pfet row above it across one channel, where the drains of a stage
+# meet on short tracks. The nanoamp nodes (sim, arm, xb, xc) must stay within a few femtofarads, so no inner net
+# goes out to a trunk at the side.
 # The pair's units are placed A B B S1 A S2 A B, so the three units of each side share one centroid, and the
 # mirror and correlator pfets above are ordered symmetrically about that centroid.
 set rows {
-    {pfet {xpg1 xpg2 xpi xpa1 xpa2 xpa3 xpa4 xpf1 xpf2 xpf3 xpf4 xpf5 xpf6 xpo}}
-    {pfet {xpt xpx xpcl xpq xpxb xpq2 xps}}
-    {pfet {xpb1 xps1 xp10 xp30 xps2 xpb2}}
-    {nfet {xm1a xm2a xm2b xm1s xm1b xm2s xm1c xm2c}}
-    {nfet {xntha xnq xnq2a xnq2b xnq2c xtl xten xcm1 xeq xcm2 xnga}}
-    {nfet {xni xna1 xna2 xna3 xna4 xnf1 xnf2 xnf3 xnf4 xnf5 xnf6 xno}}
+    {pfet 0 {xpq2 xpq xpcl xpxb xpb1 xps1 xp10 xp30 xps2 xpb2 xps xpx xpt}}
+    {nfet 1 {xnq2a xnq2b xnq2c xnq xm1a xm2a xm2b xm1s xm1b xm2s xm1c xm2c xtl xten xntha xcm1 xeq xcm2}}
+    {pfet 0 {xpg1 xpg2 xpi xpa1 xpa2 xpa3 xpa4 xpf1 xpf2 xpf3 xpf4 xpf5 xpf6 xpo}}
+    {nfet 1 {xnga xni xna1 xna2 xna3 xna4 xnf1 xnf2 xnf3 xnf4 xnf5 xnf6 xno}}
 }
 set gap(pfet) 0.3
 set gap(nfet) 1.0
 set pitch 0.8
+set ports {lx vdd vss rst en vbn off}
+set trunknets [concat $ports inp inn]
 
-# row widths, each row centred on x = 0
+# row widths, each row centred on x = 0, a tap contact at the left end
 set rowcount [llength $rows]
+set width 0.0
 for {set r 0} {$r < $rowcount} {incr r} {
-    lassign [lindex $rows $r] type names
+    lassign [lindex $rows $r] type flip names
     set margin [expr {$type eq "pfet" ? 0.47 : 0.29}]
     set x 0.0
     set centres {}
@@ -95,96 +102,111 @@ for {set r 0} {$r < $rowcount} {incr r} {
     foreach centre $centres {lappend rowx($r) [expr {$centre - $shift}]}
     set rowheight($r) $height
     set rowhalf($r) [expr {$x / 2.0}]
+    set width [expr {max($width, $rowhalf($r) + 1.0)}]
 }
 
-# terminals: gates reach up into the channel above their row, sources and drains down into the one below
+# terminals: gates on the contact side, sources, drains and the row's tap on the other
 for {set r 0} {$r < $rowcount} {incr r} {
-    set up($r) {}
-    set down($r) {}
-    lassign [lindex $rows $r] type names
+    set gates($r) {}
+    set diffs($r) {}
+    lassign [lindex $rows $r] type flip names
     foreach name $names x $rowx($r) {
         lassign [dict get $devices $name] dtype w l drain gate source
-        lappend up($r) [list $x $gate]
-        lappend down($r) [list [expr {$x - $l / 2.0 - 0.145}] $drain] [list [expr {$x + $l / 2.0 + 0.145}] $source]
+        lappend gates($r) [list $x $gate $w]
+        lappend diffs($r) [list [expr {$x - $l / 2.0 - 0.145}] $drain $w] [list [expr {$x + $l / 2.0 + 0.145}] $source $w]
+    }
+    set tapx($r) [expr {-$rowhalf($r) - 0.8}]
+    lappend diffs($r) [list $tapx($r) [expr {$type eq "pfet" ? "vdd" : "vss"}] tap]
+    if {$flip} {
+        set down($r) $gates($r)
+        set up($r) $diffs($r)
+    } else {
+        set down($r) $diffs($r)
+        set up($r) $gates($r)
     }
 }
-proc netsof {terminals} {
+
+# track order in a channel: where a wire from above and one from below share an x, the upper one's track lies higher
+proc order {above below} {
     set nets {}
-    foreach terminal $terminals {lappend nets [lindex $terminal 1]}
-    return [lsort -unique $nets]
+    set after [dict create]
+    set score [dict create]
+    foreach terminal $above {dict incr score [lindex $terminal 1] -1; lappend nets [lindex $terminal 1]}
+    foreach terminal $below {dict incr score [lindex $terminal 1] 1; lappend nets [lindex $terminal 1]}
+    set nets [lsort -unique $nets]
+    foreach net $nets {dict set after $net {}}
+    foreach upper $above {
+        foreach lower $below {
+            lassign $upper x1 net1
+            lassign $lower x2 net2
+            if {$net1 ne $net2 && abs($x1 - $x2) < 0.7} {dict lappend after $net2 $net1}
+        }
+    }
+    set placed {}
+    while {[llength $placed] < [llength $nets]} {
+        set ready {}
+        foreach net $nets {
+            if {$net in $placed} continue
+            set free 1
+            foreach higher [dict get $after $net] {if {$higher ni $placed} {set free 0}}
+            if {$free} {lappend ready [list [dict get $score $net] $net]}
+        }
+        if {$ready eq {}} {error "no track order in a channel with [join $nets]"}
+        lappend placed [lindex [lsort -index 0 -integer $ready] 0 1]
+    }
+    return $placed
 }
 
-# vertical plan, y falling from the top of the first channel
+# vertical plan, y falling from the top of the first channel; edge($r) is where a row's wires leave the other side
 set y 0.0
 set tracks {}
 for {set c 0} {$c <= $rowcount} {incr c} {
     set above [expr {$c - 1}]
     set below $c
-    if {$above >= 0} {
-        set y [expr {$y - 1.7}]
-        foreach net [netsof $down($above)] {
-            lappend tracks [list $net $y $above down]
-            set y [expr {$y - $pitch}]
-        }
-        set y [expr {$y + $pitch - 0.4}]
+    set terminalsabove [expr {$above >= 0 ? $down($above) : {}}]
+    set terminalsbelow [expr {$below < $rowcount ? $up($below) : {}}]
+    set channeltop $y
+    set y [expr {$y - 1.2}]
+    foreach net [order $terminalsabove $terminalsbelow] {
+        lappend tracks [list $net $y $c]
+        set y [expr {$y - $pitch}]
     }
+    set y [expr {min($y + $pitch - 1.2, $channeltop - 5.0)}]
     if {$below < $rowcount} {
-        set y [expr {$y - 0.4}]
-        foreach net [netsof $up($below)] {
-            set y [expr {$y - $pitch}]
-            lappend tracks [list $net $y $below up]
+        lassign [lindex $rows $below] type flip
+        set contact [expr {$type eq "pfet" ? 0.435 : 0.39}]
+        if {$flip} {
+            set y [expr {$y - 0.5}]
+            set edge($below) [expr {round($y * 200) / 200.0}]
+            set y [expr {$y - $rowheight($below) - $contact - 0.5}]
+        } else {
+            set y [expr {$y - 0.5 - $contact - $rowheight($below)}]
+            set edge($below) [expr {round($y * 200) / 200.0}]
+            set y [expr {$y - 0.5}]
         }
-        lassign [lindex $rows $below] type
-        set top [expr {$type eq "pfet" ? 0.435 : 0.39}]
-        set y [expr {$y - 0.7 - $top - $rowheight($below)}]
-        # nfets start 2 um below the n-well
-        if {$below > 0 && $type ne [lindex [lindex $rows $above] 0]} {set y [expr {$y - 2.5}]}
-        set base($below) [expr {round($y * 200) / 200.0}]
     }
 }
-set bottom [expr {$y - 0.4}]
+set bottom [expr {$y + 0.4}]
 
-# devices
+# devices, each centred on its own diffusion
 for {set r 0} {$r < $rowcount} {incr r} {
-    lassign [lindex $rows $r] type names
+    lassign [lindex $rows $r] type flip names
     foreach name $names x $rowx($r) {
         lassign [dict get $devices $name] dtype w l
-        place $name $dtype $w $l $x [expr {$base($r) + $w / 2.0}]
+        place $name $dtype $w $l $x [expr {$flip ? $edge($r) - $w / 2.0 : $edge($r) + $w / 2.0}] $flip
     }
 }
 
-# trunk sides: the divider's nets follow its spines, every other net goes to the nearer side
-set width 0.0
-for {set r 0} {$r < $rowcount} {incr r} {set width [expr {max($width, $rowhalf($r))}]}
-set ports {lx vdd vss rst en vbn off}
-set side [dict create inp left lx left vss left rst left vbn left en left off left inn right vdd right]
-set count [dict create]
-foreach track $tracks {dict incr count [lindex $track 0]}
-set trunked {}
-dict for {net n} $count {
-    if {$n > 1 || $net in $ports} {lappend trunked $net}
-}
-set trunked [lsort -unique [concat $trunked $ports inp inn]]
+# trunks at the sides for ports and the divider's mid nodes, local risers for every other net of two channels
 set columns 6
 set pitchx 13.0
 set pitchy 12.0
 set arrayhalf [expr {($columns - 1) * $pitchx / 2.0 + 4.93}]
+set side [dict create inp left lx left vss left rst left vbn left en left off left inn right vdd right]
 set right [expr {max($width + 4.0, $arrayhalf + 2.0)}]
 set left [expr {-$right}]
 set trunkx [dict create]
-foreach net $trunked {
-    if {![dict exists $side $net]} {
-        set sum 0.0
-        set n 0
-        foreach track $tracks {
-            lassign $track tnet ty row dir
-            if {$tnet ne $net} continue
-            foreach terminal [set ${dir}($row)] {
-                if {[lindex $terminal 1] eq $net} {set sum [expr {$sum + [lindex $terminal 0]}]; incr n}
-            }
-        }
-        dict set side $net [expr {$sum < 0 ? "left" : "right"}]
-    }
+foreach net $trunknets {
     if {[dict get $side $net] eq "left"} {
         dict set trunkx $net [expr {$left - 0.4}]
         set left [expr {$left - 1.2}]
@@ -193,64 +215,107 @@ foreach net $trunked {
         set right [expr {$right + 1.2}]
     }
 }
+set channels [dict create]
+foreach track $tracks {dict lappend channels [lindex $track 0] [lindex $track 1]}
+set risers {}
+set riserx [dict create]
+dict for {net ys} $channels {
+    if {$net in $trunknets || [llength $ys] < 2} continue
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    set xs {}
+    foreach track $tracks {
+        lassign $track tnet ty c
+        if {$tnet ne $net} continue
+        foreach terminal [concat [expr {$c > 0 ? $down([expr {$c - 1}]) : {}}] [expr {$c < $rowcount ? $up($c) : {}}]] {
+            if {[lindex $terminal 1] eq $net} {lappend xs [lindex $terminal 0]}
+        }
+    }
+    set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set candidates {}
+    for {set k -60} {$k <= 60} {incr k} {
+        set x [expr {round(($centre + $k * 0.4) * 20) / 20.0}]
+        if {abs($x) < $width} {lappend candidates [list [expr {abs($k)}] $x]}
+    }
+    foreach candidate [lsort -index 0 -integer $candidates] {
+        set x [lindex $candidate 1]
+        set free 1
+        foreach riser $risers {
+            lassign $riser rx ry1 ry2
+            if {abs($rx - $x) < 0.8 && $ry1 < $y2 + 0.4 && $ry2 > $y1 - 0.4} {set free 0; break}
+        }
+        if {$free} break
+    }
+    lappend risers [list $x $y1 $y2]
+    dict set riserx $net $x
+    rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+}
 
-# channel tracks on metal2, stubs on metal1
+# channel tracks on metal2, stubs on metal1 from each contact
 set trunky [dict create]
 foreach track $tracks {
-    lassign $track net ty row dir
+    lassign $track net ty c
     set xs {}
-    foreach terminal [set ${dir}($row)] {
-        lassign $terminal tx tnet
-        if {$tnet ne $net} continue
-        lappend xs $tx
-    }
-    lassign [lindex $rows $row] type
-    foreach tx $xs {
-        if {$dir eq "down"} {
-            rect metal1 [expr {$tx - 0.13}] [expr {$ty - 0.2}] [expr {$tx + 0.13}] [expr {$base($row) + 0.1}]
-        } else {
-            set i [lsearch -real $rowx($row) $tx]
-            set w [lindex [dict get $devices [lindex [lindex $rows $row] 1 $i]] 1]
-            set contact [expr {$type eq "pfet" ? 0.32 : 0.275}]
-            rect metal1 [expr {$tx - 0.13}] [expr {$base($row) + $w + $contact}] [expr {$tx + 0.13}] [expr {$ty + 0.2}]
+    foreach dir {down up} row [list [expr {$c - 1}] $c] {
+        if {$row < 0 || $row >= $rowcount} continue
+        lassign [lindex $rows $row] type flip
+        set contact [expr {$type eq "pfet" ? 0.32 : 0.275}]
+        foreach terminal [set ${dir}($row)] {
+            lassign $terminal tx tnet w
+            if {$tnet ne $net} continue
+            lappend xs $tx
+            set sign [expr {$dir eq "down" ? -1 : 1}]
+            if {$w eq "tap"} {
+                set from [expr {$edge($row) + $sign * 0.85}]
+                rect locali [expr {$tx - 0.165}] [expr {$from - 0.165}] [expr {$tx + 0.165}] [expr {$from + 0.165}]
+                rect viali [expr {$tx - 0.085}] [expr {$from - 0.085}] [expr {$tx + 0.085}] [expr {$from + 0.085}]
+                rect metal1 [expr {$tx - 0.145}] [expr {$from - 0.145}] [expr {$tx + 0.145}] [expr {$from + 0.145}]
+            } elseif {($dir eq "down") == !$flip} {
+                set from [expr {$edge($row) - $sign * 0.1}]
+            } else {
+                set from [expr {$edge($row) + $sign * ($w + $contact)}]
+            }
+            if {$dir eq "down"} {
+                rect metal1 [expr {$tx - 0.13}] [expr {$ty - 0.2}] [expr {$tx + 0.13}] $from
+            } else {
+                rect metal1 [expr {$tx - 0.13}] $from [expr {$tx + 0.13}] [expr {$ty + 0.2}]
+            }
+            via1 $tx $ty
         }
-        via1 $tx $ty
     }
-    set x1 [expr {min([tcl::mathfunc::min {*}$xs]) - 0.2}]
-    set x2 [expr {max([tcl::mathfunc::max {*}$xs]) + 0.2}]
-    if {[dict exists $trunkx $net]} {
-        set tx [dict get $trunkx $net]
-        set x1 [expr {min($x1, $tx - 0.2)}]
-        set x2 [expr {max($x2, $tx + 0.2)}]
-        via2 $tx $ty
-        dict lappend trunky $net $ty
+    foreach anchor {riserx trunkx} {
+        if {[dict exists [set $anchor] $net]} {
+            set ax [dict get [set $anchor] $net]
+            lappend xs $ax
+            via2 $ax $ty
+            if {$anchor eq "trunkx"} {dict lappend trunky $net $ty}
+        }
     }
-    rect metal2 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
 }
 
-# n-well over the pfet rows, tapped on its right edge
-set pfetrows {}
+# taps under the source and drain side of every row, n-wells over the pfet rows
+set ringx [expr {$width + 3.15}]
 for {set r 0} {$r < $rowcount} {incr r} {
-    if {[lindex [lindex $rows $r] 0] eq "pfet"} {lappend pfetrows $r}
+    lassign [lindex $rows $r] type flip
+    set ty [expr {$flip ? $edge($r) + 0.85 : $edge($r) - 0.85}]
+    if {$type eq "pfet"} {
+        set x1 [expr {$tapx($r) - 0.3}]
+        set x2 [expr {$rowhalf($r) + 0.3}]
+        set layers {mvnsd mvnsc}
+        set far [expr {$edge($r) + $rowheight($r) + 0.95}]
+        rect nwell [expr {$x1 - 0.9}] [expr {min($ty, $far) - 0.9}] [expr {$x2 + 0.9}] [expr {max($ty, $far) + 0.9}]
+    } else {
+        set x1 [expr {-$ringx}]
+        set x2 $ringx
+        set layers {mvpsd mvpsc}
+    }
+    rect [lindex $layers 0] $x1 [expr {$ty - 0.25}] $x2 [expr {$ty + 0.25}]
+    rect [lindex $layers 1] [expr {$x1 + 0.35}] [expr {$ty - 0.085}] [expr {$x2 - 0.35}] [expr {$ty + 0.085}]
+    rect locali $x1 [expr {$ty - 0.085}] $x2 [expr {$ty + 0.085}]
 }
-set welltop [expr {$base([lindex $pfetrows 0]) + $rowheight([lindex $pfetrows 0]) + 0.95}]
-set wellbottom [expr {$base([lindex $pfetrows end]) - 1.8}]
-rect nwell [expr {-$width - 1.9}] $wellbottom [expr {$width + 1.9}] $welltop
-set tapx [expr {$width + 1.25}]
-rect mvnsd [expr {$tapx - 0.25}] [expr {$wellbottom + 0.6}] [expr {$tapx + 0.25}] [expr {$welltop - 0.6}]
-rect mvnsc [expr {$tapx - 0.085}] [expr {$wellbottom + 0.8}] [expr {$tapx + 0.085}] [expr {$welltop - 0.8}]
-rect locali [expr {$tapx - 0.085}] [expr {$wellbottom + 0.72}] [expr {$tapx + 0.085}] [expr {$welltop - 0.72}]
-rect viali [expr {$tapx - 0.085}] [expr {$wellbottom + 0.8}] [expr {$tapx + 0.085}] [expr {$welltop - 0.8}]
-rect metal1 [expr {$tapx - 0.15}] [expr {$wellbottom + 0.74}] [expr {$tapx + 0.15}] [expr {$welltop - 0.74}]
-set tapy [expr {$base([lindex $pfetrows 1]) + $rowheight([lindex $pfetrows 1]) / 2.0}]
-via1 $tapx $tapy
-set vddx [dict get $trunkx vdd]
-rect metal2 [expr {$tapx - 0.2}] [expr {$tapy - 0.2}] [expr {$vddx + 0.2}] [expr {$tapy + 0.2}]
-via2 $vddx $tapy
-dict lappend trunky vdd $tapy
 
 # substrate guard ring around the transistors
-set ringx [expr {$width + 3.15}]
 set ringtop 0.8
 set ringbottom [expr {$bottom - 0.5}]
 foreach {layer grow} {mvpsd 0.25 locali 0.085 metal1 0.15} {
@@ -266,25 +331,7 @@ foreach layer {mvpsc viali} {
     rect $layer [expr {-$ringx - 0.085}] [expr {$ringbottom + $inset}] [expr {-$ringx + 0.085}] [expr {$ringtop - $inset}]
     rect $layer [expr {$ringx - 0.085}] [expr {$ringbottom + $inset}] [expr {$ringx + 0.085}] [expr {$ringtop - $inset}]
 }
-# a tap under every row keeps each diffusion within the latch-up distance
-for {set r 0} {$r < $rowcount} {incr r} {
-    set ty [expr {$base($r) - 0.85}]
-    if {$r in $pfetrows} {
-        set x1 [expr {-$width - 1.3}]
-        set x2 [expr {$tapx + 0.25}]
-        set layers {mvnsd mvnsc}
-    } else {
-        set x1 [expr {-$ringx}]
-        set x2 $ringx
-        set layers {mvpsd mvpsc}
-    }
-    rect [lindex $layers 0] $x1 [expr {$ty - 0.25}] $x2 [expr {$ty + 0.25}]
-    rect [lindex $layers 1] [expr {$x1 + 0.35}] [expr {$ty - 0.085}] [expr {$x2 - 0.6}] [expr {$ty + 0.085}]
-    rect locali $x1 [expr {$ty - 0.085}] $x2 [expr {$ty + 0.085}]
-}
-
-set nrow [lindex $pfetrows end]
-set ringy [expr {$base([expr {$nrow + 2}]) + $rowheight([expr {$nrow + 2}]) / 2.0}]
+set ringy [expr {$edge(1) - $rowheight(1) / 2.0}]
 via1 [expr {-$ringx}] $ringy
 set vssx [dict get $trunkx vss]
 rect metal2 [expr {$vssx - 0.2}] [expr {$ringy - 0.2}] [expr {-$ringx + 0.2}] [expr {$ringy + 0.2}]
