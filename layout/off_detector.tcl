@@ -35,7 +35,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # contact stacks, centred on a point
-proc via1 {x y} {rect metal1 [expr {$x-0.13}] [expr {$y-0.2}] [expr {$x+0.13}] [expr {$y+0.2}]; rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]}
+proc via1 {x y} {rect metal1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]; rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]}
 proc via2 {x y} {rect metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]; rect via2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]}
 proc via3 {x y} {rect metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]; rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]}
 
@@ -65,27 +65,28 @@ proc place {name type w l x y {flip 0}} {
 
 # rows, top to bottom: analog pfets, analog nfets, logic pfets, logic nfets
 # The nfet rows are flipped, so each faces the pfet row above it across one channel, where the drains of a stage
-# meet on short tracks. The nanoamp nodes (sim, arm, xb, xc) must stay within a few femtofarads, so no inner net
-# goes out to a trunk at the side.
+# meet on short tracks. The nanoamp nodes (sim, pg1, arm, xb) must stay within a few femtofarads, so their stages
+# sit in the analog rows, and no inner net goes out to a trunk at the side.
 # The pair's units are placed A B B S1 A S2 A B, so the three units of each side share one centroid, and the
-# mirror and correlator pfets above are ordered symmetrically about that centroid.
+# mirror and correlator pfets above are ordered symmetrically about the same x.
 set rows {
-    {pfet 0 {xpq2 xpq xpcl xpxb xpb1 xps1 xp10 xp30 xps2 xpb2 xps xpx xpt}}
-    {nfet 1 {xnq2a xnq2b xnq2c xnq xm1a xm2a xm2b xm1s xm1b xm2s xm1c xm2c xtl xten xntha xcm1 xeq xcm2}}
-    {pfet 0 {xpg1 xpg2 xpi xpa1 xpa2 xpa3 xpa4 xpf1 xpf2 xpf3 xpf4 xpf5 xpf6 xpo}}
-    {nfet 1 {xnga xni xna1 xna2 xna3 xna4 xnf1 xnf2 xnf3 xnf4 xnf5 xnf6 xno}}
+    {pfet 0 {xpt xpb1 xps1 xp10 xp30 xpx xpcl xpq xpxb xpq2 xps2 xpb2 xps xpg1 xpg2} {xp10 xp30}}
+    {nfet 1 {xcm1 xeq xcm2 xm1a xm2a xm2b xm1s xm1b xm2s xm1c xm2c xtl xten xnq xnq2a xnq2b xnq2c xntha xnga} {xm1s xm1b}}
+    {pfet 0 {xpo xpf6 xpf5 xpf4 xpf3 xpf2 xpf1 xpa4 xpa3 xpa2 xpa1 xpi} {xpf2 xpq2}}
+    {nfet 1 {xno xnf6 xnf5 xnf4 xnf3 xnf2 xnf1 xna4 xna3 xna2 xna1 xni} {xnf2 xpq2}}
 }
 set gap(pfet) 0.3
 set gap(nfet) 1.0
-set pitch 0.8
+set pitch 0.7
 set ports {lx vdd vss rst en vbn off}
 set trunknets [concat $ports inp inn]
 
-# row widths, each row centred on x = 0, a tap contact at the left end
+# row widths, each row centred on x = 0 or on its anchor pair, a tap contact at the left end
 set rowcount [llength $rows]
 set width 0.0
 for {set r 0} {$r < $rowcount} {incr r} {
-    lassign [lindex $rows $r] type flip names
+    lassign [lindex $rows $r] type flip names anchors
+    set count 0
     set margin [expr {$type eq "pfet" ? 0.47 : 0.29}]
     set x 0.0
     set centres {}
@@ -97,26 +98,50 @@ for {set r 0} {$r < $rowcount} {incr r} {
         set x [expr {$x + 2 * $half + $gap($type)}]
         set height [expr {max($height, $w)}]
     }
-    set shift [expr {round((($x - $gap($type)) / 2.0) * 200) / 200.0}]
+    set shift [expr {($x - $gap($type)) / 2.0}]
+    if {$anchors ne {}} {
+        set shift 0.0
+        set target 0.0
+        foreach anchor $anchors {
+            set i [lsearch $names $anchor]
+            if {$i >= 0} {
+                set shift [expr {$shift + [lindex $centres $i]}]
+                incr count
+            } else {
+                set target $placedx($anchor)
+            }
+        }
+        set shift [expr {$shift / $count - $target}]
+    }
+    set shift [expr {round($shift * 200) / 200.0}]
     set rowx($r) {}
-    foreach centre $centres {lappend rowx($r) [expr {$centre - $shift}]}
+    foreach centre $centres name $names {
+        lappend rowx($r) [expr {$centre - $shift}]
+        set placedx($name) [expr {$centre - $shift}]
+    }
     set rowheight($r) $height
-    set rowhalf($r) [expr {$x / 2.0}]
-    set width [expr {max($width, $rowhalf($r) + 1.0)}]
+    set rowleft($r) [expr {-$shift}]
+    set rowright($r) [expr {$x - $gap($type) - $shift}]
+    set width [expr {max($width, -$rowleft($r) + 1.0, $rowright($r) + 1.0)}]
 }
 
-# terminals: gates on the contact side, sources, drains and the row's tap on the other
+# terminals: gates on the contact side, sources, drains and the n-well tap on the other
+# A source on the row's own rail drops straight onto the tap strip, so that no rail track crowds the channel.
 for {set r 0} {$r < $rowcount} {incr r} {
     set gates($r) {}
     set diffs($r) {}
+    set tapped($r) {}
     lassign [lindex $rows $r] type flip names
+    set rail [expr {$type eq "pfet" ? "vdd" : "vss"}]
     foreach name $names x $rowx($r) {
         lassign [dict get $devices $name] dtype w l drain gate source
         lappend gates($r) [list $x $gate $w]
-        lappend diffs($r) [list [expr {$x - $l / 2.0 - 0.145}] $drain $w] [list [expr {$x + $l / 2.0 + 0.145}] $source $w]
+        foreach tx [list [expr {$x - $l / 2.0 - 0.145}] [expr {$x + $l / 2.0 + 0.145}]] net [list $drain $source] {
+            if {$net eq $rail} {lappend tapped($r) $tx} else {lappend diffs($r) [list $tx $net $w]}
+        }
     }
-    set tapx($r) [expr {-$rowhalf($r) - 0.8}]
-    lappend diffs($r) [list $tapx($r) [expr {$type eq "pfet" ? "vdd" : "vss"}] tap]
+    set tapx($r) [expr {$type eq "pfet" ? $rowright($r) + 0.8 : $rowleft($r) - 0.8}]
+    if {$type eq "pfet"} {lappend diffs($r) [list $tapx($r) vdd tap]}
     if {$flip} {
         set down($r) $gates($r)
         set up($r) $diffs($r)
@@ -127,77 +152,66 @@ for {set r 0} {$r < $rowcount} {incr r} {
 }
 
 # track order in a channel: where a wire from above and one from below share an x, the upper one's track lies higher
+# A net caught in a cycle of such pairs gets two tracks, one for each side, joined by its riser.
 proc order {above below} {
-    set nets {}
-    set after [dict create]
-    set score [dict create]
-    foreach terminal $above {dict incr score [lindex $terminal 1] -1; lappend nets [lindex $terminal 1]}
-    foreach terminal $below {dict incr score [lindex $terminal 1] 1; lappend nets [lindex $terminal 1]}
-    set nets [lsort -unique $nets]
-    foreach net $nets {dict set after $net {}}
-    foreach upper $above {
-        foreach lower $below {
-            lassign $upper x1 net1
-            lassign $lower x2 net2
-            if {$net1 ne $net2 && abs($x1 - $x2) < 0.7} {dict lappend after $net2 $net1}
+    set split {}
+    while 1 {
+        set keys {}
+        set score [dict create]
+        foreach side {above below} dir {down up} sign {-1 1} {
+            foreach terminal [set $side] {
+                set net [lindex $terminal 1]
+                set key [expr {$net in $split ? "$net $dir" : "$net {down up}"}]
+                lappend keys $key
+                dict incr score $key $sign
+            }
         }
-    }
-    set placed {}
-    while {[llength $placed] < [llength $nets]} {
-        set ready {}
-        foreach net $nets {
-            if {$net in $placed} continue
-            set free 1
-            foreach higher [dict get $after $net] {if {$higher ni $placed} {set free 0}}
-            if {$free} {lappend ready [list [dict get $score $net] $net]}
+        set keys [lsort -unique $keys]
+        set after [dict create]
+        foreach key $keys {dict set after $key {}}
+        foreach upper $above {
+            foreach lower $below {
+                lassign $upper x1 net1
+                lassign $lower x2 net2
+                set key1 [expr {$net1 in $split ? "$net1 down" : "$net1 {down up}"}]
+                set key2 [expr {$net2 in $split ? "$net2 up" : "$net2 {down up}"}]
+                if {$key1 ne $key2 && abs($x1 - $x2) < 0.7} {dict lappend after $key2 $key1}
+            }
         }
-        if {$ready eq {}} {error "no track order in a channel with [join $nets]"}
-        lappend placed [lindex [lsort -index 0 -integer $ready] 0 1]
+        set placed {}
+        while {[llength $placed] < [llength $keys]} {
+            set ready {}
+            foreach key $keys {
+                if {$key in $placed} continue
+                set free 1
+                foreach higher [dict get $after $key] {if {$higher ni $placed} {set free 0}}
+                if {$free} {lappend ready [list [dict get $score $key] $key]}
+            }
+            if {$ready eq {}} break
+            lappend placed [lindex [lsort -index 0 -integer $ready] 0 1]
+        }
+        if {[llength $placed] == [llength $keys]} {return [list $placed $after]}
+        set worst {}
+        set most -1
+        foreach key $keys {
+            set net [lindex $key 0]
+            if {$key in $placed || $net in $split} continue
+            set n [llength [dict get $after $key]]
+            if {$n > $most} {set most $n; set worst $net}
+        }
+        if {$worst eq {}} {error "no track order in a channel with [join $keys]"}
+        lappend split $worst
     }
-    return $placed
 }
 
-# vertical plan, y falling from the top of the first channel; edge($r) is where a row's wires leave the other side
-set y 0.0
-set tracks {}
+# track order of every channel
 for {set c 0} {$c <= $rowcount} {incr c} {
-    set above [expr {$c - 1}]
-    set below $c
-    set terminalsabove [expr {$above >= 0 ? $down($above) : {}}]
-    set terminalsbelow [expr {$below < $rowcount ? $up($below) : {}}]
-    set channeltop $y
-    set y [expr {$y - 1.2}]
-    foreach net [order $terminalsabove $terminalsbelow] {
-        lappend tracks [list $net $y $c]
-        set y [expr {$y - $pitch}]
-    }
-    set y [expr {min($y + $pitch - 1.2, $channeltop - 5.0)}]
-    if {$below < $rowcount} {
-        lassign [lindex $rows $below] type flip
-        set contact [expr {$type eq "pfet" ? 0.435 : 0.39}]
-        if {$flip} {
-            set y [expr {$y - 0.5}]
-            set edge($below) [expr {round($y * 200) / 200.0}]
-            set y [expr {$y - $rowheight($below) - $contact - 0.5}]
-        } else {
-            set y [expr {$y - 0.5 - $contact - $rowheight($below)}]
-            set edge($below) [expr {round($y * 200) / 200.0}]
-            set y [expr {$y - 0.5}]
-        }
-    }
-}
-set bottom [expr {$y + 0.4}]
-
-# devices, each centred on its own diffusion
-for {set r 0} {$r < $rowcount} {incr r} {
-    lassign [lindex $rows $r] type flip names
-    foreach name $names x $rowx($r) {
-        lassign [dict get $devices $name] dtype w l
-        place $name $dtype $w $l $x [expr {$flip ? $edge($r) - $w / 2.0 : $edge($r) + $w / 2.0}] $flip
-    }
+    set terminals($c,down) [expr {$c > 0 ? $down([expr {$c - 1}]) : {}}]
+    set terminals($c,up) [expr {$c < $rowcount ? $up($c) : {}}]
+    lassign [order $terminals($c,down) $terminals($c,up)] keys($c) after($c)
 }
 
-# trunks at the sides for ports and the divider's mid nodes, local risers for every other net of two channels
+# trunks at the sides for ports and the divider's mid nodes
 set columns 6
 set pitchx 13.0
 set pitchy 12.0
@@ -215,25 +229,27 @@ foreach net $trunknets {
         set right [expr {$right + 1.2}]
     }
 }
-set channels [dict create]
-foreach track $tracks {dict lappend channels [lindex $track 0] [lindex $track 1]}
+
+# a local riser on metal3 for every other net with more than one track, near the middle of its contacts
+set spans [dict create]
+for {set c 0} {$c <= $rowcount} {incr c} {
+    foreach key $keys($c) {dict lappend spans [lindex $key 0] $c}
+}
 set risers {}
 set riserx [dict create]
-dict for {net ys} $channels {
-    if {$net in $trunknets || [llength $ys] < 2} continue
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+dict for {net cs} $spans {
+    if {$net in $trunknets || [llength $cs] < 2} continue
+    set c1 [tcl::mathfunc::min {*}$cs]
+    set c2 [tcl::mathfunc::max {*}$cs]
     set xs {}
-    foreach track $tracks {
-        lassign $track tnet ty c
-        if {$tnet ne $net} continue
-        foreach terminal [concat [expr {$c > 0 ? $down([expr {$c - 1}]) : {}}] [expr {$c < $rowcount ? $up($c) : {}}]] {
+    foreach c [lsort -unique $cs] {
+        foreach terminal [concat $terminals($c,down) $terminals($c,up)] {
             if {[lindex $terminal 1] eq $net} {lappend xs [lindex $terminal 0]}
         }
     }
     set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     set candidates {}
-    for {set k -60} {$k <= 60} {incr k} {
+    for {set k -80} {$k <= 80} {incr k} {
         set x [expr {round(($centre + $k * 0.4) * 20) / 20.0}]
         if {abs($x) < $width} {lappend candidates [list [expr {abs($k)}] $x]}
     }
@@ -241,23 +257,92 @@ dict for {net ys} $channels {
         set x [lindex $candidate 1]
         set free 1
         foreach riser $risers {
-            lassign $riser rx ry1 ry2
-            if {abs($rx - $x) < 0.8 && $ry1 < $y2 + 0.4 && $ry2 > $y1 - 0.4} {set free 0; break}
+            lassign $riser rx rc1 rc2
+            if {abs($rx - $x) < 0.8 && $rc1 <= $c2 && $rc2 >= $c1} {set free 0; break}
         }
         if {$free} break
     }
-    lappend risers [list $x $y1 $y2]
+    lappend risers [list $x $c1 $c2]
     dict set riserx $net $x
-    rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+}
+
+# tracks packed into levels, left edge first, with every upper track above the lower ones it must clear
+proc span {key c} {
+    global terminals riserx trunkx side
+    lassign $key net dirs
+    set xs {}
+    foreach dir $dirs {
+        foreach terminal $terminals($c,$dir) {
+            if {[lindex $terminal 1] eq $net} {lappend xs [lindex $terminal 0]}
+        }
+    }
+    if {[dict exists $riserx $net]} {lappend xs [dict get $riserx $net]}
+    if {[dict exists $trunkx $net]} {lappend xs [dict get $trunkx $net]}
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+}
+set y 0.0
+set tracks {}
+for {set c 0} {$c <= $rowcount} {incr c} {
+    set below $c
+    set channeltop $y
+    set levels {}
+    set level [dict create]
+    foreach key $keys($c) {
+        set lowest 0
+        foreach higher [dict get $after($c) $key] {set lowest [expr {max($lowest, [dict get $level $higher] + 1)}]}
+        lassign [span $key $c] x1 x2
+        for {set n $lowest} 1 {incr n} {
+            if {$n >= [llength $levels]} {lappend levels {}}
+            set free 1
+            foreach used [lindex $levels $n] {
+                lassign $used u1 u2
+                if {$x1 < $u2 + 0.4 && $x2 > $u1 - 0.4} {set free 0; break}
+            }
+            if {$free} break
+        }
+        lset levels $n [concat [lindex $levels $n] [list [list $x1 $x2]]]
+        dict set level $key $n
+        lappend tracks [list {*}$key [expr {$channeltop - 1.2 - $n * $pitch}] $c]
+    }
+    set y [expr {min($channeltop - 1.2 - ([llength $levels] - 1) * $pitch - 1.2, $channeltop - 5.0)}]
+    if {$below < $rowcount} {
+        lassign [lindex $rows $below] type flip
+        set contact [expr {$type eq "pfet" ? 0.435 : 0.39}]
+        if {$flip} {
+            set y [expr {$y - 0.5}]
+            set edge($below) [expr {round($y * 200) / 200.0}]
+            set y [expr {$y - $rowheight($below) - $contact - 0.5}]
+        } else {
+            set y [expr {$y - 0.5 - $contact - $rowheight($below)}]
+            set edge($below) [expr {round($y * 200) / 200.0}]
+            set y [expr {$y - 0.5}]
+        }
+    }
+}
+set bottom [expr {$y + 0.4}]
+
+dict for {net x} $riserx {
+    set ys {}
+    foreach track $tracks {if {[lindex $track 0] eq $net} {lappend ys [lindex $track 2]}}
+    rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+}
+
+# devices, each centred on its own diffusion
+for {set r 0} {$r < $rowcount} {incr r} {
+    lassign [lindex $rows $r] type flip names
+    foreach name $names x $rowx($r) {
+        lassign [dict get $devices $name] dtype w l
+        place $name $dtype $w $l $x [expr {$flip ? $edge($r) - $w / 2.0 : $edge($r) + $w / 2.0}] $flip
+    }
 }
 
 # channel tracks on metal2, stubs on metal1 from each contact
 set trunky [dict create]
 foreach track $tracks {
-    lassign $track net ty c
+    lassign $track net dirs ty c
     set xs {}
     foreach dir {down up} row [list [expr {$c - 1}] $c] {
-        if {$row < 0 || $row >= $rowcount} continue
+        if {$row < 0 || $row >= $rowcount || $dir ni $dirs} continue
         lassign [lindex $rows $row] type flip
         set contact [expr {$type eq "pfet" ? 0.32 : 0.275}]
         foreach terminal [set ${dir}($row)] {
@@ -276,9 +361,9 @@ foreach track $tracks {
                 set from [expr {$edge($row) + $sign * ($w + $contact)}]
             }
             if {$dir eq "down"} {
-                rect metal1 [expr {$tx - 0.13}] [expr {$ty - 0.2}] [expr {$tx + 0.13}] $from
+                rect metal1 [expr {$tx - 0.1}] $ty [expr {$tx + 0.1}] $from
             } else {
-                rect metal1 [expr {$tx - 0.13}] $from [expr {$tx + 0.13}] [expr {$ty + 0.2}]
+                rect metal1 [expr {$tx - 0.1}] $from [expr {$tx + 0.1}] $ty
             }
             via1 $tx $ty
         }
@@ -291,7 +376,7 @@ foreach track $tracks {
             if {$anchor eq "trunkx"} {dict lappend trunky $net $ty}
         }
     }
-    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.2}]
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + 0.15}]
 }
 
 # taps under the source and drain side of every row, n-wells over the pfet rows
@@ -299,9 +384,16 @@ set ringx [expr {$width + 3.15}]
 for {set r 0} {$r < $rowcount} {incr r} {
     lassign [lindex $rows $r] type flip
     set ty [expr {$flip ? $edge($r) + 0.85 : $edge($r) - 0.85}]
+    foreach tx $tapped($r) {
+        set from [expr {$flip ? $edge($r) - 0.1 : $edge($r) + 0.1}]
+        rect metal1 [expr {$tx - 0.1}] [expr {min($from, $ty)}] [expr {$tx + 0.1}] [expr {max($from, $ty)}]
+        rect metal1 [expr {$tx - 0.145}] [expr {$ty - 0.145}] [expr {$tx + 0.145}] [expr {$ty + 0.145}]
+        rect locali [expr {$tx - 0.165}] [expr {$ty - 0.165}] [expr {$tx + 0.165}] [expr {$ty + 0.165}]
+        rect viali [expr {$tx - 0.085}] [expr {$ty - 0.085}] [expr {$tx + 0.085}] [expr {$ty + 0.085}]
+    }
     if {$type eq "pfet"} {
-        set x1 [expr {$tapx($r) - 0.3}]
-        set x2 [expr {$rowhalf($r) + 0.3}]
+        set x1 [expr {$rowleft($r) - 0.3}]
+        set x2 [expr {$tapx($r) + 0.3}]
         set layers {mvnsd mvnsc}
         set far [expr {$edge($r) + $rowheight($r) + 0.95}]
         rect nwell [expr {$x1 - 0.9}] [expr {min($ty, $far) - 0.9}] [expr {$x2 + 0.9}] [expr {max($ty, $far) + 0.9}]
