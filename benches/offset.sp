@@ -1,33 +1,53 @@
-off detector offset, response and supply current
+off detector offset, response and supply current, biased from the reference
 
+.include ../circuits/iref.spice
+
+* three bursts after the bias has settled: the response at the real slope, then two slow ramps for the offset
+* tsettle is the longest time that the reference may take to raise ok after power-up. The bursts are 2 ms apart so
+* that the bias recovers from each one's kick, as it does between flybacks.
+.param tsettle=5m
 .param vhi={1.6*vdd}
-.param tsw=3u
-.param slope=1.5e6 vstart={vhi} vstop={vdd-0.1}
-.param tfast={tsw+0.4u}
-.param tslow={tfast+(vhi-vstart)/1.5e6}
-.param tend={tslow+(vstart-vstop)/slope}
+.param slope1=1.5e6 slope2=0.1e6 slope3=0.025e6
+.param t1={tsettle} t2={t1+2m} t3={t2+2m} tstop={t3+11u}
+.csparam t1={t1} t2={t2} t3={t3} tstop={tstop}
 
-* supply with a small source resistance and the reservoir
-vsup sup 0 pwl(0 0 1u {vdd})
+* lx of one burst: jump to 1.6 vdd, hold, fall at the real slope to vstart, then at slope to vstop, back to vdd
+* lx returns to vdd before the reset closes again and without the freewheel's dip below vss, because the followers
+* would recharge the lx-side mid node in the dip and carry a residue into the next burst.
+.param hold=0.4u
+.param e1={t1+hold+(vhi-vdd+0.5)/slope1}
+.param f2={t2+hold+(vhi-vdd-0.1)/1.5e6} e2={f2+0.2/slope2}
+.param f3={t3+hold+(vhi-vdd-0.1)/1.5e6} e3={f3+0.2/slope3}
+
+* supply from power-up with its source resistance and the reservoir
+vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 10
 cres vdd 0 10n
 vmeas vdd vdd_block 0
 
-* bias made in the bench, in place of the reference cell, which this bench does not load yet
-vbias bias 0 {vdd}
-ibias bias vbn 1u
-xbias vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bias from the reference, ok loaded as the sequencer loads it
+xref vdd 0 vbp vbn ok iref
+xokp okb ok vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xokn okb ok 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* lx follows vdd, jumps to 1.6 vdd, falls fast to vstart and then at slope to vstop
-vlx lx_src 0 pwl(0 0 1u {vdd} {tsw} {vdd} {tsw+30n} {vhi} {tfast} {vhi} {tslow} {vstart} {tend} {vstop}
-+ {tend+30n} 0 {tend+0.5u} 0 {tend+0.55u} {vdd})
+* lx follows vdd until each burst
+vlx lx_src 0 pwl(0 0 10u {vdd}
++ {t1} {vdd} {t1+30n} {vhi} {t1+hold} {vhi} {e1} {vdd-0.5} {e1+0.3u} {vdd}
++ {t2} {vdd} {t2+30n} {vhi} {t2+hold} {vhi} {f2} {vdd+0.1} {e2} {vdd-0.1} {e2+0.3u} {vdd}
++ {t3} {vdd} {t3+30n} {vhi} {t3+hold} {vhi} {f3} {vdd+0.1} {e3} {vdd-0.1} {e3+0.3u} {vdd})
 rlx lx_src lx 100
 clx lx 0 1p
 
 * reset released 0.2 us before the switch closes, tail enabled 0.3 us after
-vrst rst_src 0 pwl(0 0 1u {vdd} {tsw-0.2u} {vdd} {tsw-0.19u} 0 {tend+0.6u} 0 {tend+0.61u} {vdd})
+vrst rst_src 0 pwl(0 0 10u {vdd}
++ {t1-0.2u} {vdd} {t1-0.19u} 0 {e1+0.6u} 0 {e1+0.61u} {vdd}
++ {t2-0.2u} {vdd} {t2-0.19u} 0 {e2+0.6u} 0 {e2+0.61u} {vdd}
++ {t3-0.2u} {vdd} {t3-0.19u} 0 {e3+0.6u} 0 {e3+0.61u} {vdd})
 rrst rst_src rst 1k
-ven en_src 0 pwl(0 0 {tsw+0.3u} 0 {tsw+0.31u} {vdd} {tend} {vdd} {tend+10n} 0)
+ven en_src 0 pwl(0 0
++ {t1+0.3u} 0 {t1+0.31u} {vdd} {e1} {vdd} {e1+10n} 0
++ {t2+0.3u} 0 {t2+0.31u} {vdd} {e2} {vdd} {e2+10n} 0
++ {t3+0.3u} 0 {t3+0.31u} {vdd} {e3} {vdd} {e3+10n} 0)
 ren en_src en 1k
 
 xdut lx vdd_block 0 rst en vbn off off_detector
@@ -36,48 +56,58 @@ cload off 0 10f
 * inductor voltage for the measurements
 einductor vl 0 lx vdd 1
 
+* step cap for the bursts only
+* Their edges are breakpoints every nanosecond through each burst, so the settling and the gaps run in large
+* steps and every burst in steps of 1 ns, as fine as the response needs.
+vstep1 step1 0 pulse(0 1 {t1-0.3u} 1n 1n 0 2n 1500)
+vstep2 step2 0 pulse(0 1 {t2-0.3u} 1n 1n 0 2n 2500)
+vstep3 step3 0 pulse(0 1 {t3-0.3u} 1n 1n 0 2n 5500)
+rstep1 step1 0 1meg
+rstep2 step2 0 1meg
+rstep3 step3 0 1meg
+
 .option reltol=1e-4 abstol=1e-15
 
 .control
 set num_threads=1
+save v(vl) v(off) v(ok) v(vbn) i(vmeas)
+tran 10u $&tstop
+
+* bias and idle current at the end of the settling
+meas tran ok_level find v(ok) at=$&t1
+meas tran vbn_level find v(vbn) at=$&t1
+let idle_from = t1 - 1m
+let idle_to = t1 - 0.3u
+meas tran idle_current avg i(vmeas) from=$&idle_from to=$&idle_to
+let ok_v = ok_level
+let vbn_mv = vbn_level*1e3
+let idle_pa = idle_current*1e12
+echo "ok_v = $&ok_v"
+echo "vbn_mv = $&vbn_mv"
+echo "idle_pa = $&idle_pa"
+
+* offset on two slow ramps through vdd, whose delay term is taken out by linear extrapolation to zero slope
+let burst_end = t2 + 5u
+meas tran t_fast when v(off)=1.5 rise=1 from=$&t2 to=$&burst_end
+meas tran v_fast find v(vl) at=t_fast
+let burst_end = t3 + 11u
+meas tran t_slow when v(off)=1.5 rise=1 from=$&t3 to=$&burst_end
+meas tran v_slow find v(vl) at=t_slow
+let offset_mv = (4*v_slow - v_fast)*1e3/3
+let offset_slow_mv = v_slow*1e3
+echo "offset_slow_mv = $&offset_slow_mv"
+echo "offset_mv = $&offset_mv"
 
 * response at the real slope, lx from 1.6 vdd straight through vdd
-tran 1n 6.2u
-meas tran t_cross when v(vl)=0 fall=1 td=3.2u
-meas tran t_off when v(off)=1.5 rise=1
-meas tran tail_current avg i(vmeas) from=3.35u to=4.65u
+let burst_end = t1 + 3u
+meas tran t_cross when v(vl)=0 fall=1 from=$&t1 to=$&burst_end
+meas tran t_off when v(off)=1.5 rise=1 from=$&t1 to=$&burst_end
+let tail_from = t1 + 0.35u
+let tail_to = t1 + 1.65u
+meas tran tail_current avg i(vmeas) from=$&tail_from to=$&tail_to
 let delay_ns = (t_off - t_cross)*1e9
 let tail_ua = tail_current*1e6
 echo "delay_ns = $&delay_ns"
 echo "tail_ua = $&tail_ua"
-
-* idle with rst high and en low, from 100 us after power-up
-* Nodes charged through subthreshold devices settle as 1/t, so an earlier window reads the settling and not the leakage.
-alterparam tsw=1
-reset
-tran 100n 200u
-meas tran idle_current avg i(vmeas) from=100u to=200u
-let idle_pa = idle_current*1e12
-echo "idle_pa = $&idle_pa"
-
-* offset on two slow ramps through vdd, whose delay term is taken out by linear extrapolation to zero slope
-alterparam tsw=3u
-alterparam vstart={vdd+0.1}
-alterparam slope=0.1e6
-reset
-tran 2n 7.5u
-meas tran t_fast when v(off)=1.5 rise=1
-meas tran v_fast find v(vl) at=t_fast
-let v_fast_mv = v_fast*1e3
-set fast_mv = "$&v_fast_mv"
-alterparam slope=0.025e6
-reset
-tran 4n 12.6u
-meas tran t_slow when v(off)=1.5 rise=1
-meas tran v_slow find v(vl) at=t_slow
-let offset_mv = (4*v_slow*1e3 - $fast_mv)/3
-let offset_slow_mv = v_slow*1e3
-echo "offset_slow_mv = $&offset_slow_mv"
-echo "offset_mv = $&offset_mv"
 .endc
 .end

@@ -79,7 +79,7 @@ set gap(pfet) 0.3
 set gap(nfet) 1.0
 set pitch 0.7
 set ports {lx vdd vss rst en vbn off}
-set trunknets [concat $ports inp inn]
+set trunknets [concat inp inn $ports]
 
 # row widths, each row centred on x = 0 or on its anchor pair, a tap contact at the left end
 set rowcount [llength $rows]
