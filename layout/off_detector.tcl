@@ -79,7 +79,7 @@ set gap(pfet) 0.3
 set gap(nfet) 1.0
 set pitch 0.7
 set ports {lx vdd vss rst en vbn off}
-set trunknets [concat inp inn $ports]
+set trunknets [concat inn inp $ports]
 
 # row widths, each row centred on x = 0 or on its anchor pair, a tap contact at the left end
 set rowcount [llength $rows]
@@ -152,7 +152,8 @@ for {set r 0} {$r < $rowcount} {incr r} {
 }
 
 # track order in a channel: where a wire from above and one from below share an x, the upper one's track lies higher
-# A net caught in a cycle of such pairs gets two tracks, one for each side, joined by its riser.
+# A net caught in a cycle of such pairs gets two tracks, one for each side, joined by its riser. The mid nodes go
+# next to their own row, side by side, so that rst and en, which switch at every burst, couple to neither.
 proc order {above below} {
     set split {}
     while 1 {
@@ -167,6 +168,9 @@ proc order {above below} {
             }
         }
         set keys [lsort -unique $keys]
+        foreach key $keys {
+            if {[lindex $key 0] in {inp inn}} {dict set score $key [expr {[dict get $score $key] < 0 ? -100 : 100}]}
+        }
         set after [dict create]
         foreach key $keys {dict set after $key {}}
         foreach upper $above {
@@ -212,11 +216,12 @@ for {set c 0} {$c <= $rowcount} {incr c} {
 }
 
 # trunks at the sides for ports and the divider's mid nodes
+# Both mid nodes run on the left, away from the trip and logic stages, so that their wiring loads match.
 set columns 6
 set pitchx 13.0
 set pitchy 12.0
 set arrayhalf [expr {($columns - 1) * $pitchx / 2.0 + 4.93}]
-set side [dict create inp left lx left vss left rst left vbn left en left off left inn right vdd right]
+set side [dict create inp left inn left lx left vss left rst left vbn left en left off left vdd right]
 set right [expr {max($width + 4.0, $arrayhalf + 2.0)}]
 set left [expr {-$right}]
 set trunkx [dict create]
