@@ -21,6 +21,7 @@ def main(layout=LAYOUT, picture=PICTURE, width=900):
     box = view.box()
     height = int(width * box.height() / box.width())
     view.save_image(picture, width, height)
+    print(f"{picture} drawn from {layout}")
 
 
 if __name__ == "__main__":
