@@ -68,7 +68,7 @@ proc place {name type w l x y {flip 0}} {
 # meet on short tracks. The nanoamp nodes (sim, pg1, arm, xb) must stay within a few femtofarads, so their stages
 # sit in the analog rows, and no inner net goes out to a trunk at the side.
 # The pair's units are placed A B B S1 A S2 A B, so the three units of each side share one centroid, and the
-# mirror and correlator pfets above are ordered symmetrically about the same x.
+# mirror pfets above sit either side of the same x. The logic rows line up their xc gates under xpq2.
 set rows {
     {pfet 0 {xpt xpb1 xps1 xp10 xp30 xpx xpcl xpq xpxb xpq2 xps2 xpb2 xps xpg1 xpg2} {xp10 xp30}}
     {nfet 1 {xcm1 xeq xcm2 xm1a xm2a xm2b xm1s xm1b xm2s xm1c xm2c xtl xten xnq xnq2a xnq2b xnq2c xntha xnga} {xm1s xm1b}}
@@ -81,7 +81,7 @@ set pitch 0.7
 set ports {lx vdd vss rst en vbn off}
 set trunknets [concat inn inp $ports]
 
-# row widths, each row centred on x = 0 or on its anchor pair, a tap contact at the left end
+# row widths, each row centred on x = 0 or on its anchors
 set rowcount [llength $rows]
 set width 0.0
 for {set r 0} {$r < $rowcount} {incr r} {
