@@ -2,19 +2,27 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := benches/crossings.toml
 
-.PHONY: test unit signoff system crossings clean
+.PHONY: test unit signoff system crossings layout clean
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration is run, and the target fails if any verdict does
-signoff:
+signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-system:
+system: layout
 	signoff sim signoff/harvester.toml system --corner tt
+
+# off_detector drawn from the kit's device generators, written to build/layout/off_detector.gds
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/off_detector.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/off_detector.tcl \
+	  > build/layout/magic.log 2>&1 < /dev/null || (tail -20 build/layout/magic.log; false)
+	test -s build/layout/off_detector.gds
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings:
