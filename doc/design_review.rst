@@ -53,7 +53,9 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - A missed off-event with a timeout at three quarter periods opens the switch on a reversed current.
      - serious
      - Timeout between 1.85 us and 3.29 us after closing.
-     - A flyback run with the off-event path cut by a planted fault. Not planted yet.
+     - The planted fault off_event_cut ties the flyback latch's off input to vss, and flyback_timeouts and
+       flyback_switch_timing must see the timeout end the flyback. ``sequencer`` prints timeout_us at every corner
+       and both supplies.
    * - R6
      - The substrate diode carries the whole freewheel, and lx then rings above vs into the switch's drain-well
        junction.
@@ -65,16 +67,16 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - Vs at a +4 % trip reaches 5.08 V, and without on-events Vs runs past the drain rating.
      - serious
      - Every vdd-driven NMOS whose drain reaches vs is cascoded at vdd. A passive ceiling stack holds Vs within 7 V.
-     - ``pump`` prints ceiling_leak_pa and ceiling_vs_v. The startup run with the on-event path cut by a planted
-       fault is not planted yet.
+     - ``ceiling`` prints ceiling_leak_pa and ceiling_vs_v at every corner. The planted fault on_event_held_low
+       holds the on_detector's output low, and the recovery comparator must force the flybacks.
    * - R8
      - Releasing the detector reset, closing the switch and enabling the tail together makes the detector fire
        within 75 ns.
      - serious
      - Ordered steps, each after the one before has taken effect, and break-before-make between every pair of
        switches.
-     - ``flyback`` at 2.5 V and 3.0 V. The RTL ordering cases and the skewed-reset fault wait for the RTL and the
-       fault.
+     - ``flyback`` at 2.5 V and 3.0 V, and logic_slack. The planted fault late_detector_reset releases the
+       off_detector reset with the tail enable. The RTL ordering cases wait for the RTL.
    * - R9
      - At the slow corner and 2.5 V a switch sized at Vs = 4.0 V is 940 ohm at the current peak, and efficiency
        falls to 87.9 %.
@@ -118,7 +120,8 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - serious
      - clr is separate from the plate grounding. It stays high from the flyback until 0.45 us after the switch has
        opened, when both dividers are reconnected, and falls before the detector re-arms.
-     - ``ratio`` applies one reset before its ramp. A mismatch run of the whole flyback is not built yet.
+     - ``ratio`` clears in the sequencer's order before its ramp. flyback_mismatch rows run the whole flyback with
+       10 samples at slow and 2.5 V and print switch_timing_pct, timeouts and rearmed.
    * - S2
      - The comparator latch is not cleared at power-up, so a false first flyback passes the start-up row.
      - serious
