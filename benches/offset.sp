@@ -3,9 +3,10 @@ off detector offset, response and supply current, biased from the reference
 .include ../circuits/iref.spice
 
 * three bursts after the bias has settled: the response at the real slope, then two slow ramps for the offset
-* tsettle is the longest time that the reference may take to raise ok after power-up. The bursts are 2 ms apart so
-* that the bias recovers from each one's kick, as it does between flybacks.
-.param tsettle=5m
+* The reference raises ok within 20 us but its vbn overshoots from the start-up kick and settles within 5 % only
+* after about 27 ms, so the bursts start at 30 ms. The bursts are 2 ms apart so that the bias recovers from each
+* one's kick, as it does between flybacks.
+.param tsettle=30m
 .param vhi={1.6*vdd}
 .param slope1=1.5e6 slope2=0.1e6 slope3=0.025e6
 .param t1={tsettle} t2={t1+2m} t3={t2+2m} tstop={t3+11u}
@@ -57,8 +58,8 @@ cload off 0 10f
 einductor vl 0 lx vdd 1
 
 * step cap for the bursts only
-* Their edges are breakpoints every nanosecond through each burst, so the settling and the gaps run in large
-* steps and every burst in steps of 1 ns, as fine as the response needs.
+* Their edges are breakpoints every nanosecond through each burst, so the settling and the gaps run in steps of up
+* to 50 us and every burst in steps of 1 ns, as fine as the response needs.
 vstep1 step1 0 pulse(0 1 {t1-0.3u} 1n 1n 0 2n 1500)
 vstep2 step2 0 pulse(0 1 {t2-0.3u} 1n 1n 0 2n 2500)
 vstep3 step3 0 pulse(0 1 {t3-0.3u} 1n 1n 0 2n 5500)
@@ -71,7 +72,7 @@ rstep3 step3 0 1meg
 .control
 set num_threads=1
 save v(vl) v(off) v(ok) v(vbn) i(vmeas)
-tran 10u $&tstop
+tran 10u $&tstop 0 50u
 
 * bias and idle current at the end of the settling
 meas tran ok_level find v(ok) at=$&t1
