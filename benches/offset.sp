@@ -19,6 +19,7 @@ off detector offset, response and supply current, biased from the reference
 .param e1={t1+hold+(vhi-vdd+0.5)/slope1}
 .param f2={t2+hold+(vhi-vdd-0.1)/1.5e6} e2={f2+0.2/slope2}
 .param f3={t3+hold+(vhi-vdd-0.1)/1.5e6} e3={f3+0.2/slope3}
+.csparam e1={e1} slope1={slope1}
 
 * supply from power-up with its source resistance and the reservoir
 vsup sup 0 pwl(0 0 10u {vdd})
@@ -88,25 +89,24 @@ echo "vbn_mv = $&vbn_mv"
 echo "idle_pa = $&idle_pa"
 
 * offset on two slow ramps through vdd, whose delay term is taken out by linear extrapolation to zero slope
+* Measures print and keep seven digits, 10 ns at 30 ms, so the edges are read as inductor voltages and never as
+* times.
 let burst_end = t2 + 5u
-meas tran t_fast when v(off)=1.5 rise=1 from=$&t2 to=$&burst_end
-meas tran v_fast find v(vl) at=t_fast
+meas tran v_fast find v(vl) when v(off)=1.5 rise=1 from=$&t2 to=$&burst_end
 let burst_end = t3 + 11u
-meas tran t_slow when v(off)=1.5 rise=1 from=$&t3 to=$&burst_end
-meas tran v_slow find v(vl) at=t_slow
+meas tran v_slow find v(vl) when v(off)=1.5 rise=1 from=$&t3 to=$&burst_end
 let offset_mv = (4*v_slow - v_fast)*1e3/3
 let offset_slow_mv = v_slow*1e3
 echo "offset_slow_mv = $&offset_slow_mv"
 echo "offset_mv = $&offset_mv"
 
 * response at the real slope, lx from 1.6 vdd straight through vdd
-let burst_end = t1 + 3u
-meas tran t_cross when v(vl)=0 fall=1 from=$&t1 to=$&burst_end
-meas tran t_off when v(off)=1.5 rise=1 from=$&t1 to=$&burst_end
+* The inductor voltage at the edge gives the delay, so off must rise within the linear ramp.
+meas tran v_off find v(vl) when v(off)=1.5 rise=1 from=$&t1 to=$&e1
 let tail_from = t1 + 0.35u
 let tail_to = t1 + 1.65u
 meas tran tail_current avg i(vmeas) from=$&tail_from to=$&tail_to
-let delay_ns = (t_off - t_cross)*1e9
+let delay_ns = -v_off*1e9/slope1
 let tail_ua = tail_current*1e6
 echo "delay_ns = $&delay_ns"
 echo "tail_ua = $&tail_ua"
