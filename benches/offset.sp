@@ -59,8 +59,9 @@ cload off 0 10f
 einductor vl 0 lx vdd 1
 
 * step cap for the bursts only
-* Their edges are breakpoints every nanosecond through each burst, so the settling and the gaps run in steps of up
-* to 50 us and every burst in steps of 1 ns, as fine as the response needs.
+* Their edges add breakpoints through each burst, while the settling and the gaps run in steps of up to 50 us.
+* They do not hold every step to 1 ns: steps of over 100 ns occur in the 1.5 V/us ramp, so the edges read here
+* carry a step error of that order.
 vstep1 step1 0 pulse(0 1 {t1-0.3u} 1n 1n 0 2n 1500)
 vstep2 step2 0 pulse(0 1 {t2-0.3u} 1n 1n 0 2n 2500)
 vstep3 step3 0 pulse(0 1 {t3-0.3u} 1n 1n 0 2n 5500)
