@@ -3,9 +3,10 @@ off detector offset, response and supply current, biased from the reference
 .include ../circuits/iref.spice
 
 * three bursts after the bias has settled: the response at the real slope, then two slow ramps for the offset
-* tsettle is the longest time that the reference may take to raise ok after power-up. The bursts are 2 ms apart so
-* that the bias recovers from each one's kick, as it does between flybacks.
-.param tsettle=5m
+* The reference raises ok within 20 us but its vbn overshoots from the start-up kick and settles within 5 % only
+* after about 27 ms, so the bursts start at 30 ms. The bursts are 2 ms apart so that the bias recovers from each
+* one's kick, as it does between flybacks.
+.param tsettle=30m
 .param vhi={1.6*vdd}
 .param slope1=1.5e6 slope2=0.1e6 slope3=0.025e6
 .param t1={tsettle} t2={t1+2m} t3={t2+2m} tstop={t3+11u}
@@ -18,6 +19,7 @@ off detector offset, response and supply current, biased from the reference
 .param e1={t1+hold+(vhi-vdd+0.5)/slope1}
 .param f2={t2+hold+(vhi-vdd-0.1)/1.5e6} e2={f2+0.2/slope2}
 .param f3={t3+hold+(vhi-vdd-0.1)/1.5e6} e3={f3+0.2/slope3}
+.csparam e1={e1} slope1={slope1}
 
 * supply from power-up with its source resistance and the reservoir
 vsup sup 0 pwl(0 0 10u {vdd})
@@ -57,8 +59,9 @@ cload off 0 10f
 einductor vl 0 lx vdd 1
 
 * step cap for the bursts only
-* Their edges are breakpoints every nanosecond through each burst, so the settling and the gaps run in large
-* steps and every burst in steps of 1 ns, as fine as the response needs.
+* Their edges add breakpoints through each burst, while the settling and the gaps run in steps of up to 50 us.
+* They do not hold every step to 1 ns: steps of over 100 ns occur in the 1.5 V/us ramp, so the edges read here
+* carry a step error of that order.
 vstep1 step1 0 pulse(0 1 {t1-0.3u} 1n 1n 0 2n 1500)
 vstep2 step2 0 pulse(0 1 {t2-0.3u} 1n 1n 0 2n 2500)
 vstep3 step3 0 pulse(0 1 {t3-0.3u} 1n 1n 0 2n 5500)
@@ -71,7 +74,7 @@ rstep3 step3 0 1meg
 .control
 set num_threads=1
 save v(vl) v(off) v(ok) v(vbn) i(vmeas)
-tran 10u $&tstop
+tran 10u $&tstop 0 50u
 
 * bias and idle current at the end of the settling
 meas tran ok_level find v(ok) at=$&t1
@@ -87,25 +90,24 @@ echo "vbn_mv = $&vbn_mv"
 echo "idle_pa = $&idle_pa"
 
 * offset on two slow ramps through vdd, whose delay term is taken out by linear extrapolation to zero slope
+* Measures print and keep seven digits, 10 ns at 30 ms, so the edges are read as inductor voltages and never as
+* times.
 let burst_end = t2 + 5u
-meas tran t_fast when v(off)=1.5 rise=1 from=$&t2 to=$&burst_end
-meas tran v_fast find v(vl) at=t_fast
+meas tran v_fast find v(vl) when v(off)=1.5 rise=1 from=$&t2 to=$&burst_end
 let burst_end = t3 + 11u
-meas tran t_slow when v(off)=1.5 rise=1 from=$&t3 to=$&burst_end
-meas tran v_slow find v(vl) at=t_slow
+meas tran v_slow find v(vl) when v(off)=1.5 rise=1 from=$&t3 to=$&burst_end
 let offset_mv = (4*v_slow - v_fast)*1e3/3
 let offset_slow_mv = v_slow*1e3
 echo "offset_slow_mv = $&offset_slow_mv"
 echo "offset_mv = $&offset_mv"
 
 * response at the real slope, lx from 1.6 vdd straight through vdd
-let burst_end = t1 + 3u
-meas tran t_cross when v(vl)=0 fall=1 from=$&t1 to=$&burst_end
-meas tran t_off when v(off)=1.5 rise=1 from=$&t1 to=$&burst_end
+* The inductor voltage at the edge gives the delay, so off must rise within the linear ramp.
+meas tran v_off find v(vl) when v(off)=1.5 rise=1 from=$&t1 to=$&e1
 let tail_from = t1 + 0.35u
 let tail_to = t1 + 1.65u
 meas tran tail_current avg i(vmeas) from=$&tail_from to=$&tail_to
-let delay_ns = (t_off - t_cross)*1e9
+let delay_ns = -v_off*1e9/slope1
 let tail_ua = tail_current*1e6
 echo "delay_ns = $&delay_ns"
 echo "tail_ua = $&tail_ua"
