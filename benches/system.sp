@@ -16,25 +16,11 @@ xt cv1 cv2 0 transducer
 .ic v(cres)={vdd} v(lx)={vdd} v(vs)={vdd} v(cv1)={vdd} v(cv2)={vdd}
 
 .control
-save v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) i(vam_vdd)
-* stop at the phase zero after the fifth closing, or at 200 ms
-stop when v(xdut.sw_fb) > 1.2
-tran 5u 200m uic
-let closings = 1
-while closings < 5
-  delete all
-  stop when v(xdut.sw_fb) < 1.2
-  resume
-  delete all
-  stop when v(xdut.sw_fb) > 1.2
-  resume
-  let closings = closings + 1
-end
-delete all
-let now = time[length(time)-1]
-let last_reading = (floor(now/2m)+1)*2m + 0.2m
-stop when time > $&last_reading
-resume
-wrdata system.txt v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) i(vam_vdd)
+* a plain run to a fixed end, which covers the phase zero after the fifth flyback at the slowest corner
+save v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) i(vam_vdd) v(xdut.xseq.tmo) v(xdut.off) v(xdut.ls_on)
+save v(xdut.rst) v(xdut.xoff.inp) v(xdut.xoff.inn)
+tran 5u 110m uic
+wrdata system.txt v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) i(vam_vdd) v(xdut.xseq.tmo) v(xdut.off)
++ v(xdut.ls_on) v(xdut.rst) v(xdut.xoff.inp) v(xdut.xoff.inn)
 .endc
 .end

@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+import slack
+
 C_RES = 10e-9
 C_S = 110e-12
 L_FLY = 10e-3
@@ -13,6 +15,9 @@ QUARTER_PERIOD = math.pi / 2 * math.sqrt(L_FLY * C_S)
 VIBRATION_PERIOD = 2e-3
 TRIP_RATIO = (1.536, 1.664)
 DIODE_ON = -0.3
+DAMPING_SETTLE = 20e-6
+COMMAND_LEAD = 20e-9
+POWER_UP = 0.1e-6
 
 
 class WaveformError(Exception):
@@ -66,9 +71,13 @@ def next_phase_zero(instant):
 
 
 def flybacks(time, wave):
-    """Closing and opening times of each flyback, from the switch state fed back in the vdd domain."""
+    """Closing and opening times of each flyback, from the switch state fed back in the vdd domain.
+
+    The first POWER_UP of a run is left out, where every node settles from its starting value.
+    """
     state = wave["sw_fb"] - wave["vres"] / 2
     closes = crossings(time, state, 0.0, True)
+    closes = closes[closes > time[0] + POWER_UP]
     opens = crossings(time, state, 0.0, False)
     pairs = []
     for close in closes:
@@ -100,6 +109,105 @@ def closures_per_trip(pairs, span=20e-6):
     return worst
 
 
+def edges(time, wave, name, rising):
+    """Crossings of a logic level through half of Vres."""
+    return crossings(time, wave[name] - wave["vres"] / 2, 0.0, rising)
+
+
+def first_after(instants, start, stop=math.inf):
+    inside = instants[(instants >= start) & (instants <= stop)]
+    return float(inside[0]) if len(inside) else None
+
+
+def timeouts(time, wave, pairs):
+    """Flybacks that the timeout ended: tmo rose before the opening, with no off-event before it.
+
+    off holds only until the switch is seen open, which a large step can pass over, so a flyback with neither
+    edge sampled counts as ended by off.
+    """
+    tmo_rises = edges(time, wave, "tmo", True)
+    off_rises = edges(time, wave, "off", True)
+    count = 0
+    for close, open_ in pairs:
+        tmo = first_after(tmo_rises, close, open_)
+        off = first_after(off_rises, close, open_)
+        if tmo is not None and (off is None or tmo < off):
+            count += 1
+    return count
+
+
+def lowside_currents(time, wave, pairs):
+    """Inductor current at each low-side turn-off after an opening, in uA."""
+    falls = edges(time, wave, "ls_on", False)
+    rises = edges(time, wave, "ls_on", True)
+    currents = []
+    for _, open_ in pairs:
+        start = first_after(rises, open_ - 0.1e-6, open_ + 2e-6)
+        stop = first_after(falls, open_, open_ + 3e-6) if start is not None else None
+        if stop is None:
+            raise WaveformError(f"no low-side window after the opening at {open_:.4e} s")
+        currents.append(at(time, wave["il"], stop) * 1e6)
+    return currents
+
+
+def lowside_windows(time, wave, pairs):
+    """Width of the low-side window after each opening, in us."""
+    falls = edges(time, wave, "ls_on", False)
+    rises = edges(time, wave, "ls_on", True)
+    widths = []
+    for _, open_ in pairs:
+        start = first_after(rises, open_ - 0.1e-6, open_ + 2e-6)
+        stop = first_after(falls, start, open_ + 3e-6) if start is not None else None
+        if stop is None:
+            raise WaveformError(f"no low-side window after the opening at {open_:.4e} s")
+        widths.append((stop - start) * 1e6)
+    return widths
+
+
+def lx_over_vs(time, wave, pairs, span=DAMPING_SETTLE):
+    """Highest V(lx) - V(vs) from each opening to span later or the next closing, in V."""
+    figures = []
+    for k, (_, open_) in enumerate(pairs):
+        stop = open_ + span
+        if k + 1 < len(pairs):
+            stop = min(stop, pairs[k + 1][0])
+        after = (time > open_) & (time < stop)
+        if not np.any(after):
+            raise WaveformError(f"no samples after the opening at {open_:.4e} s")
+        figures.append(float(np.max(wave["lx"][after] - wave["vs"][after])))
+    return figures
+
+
+def mid_differences(time, wave, pairs):
+    """off_detector mid-node difference (inp - inn) just before its reset falls at each closing, in mV."""
+    falls = edges(time, wave, "rst", False)
+    figures = []
+    for close, _ in pairs:
+        before = falls[(falls <= close) & (falls > close - 5e-6)]
+        if not len(before):
+            raise WaveformError(f"the off_detector reset does not fall before the closing at {close:.4e} s")
+        instant = float(before[-1]) - 2e-9
+        figures.append((at(time, wave["inp"], instant) - at(time, wave["inn"], instant)) * 1e3)
+    return figures
+
+
+def outside_flybacks(time, wave, pairs, start, stop):
+    """Mean current drawn from Cres through the inductor outside the flybacks, over start to stop.
+
+    Each flyback is left out from its closing to DAMPING_SETTLE after the off_detector reset rises again (the
+    damping switch closed). il is positive into Cres, so the current drawn is -il.
+    """
+    rises = edges(time, wave, "rst", True)
+    keep = (time >= start) & (time <= stop)
+    for close, open_ in pairs:
+        closed = first_after(rises, open_)
+        if closed is None:
+            raise WaveformError(f"the damping switch never closes after the opening at {open_:.4e} s")
+        keep &= ~((time >= close) & (time <= closed + DAMPING_SETTLE))
+    drawn = np.where(keep, -wave["il"], 0.0)
+    return integral(time, drawn, start, stop) / (stop - start)
+
+
 def cres_energy(time, wave, instant):
     """Energy of Cres at instant, corrected for the charge held on Cs valued at Vres."""
     vres = at(time, wave["vres"], instant)
@@ -116,13 +224,22 @@ def system_figures(time, wave):
     energy1, charge1, vres1 = cres_energy(time, wave, first)
     energy5, charge5, vres5 = cres_energy(time, wave, fifth)
     gain = energy5 - energy1 + 0.5 * (vres1 + vres5) * (charge5 - charge1)
-    quiescent = integral(time, wave["ivdd"], first, fifth) / (fifth - first)
+    supply = integral(time, wave["ivdd"], first, fifth) / (fifth - first)
+    inductor = outside_flybacks(time, wave, pairs, first, fifth)
     return {
         "net_gain_pj": [gain * 1e12],
         "switch_timing_pct": switch_timing(time, wave, pairs[:5]),
-        "quiescent_na": [quiescent * 1e9],
+        "quiescent_na": [(supply + inductor) * 1e9],
+        "quiescent_vdd_na": [supply * 1e9],
+        "quiescent_lx_na": [inductor * 1e9],
         "closures_per_trip": [closures_per_trip(pairs[:5])],
         "flyback_period_ms": [(pairs[4][0] - pairs[0][0]) / 4 * 1e3],
+        "closings_ms": [close * 1e3 for close, _ in pairs[:5]],
+        "timeouts": [timeouts(time, wave, pairs[:5])],
+        "il_lowside_off_ua": [min(lowside_currents(time, wave, pairs[:5]))],
+        "lx_over_vs_v": lx_over_vs(time, wave, pairs[:5]),
+        "vs_max_v": [float(np.max(wave["vs"]))],
+        "mid_difference_mv": mid_differences(time, wave, pairs[:5]),
     }
 
 
@@ -160,21 +277,120 @@ def flyback_figures(time, wave):
     through_switch = integral(time, wave["il"], close, open_)
     left_vs = C_S * (at(time, wave["vs"], start) - at(time, wave["vs"], stop))
     after = (time > open_) & (time < stop)
+    margins = sequencer_margins(time, wave, close, open_)
     return {
         "efficiency_pct": [100 * gained / lost],
         "trip_ratio": [at(time, wave["vs"], close) / at(time, wave["vres"], close)],
+        "trip_us": [close * 1e6],
         "vs_other_pc": [(left_vs - through_switch) * 1e12],
-        "lx_over_vs_v": [float(np.max(wave["lx"][after] - wave["vs"][after]))],
+        "lx_over_vs_v": lx_over_vs(time, wave, pairs, stop - open_),
         "lx_min_v": [float(np.min(wave["lx"][after]))],
         "diode_pc": [integral(time, wave["il"] * (wave["lx"] < DIODE_ON), open_, stop) * 1e12],
         "switch_timing_pct": switch_timing(time, wave, pairs),
+        "timeouts": [timeouts(time, wave, pairs)],
+        "il_lowside_off_ua": lowside_currents(time, wave, pairs),
+        "lowside_window_us": lowside_windows(time, wave, pairs),
+        "sequencer_slack_ns": [slack.least_margin(margins)[1] * 1e9],
+        **{f"slack_{name}_ns": [margin * 1e9] for name, margin in margins.items()},
     }
 
 
+# ordered pairs of the flyback: (name, device that must stop, device that must start, command edge of the first)
+# A command edge is (signal, rising). The low side was last commanded off in the window before the run, so its
+# pair with the switch is timed from the damping command that starts this flyback, from which it is already off.
+PAIRS = [
+    ("damping_switch", "i_dmp", "i_sw", ("damp", False)),
+    ("switch_damping", "i_sw", "i_dmp", ("sw_in", False)),
+    ("switch_lowside", "i_sw", "i_low", ("sw_in", False)),
+    ("lowside_switch", "i_low", "i_sw", ("damp", False)),
+    ("damping_lowside", "i_dmp", "i_low", ("damp", False)),
+    ("lowside_damping", "i_low", "i_dmp", ("ls_on", False)),
+    ("series_reset_vs", "i_ser_s", "i_rst_s", ("sw_in", True)),
+    ("reset_series_vs", "i_rst_s", "i_ser_s", ("rst_on", False)),
+    ("series_reset_vdd", "i_ser_r", "i_rst_r", ("conn_b", True)),
+    ("reset_series_vdd", "i_rst_r", "i_ser_r", ("rst_on", False)),
+]
+
+
+def sequencer_margins(time, wave, close, open_):
+    """Break-before-make margin of each ordered pair of one flyback, in s.
+
+    Each device's on current is the largest magnitude of its own drain current from 5 us before the closing to
+    5 us after the opening: the inductor current for the switch and the low-side nfet, the ringing current that
+    the damping switch takes up as it closes, and the charging current of a divider top plate for the on_detector
+    series and reset devices. Commands are taken in the same span, the first edge after the flyback latch rose,
+    less COMMAND_LEAD for the gates that it drives directly and whose edges cross half of Vres first.
+    """
+    span = (time >= close - 5e-6) & (time <= open_ + 5e-6)
+    start = first_after(edges(time, wave, "fly", True), close - 5e-6, close)
+    if start is None:
+        raise WaveformError("the flyback latch does not rise before the closing")
+    margins = {}
+    for name, first, second, (signal, rising) in PAIRS:
+        command = first_after(edges(time, wave, signal, rising), start - COMMAND_LEAD, open_ + 5e-6)
+        if command is None:
+            raise WaveformError(f"{name}: no command edge on {signal}")
+        first_on = float(np.max(np.abs(wave[first][span])))
+        second_on = float(np.max(np.abs(wave[second][span])))
+        try:
+            margins[name] = slack.pair_margin(time, command, wave[first], wave[second], first_on, second_on)[0]
+        except slack.SlackError as error:
+            raise WaveformError(f"{name}: {error}") from None
+    return margins
+
+
+def sequencer_figures(time, wave):
+    """Delays of a flyback ended by the timeout, and the low-side window of one ended near the current peak."""
+    pairs = flybacks(time, wave)
+    if len(pairs) != 2:
+        raise WaveformError(f"{len(pairs)} flybacks, two expected")
+    close, open_ = pairs[0]
+    tmo = first_after(edges(time, wave, "tmo", True), close, open_)
+    en = first_after(edges(time, wave, "en", True), close, open_)
+    reset = first_after(edges(time, wave, "rst_on", True), close - 0.1e-6, open_)
+    reset_end = first_after(edges(time, wave, "rst_on", False), close, open_) if reset is not None else None
+    for name, instant in (("tmo", tmo), ("en", en), ("rst_on", reset), ("rst_on falling", reset_end)):
+        if instant is None:
+            raise WaveformError(f"no {name} edge inside the flyback")
+    return {
+        "timeout_us": [(tmo - close) * 1e6],
+        "blanking_us": [(en - close) * 1e6],
+        "reset_pulse_us": [(reset_end - reset) * 1e6],
+        "lowside_window_us": lowside_windows(time, wave, pairs[1:]),
+        "il_lowside_off_ua": lowside_currents(time, wave, pairs[1:]),
+    }
+
+
+CONSUMERS = ["iref", "on", "rec", "off", "seq", "switch"]
+
+
+def quiescent_figures(time, wave):
+    """Mean current of each block's vdd pin and of the inductor outside the flybacks, over one flyback period.
+
+    The period runs from 1 ms before the first closing to 1 ms before the second, so it holds one flyback.
+    """
+    pairs = flybacks(time, wave)
+    if len(pairs) < 2:
+        raise WaveformError(f"{len(pairs)} flybacks, two needed")
+    start, stop = pairs[0][0] - 1e-3, pairs[1][0] - 1e-3
+    if start < time[0]:
+        raise WaveformError("the first flyback comes less than 1 ms after the start")
+    figures = {f"q_{name}_pa": [integral(time, wave[f"i_{name}"], start, stop) / (stop - start) * 1e12]
+               for name in CONSUMERS}
+    figures["q_lx_pa"] = [outside_flybacks(time, wave, pairs[:1], start, stop) * 1e12]
+    figures["q_total_pa"] = [sum(values[0] for values in figures.values())]
+    return figures
+
+
+FLYBACK = ["vs", "vres", "lx", "il", "sw_fb", "ok", "sw_in", "damp", "ls_on", "rst_on", "conn_b", "fly", "tmo", "off",
+           "i_sw", "i_dmp", "i_low", "i_ser_s", "i_rst_s", "i_ser_r", "i_rst_r"]
+
 BENCHES = {
-    "system": (system_figures, ["vs", "vres", "lx", "il", "sw_fb", "ivdd"]),
+    "system": (system_figures, ["vs", "vres", "lx", "il", "sw_fb", "ivdd", "tmo", "off", "ls_on", "rst", "inp", "inn"]),
     "startup": (startup_figures, ["vs", "vres", "sw_fb", "ok"]),
-    "flyback": (flyback_figures, ["vs", "vres", "lx", "il", "sw_fb"]),
+    "flyback": (flyback_figures, FLYBACK),
+    "sequencer": (sequencer_figures, ["vres", "lx", "il", "sw_fb", "tmo", "ls_on", "en", "rst_on"]),
+    "quiescent": (quiescent_figures, ["vres", "sw_fb", "rst", "il"] + [f"i_{name}" for name in CONSUMERS]),
 }
 
 

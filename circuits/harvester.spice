@@ -3,15 +3,18 @@
 .subckt harvester vdd vres vs lx cv1 cv2 vss
 
 xpump vres vs cv1 cv2 vss pump
-xswitch vs lx vres vdd vss sw_in sw_in_b damp damp_b ls_on sw_b sw_fb dmp_fb flyback_switch
+xswitch vs lx vres vdd vss sw_in sw_in_b damp damp_b ls_on sw_b sw_fb dmp_fb lx_fb flyback_switch
 xoff lx vdd vss rst en vbn off off_detector
 xon vs vdd vss sw_b conn_b rst_on clr vbp on on_detector
+xrec vs vdd vss sw_b conn_b rst_on clr vbp high recovery
 xiref vdd vss vbp vbn ok iref
-xseq vdd vss on off ok sw_fb dmp_fb vbn sw_in sw_in_b damp damp_b ls_on rst en rst_on clr conn_b sequencer
+xseq vdd vss on off ok high sw_fb dmp_fb lx_fb sw_in sw_in_b damp damp_b ls_on rst en rst_on clr conn_b sequencer
 
 * estimated wire loads
 * about 0.1 ff/um of metal 1 to 2 and the route lengths of a 300 um by 300 um floorplan
 cw_on on vss 10f
+cw_high high vss 10f
+cw_lx_fb lx_fb vss 10f
 cw_off off vss 10f
 cw_ok ok vss 15f
 cw_vbp vbp vss 20f

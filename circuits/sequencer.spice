@@ -1,4 +1,4 @@
-* flyback sequencer, static 5 v cmos and current-starved delays
+* flyback sequencer, static 5 v cmos and self-timed delays
 
 * gates
 * nfet l = 1 everywhere: at l = 0.5 an off nfet leaks 3.7 pa at 3 v, at l = 1 about 0.2 pa
@@ -39,17 +39,45 @@ xnb y b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 xnc y c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
-* rising-edge delay, fast reset
-* the ramp node drives a long-channel inverter so its crowbar current stays near 1 ua for the ramp
-.subckt seq_delay a y vdd vss vbn wsrc=1 lsrc=1 wcap=5 lcap=5
-xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsrc tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w={wsrc} l={lsrc} ad={wsrc*0.29} as={wsrc*0.29} pd={2*(wsrc+0.29)} ps={2*(wsrc+0.29)}
+* delay ramp detector
+* the nfet-heavy detector trips near its threshold, so the swing grows with vdd and offsets most of the sink's
+* rise with vdd. Once the output rises, the feedback nfet empties the ramp, which ends the crowbar current.
+.subckt seq_detect ramp y vdd vss wcap=5 lcap=5
 xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap}
-xtp yb ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtn yb ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtp yb ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtn yb ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xo1 yb yc vdd vss seq_inv
 xo2 yc y vdd vss seq_inv
+xfb ramp y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfy yb yc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hysteresis, so the slow pull-up crosses once
+.ends
+
+* rising-edge delays, fast reset
+* the ramp sink is a stack of long nfets with their gates at vdd, in strong inversion, so no delay rests on a
+* subthreshold bias
+.subckt seq_delay a y vdd vss wcap=5 lcap=5
+xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsw ramp a s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs1 s1 vdd s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2 s2 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
+.ends
+
+* a five times weaker sink for the microsecond delays, so their capacitors stay small
+.subckt seq_timer a y vdd vss wcap=5 lcap=5
+xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsw ramp a s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs1 s1 vdd s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2 s2 vdd s3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs3 s3 vdd s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs4 s4 vdd s5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs5 s5 vdd s6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs6 s6 vdd s7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs7 s7 vdd s8 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs8 s8 vdd s9 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs9 s9 vdd s10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs10 s10 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
 .ends
 
 * sr latch, reset dominant
@@ -61,41 +89,62 @@ xn1 r qb q vdd vss seq_nor2
 xn2 srb q qb vdd vss seq_nor2
 .ends
 
-.subckt sequencer vdd vss on off ok sw_fb dmp_fb vbn sw_in sw_in_b damp damp_b ls_on rst en rst_on clr conn_b
+.subckt sequencer vdd vss on off ok high sw_fb dmp_fb lx_fb sw_in sw_in_b damp damp_b ls_on rst en rst_on clr conn_b
 
 * power-up hold
 xok ok okb vdd vss seq_inv
 
 * flyback latch
-* set by an armed on-event, reset by off, timeout or loss of ok
-xgo on arm ok gob vdd vss seq_nand3
-xgoi gob go vdd vss seq_inv
+* set by an armed on-event or by the coarse trip, reset by off, timeout or loss of ok. Each input holds until
+* the latch has answered: on and high until rst_on or clr clears them, off until the switch is seen open.
+xgo1 on arm onab vdd vss seq_nand2
+xgo2 high highb vdd vss seq_inv
+xgo3 onab highb want vdd vss seq_nand2
+xgo4 want ok gob vdd vss seq_nand2
+xgo5 gob go vdd vss seq_inv
 xfr1 off tmo okb frb vdd vss seq_nor3
 xfr2 frb fr vdd vss seq_inv
 xfly go fr fly vdd vss seq_latch
 
 * arming once on has been seen low after the clear
+* The set input falls only once arm has answered, never with on rising, so no trip removes the input that
+* holds the latch at the instant it needs the output. clr clears the latch, so on and arm stay high until the
+* damping switch is seen open.
 xon1 on onb vdd vss seq_inv
 xfl1 fly flyb vdd vss seq_inv
 xrd1 onb flyb dmp_fb rdyb1 vdd vss seq_nand3
-xrd2 clr rdyb1 rdy vdd vss seq_nor2
-xar1 fly okb arr vdd vss seq_nor2
-xar2 arr arrb vdd vss seq_inv
-xarm rdy arrb arm vdd vss seq_latch
+xrd2 clr rdyb1 arm rdy vdd vss seq_nor3
+xarm rdy clr arm vdd vss seq_latch
+
+* on high while not armed, for about 3 us, clears the on_detector and so re-arms without a flyback
+xst1 onb arm fly stuck vdd vss seq_nor3
+xdst stuck recover vdd vss seq_timer wcap=13.5 lcap=13.5
 
 * delays from the switch state
-* 0.2 us reset pulse, 0.3 us blanking, about 2.0 us timeout (window 1.85 us to 3.29 us), 0.45 us low-side window
-xd200 sw_fb d200 vdd vss vbn seq_delay wsrc=2 lsrc=1 wcap=2.8 lcap=2.8
-xd300 sw_fb d300 vdd vss vbn seq_delay wsrc=2 lsrc=1 wcap=3.5 lcap=3.5
-xdto sw_fb tmo vdd vss vbn seq_delay wsrc=1 lsrc=1 wcap=8.2 lcap=8.2
-xfbi sw_fb fbb vdd vss seq_inv
-xd450 fbb d450 vdd vss vbn seq_delay wsrc=2 lsrc=1 wcap=4.5 lcap=4.5
-xlsw d450 lsw vdd vss seq_inv
-* damping waits 0.3 us more, so the freewheel diode carries the rest of the current into Cres
-xd750 fbb d750 vdd vss vbn seq_delay wsrc=2 lsrc=1 wcap=5.8 lcap=5.8
-xtail d750 tailw vdd vss seq_inv
+* 0.2 us reset pulse, 0.3 us blanking, 2.5 us timeout (window 1.85 us to 3.29 us after the closing)
+xd200 sw_fb d200 vdd vss seq_delay wcap=7 lcap=7
+xd300 sw_fb d300 vdd vss seq_delay wcap=8.5 lcap=8.5
+xdto sw_fb tmo vdd vss seq_timer wcap=12.6 lcap=12.6
 
-* switch command, after damping is off and the low side is off
+* open state, switch commanded and seen open
+xop1 fly sw_fb open vdd vss seq_nor2
+xop2 open openb vdd vss seq_inv
+
+* low-side window from the opening, about 0.37 us to 0.55 us, ended before the freewheel current can reverse
+* (0.63 us). It starts only once lx has fallen below about 1 V, so the switch has stopped carrying the current.
+xdls open lsd vdd vss seq_delay wcap=10.9 lcap=10.9
+xls1 openb lx_fb lsd ls_on vdd vss seq_nor3
+
+* damping after the window, once lx is back above about 1 V or at most about 1.5 us after the opening
+xdmx open dmx vdd vss seq_timer wcap=9.3 lcap=9.3
+xlxb lx_fb lxb vdd vss seq_inv
+xdmxb dmx dmxb vdd vss seq_inv
+xdm1 lxb dmxb back vdd vss seq_nand2
+xdm2 open lsd back dmb vdd vss seq_nand3
+xdm3 dmb ok damp vdd vss seq_nand2
+xdm4 damp damp_b vdd vss seq_inv
+
+* switch command, after damping is seen off and the low side is off
 xsc1 fly dmp_fbb lsb swnb vdd vss seq_nand3
 xdf1 dmp_fb dmp_fbb vdd vss seq_inv
 xlsb ls_on lsb vdd vss seq_inv
@@ -103,30 +152,24 @@ xsc2 swnb swc vdd vss seq_inv
 xsc3 swc sw_in_b vdd vss seq_inv
 xsc4 sw_in_b sw_in vdd vss seq_inv
 
-* reset pulse and tail enable
+* reset pulse
 xrp1 d200 d200b vdd vss seq_inv
 xrp2 sw_fb d200b rpb vdd vss seq_nand2
 xrp3 rpb rst_on vdd vss seq_inv
-xen1 fly d300 enb vdd vss seq_nand2
+
+* tail enable
+* en falls only once the switch is seen open, so off holds until the flyback latch has been answered
+xen1 d300 enb vdd vss seq_inv
 xen2 enb en vdd vss seq_inv
-
-* low-side window after the switch has opened, while damping is off
-xls1 fbb lsw dmp_fbb lsnb vdd vss seq_nand3
-xls2 lsnb ls_on vdd vss seq_inv
-
-* damping back on once the low side is off and the freewheel has ended
-xdm1 fly sw_fb tailw dmb1 vdd vss seq_nor3
-xdm2 dmb1 lsb damp_b vdd vss seq_nand2
-xdm3 damp_b damp vdd vss seq_inv
 
 * off_detector reset follows the damping switch
 xrs1 dmp_fb rsb vdd vss seq_inv
 xrs2 rsb rst vdd vss seq_inv
 
-* divider reconnection and comparator clear
+* divider reconnection, and comparator clear from the damping switch seen open until it is seen closed again
 xcn1 fly sw_fb cnb vdd vss seq_nor2
 xcn2 cnb conn_b vdd vss seq_inv
-xcl1 okb fly lsw clb vdd vss seq_nor3
+xcl1 okb dmp_fbb recover clb vdd vss seq_nor3
 xcl2 clb clr vdd vss seq_inv
 
 .ends

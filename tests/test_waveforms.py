@@ -74,7 +74,14 @@ def system_record(gain_pj, extra_charge=0.0):
     vs = np.full_like(time, 3.5) + extra_charge / waveforms.C_S * (time >= fifth - 1e-4)
     il, lx = flyback_waves(time, closes, 1.6e-6, 1.6e-6 + 0.05 * T4)
     ivdd = np.full_like(time, 0.4e-9)
-    return time, {"vs": vs, "vres": vres, "lx": lx, "il": il, "sw_fb": sw_fb, "ivdd": ivdd}
+    wave = {"vs": vs, "vres": vres, "lx": lx, "il": il, "sw_fb": sw_fb, "ivdd": ivdd}
+    wave["tmo"] = np.zeros_like(time)
+    wave["off"] = step(time, [(c + 1.6e-6, c + 1.7e-6) for c in closes])
+    wave["ls_on"] = step(time, [(c + 1.7e-6, c + 2.1e-6) for c in closes])
+    wave["rst"] = 3.0 - step(time, [(c - 0.1e-6, c + 3.0e-6) for c in closes])
+    wave["inp"] = np.full_like(time, 2.0) + 0.004 * (time > 50e-3)
+    wave["inn"] = np.full_like(time, 2.0)
+    return time, wave
 
 
 def test_system_known_gain_and_current():
@@ -85,6 +92,27 @@ def test_system_known_gain_and_current():
     assert figures["closures_per_trip"] == [1]
     assert len(figures["switch_timing_pct"]) == 5
     assert figures["switch_timing_pct"][0] == pytest.approx(5.0, abs=0.5)
+
+
+def test_system_reads_a_known_resistor_on_lx():
+    time, wave = system_record(300.0)
+    resistance = 10e9
+    outside = np.ones_like(time, dtype=bool)
+    for close in [5.3e-3 + 18e-3 * k for k in range(5)]:
+        outside &= ~((time > close - 1e-6) & (time < close + 30e-6))
+    wave["il"] = np.where(outside, -wave["vres"] / resistance, wave["il"])
+    figures = waveforms.system_figures(time, wave)
+    assert figures["quiescent_lx_na"][0] == pytest.approx(0.3, rel=0.1)
+    assert figures["quiescent_na"][0] == pytest.approx(0.7, rel=0.1)
+
+
+def test_system_timing_figures():
+    time, wave = system_record(300.0)
+    figures = waveforms.system_figures(time, wave)
+    assert figures["timeouts"] == [0]
+    assert figures["closings_ms"] == pytest.approx([5.3 + 18 * k for k in range(5)], abs=1e-3)
+    assert figures["mid_difference_mv"] == pytest.approx([0, 0, 0, 4, 4], abs=0.01)
+    assert figures["vs_max_v"] == [3.5]
 
 
 def test_system_credits_charge_left_on_cs():
@@ -101,16 +129,48 @@ def test_system_needs_five_flybacks():
         waveforms.system_figures(time, wave)
 
 
-def flyback_record(efficiency):
-    time = np.linspace(0, 8e-6, 16001)
+def ramp(time, start, stop, rising, high=1.0):
+    share = np.clip((time - start) / (stop - start), 0, 1)
+    return high * (share if rising else 1 - share)
+
+
+def flyback_record(efficiency, late_damping=False):
+    """One flyback with its sequencer commands and device currents on 20 ns ramps."""
+    time = np.unique(np.concatenate([np.linspace(0, 8e-6, 16001), np.linspace(0.9e-6, 3.4e-6, 25001)]))
     close, open_ = 1e-6, 2.65e-6
     vs = np.interp(time, [0, close, open_, 8e-6], [4.8, 4.8, 3.0, 3.0])
     lost = 0.5 * waveforms.C_S * (4.8**2 - 3.0**2)
     v_end = math.sqrt(9 + 2 * efficiency * lost / waveforms.C_RES)
     vres = np.interp(time, [0, close, open_ + 0.6e-6, 8e-6], [3.0, 3.0, v_end, v_end])
     il, lx = flyback_waves(time, [close], 1.6e-6, 1.65e-6)
-    sw_fb = step(time, [(close, open_)])
-    return time, {"vs": vs, "vres": vres, "lx": lx, "il": il, "sw_fb": sw_fb}
+    n = 1e-9
+    window_end = open_ + 430 * n
+    damping_on = window_end + (20 if late_damping else 200) * n
+    wave = {
+        "vs": vs, "vres": vres, "lx": lx, "il": il,
+        "sw_fb": step(time, [(close, open_)]),
+        "ok": np.full_like(time, 3.0),
+        "fly": step(time, [(close - 100 * n, open_ - 30 * n)]),
+        "sw_in": step(time, [(close - 40 * n, open_ - 20 * n)]),
+        "damp": step(time, [(0, close - 80 * n), (window_end + 10 * n, 8e-6 + n)]),
+        "ls_on": step(time, [(open_ + 30 * n, window_end)]),
+        "rst_on": step(time, [(close + 10 * n, close + 200 * n)]),
+        "conn_b": step(time, [(close - 90 * n, open_ + 10 * n)]),
+        "tmo": np.zeros_like(time),
+        "off": step(time, [(open_ - 40 * n, open_ + 10 * n)]),
+    }
+    on = 150e-6
+    # sw_in falls through half at open_ - 25 ns: switch off 24.8 ns and low side on 55.2 ns later, so the margin
+    # is 0.95 * 55.2 - 1.05 * 24.8 = 26.4 ns
+    wave["i_sw"] = on * ramp(time, close - 30 * n, close - 10 * n, True) * ramp(time, open_ - 20 * n, open_, False)
+    wave["i_low"] = on * ramp(time, open_ + 30 * n, open_ + 50 * n, True) * ramp(time, window_end, window_end + 20 * n, False)
+    wave["i_dmp"] = 50e-6 * (ramp(time, close - 90 * n, close - 70 * n, False)
+                             + ramp(time, damping_on, damping_on + 20 * n, True))
+    wave["i_ser_s"] = 1e-6 * (ramp(time, close - 40 * n, close - 20 * n, False) + ramp(time, open_, open_ + 20 * n, True))
+    wave["i_rst_s"] = 1e-6 * ramp(time, close + 20 * n, close + 40 * n, True) * ramp(time, close + 200 * n, close + 220 * n, False)
+    wave["i_ser_r"] = 1e-6 * (ramp(time, close - 90 * n, close - 70 * n, False) + ramp(time, open_ + 10 * n, open_ + 30 * n, True))
+    wave["i_rst_r"] = 1e-6 * ramp(time, close + 20 * n, close + 40 * n, True) * ramp(time, close + 200 * n, close + 220 * n, False)
+    return time, wave
 
 
 @pytest.mark.parametrize("efficiency", [0.9, 0.45])
@@ -119,6 +179,45 @@ def test_flyback_known_efficiency(efficiency):
     figures = waveforms.flyback_figures(time, wave)
     assert figures["efficiency_pct"][0] == pytest.approx(100 * efficiency, abs=0.2)
     assert figures["trip_ratio"][0] == pytest.approx(1.6, abs=0.01)
+    assert figures["timeouts"] == [0]
+
+
+def test_flyback_known_slack():
+    time, wave = flyback_record(0.9)
+    figures = waveforms.flyback_figures(time, wave)
+    assert figures["slack_switch_lowside_ns"][0] == pytest.approx(26.4, abs=0.3)
+    assert figures["sequencer_slack_ns"][0] == pytest.approx(26.4, abs=0.3)
+    # ls_on falls through half 5 ns before the window ends: low side off 24.8 ns and damping on 25.2 ns later,
+    # so the margin is 0.95 * 25.2 - 1.05 * 24.8 = -2.1 ns
+    time, wave = flyback_record(0.9, late_damping=True)
+    figures = waveforms.flyback_figures(time, wave)
+    assert figures["slack_lowside_damping_ns"][0] == pytest.approx(-2.1, abs=0.3)
+    assert figures["sequencer_slack_ns"][0] == pytest.approx(-2.1, abs=0.3)
+
+
+def test_flyback_lowside_window_and_current():
+    time, wave = flyback_record(0.9)
+    open_ = 2.65e-6
+    wave["il"] = np.interp(time, [0, open_, open_ + 0.63e-6, 8e-6], [150e-6, 150e-6, 0.0, 0.0])
+    figures = waveforms.flyback_figures(time, wave)
+    assert figures["lowside_window_us"][0] == pytest.approx(0.39, abs=0.002)
+    assert figures["il_lowside_off_ua"][0] == pytest.approx(150 * (1 - 0.425 / 0.63), abs=0.5)
+
+
+def test_flyback_counts_a_timeout():
+    time, wave = flyback_record(0.9)
+    wave["off"] = np.zeros_like(time)
+    wave["tmo"] = step(time, [(2.6e-6, 2.7e-6)])
+    assert waveforms.flyback_figures(time, wave)["timeouts"] == [1]
+    wave["off"] = step(time, [(2.5e-6, 2.66e-6)])
+    assert waveforms.flyback_figures(time, wave)["timeouts"] == [0]
+
+
+def test_flyback_fails_without_a_window():
+    time, wave = flyback_record(0.9)
+    wave["ls_on"] = np.zeros_like(time)
+    with pytest.raises(waveforms.WaveformError):
+        waveforms.flyback_figures(time, wave)
 
 
 def test_flyback_refuses_two_flybacks():
@@ -126,6 +225,65 @@ def test_flyback_refuses_two_flybacks():
     wave["sw_fb"] = step(time, [(1e-6, 2.65e-6), (4e-6, 5e-6)])
     with pytest.raises(waveforms.WaveformError):
         waveforms.flyback_figures(time, wave)
+
+
+def test_lx_over_vs_per_opening_in_either_order():
+    time = np.linspace(0, 100e-6, 100001)
+    vs = np.full_like(time, 3.0)
+    pairs = [(5e-6, 10e-6), (55e-6, 60e-6)]
+    for heights in ((0.2, 0.5), (0.5, 0.2)):
+        lx = np.full_like(time, 3.0)
+        for (_, open_), height in zip(pairs, heights):
+            lx += height * np.exp(-(((time - open_ - 2e-6) / 0.3e-6) ** 2))
+        assert waveforms.lx_over_vs(time, {"lx": lx, "vs": vs}, pairs) == pytest.approx(list(heights), abs=0.01)
+
+
+def sequencer_record(timeout):
+    """A flyback ended by the timeout at 1 us, then one ended near the current peak at 20 us."""
+    time = np.linspace(0, 30e-6, 300001)
+    close, open_ = 1e-6, 1e-6 + timeout + 30e-9
+    second, second_open = 20e-6, 21.65e-6
+    wave = {
+        "vres": np.full_like(time, 3.0),
+        "lx": np.full_like(time, 3.0),
+        "il": np.interp(time, [0, second_open, second_open + 0.6e-6, 30e-6], [100e-6, 100e-6, 0.0, 0.0]),
+        "sw_fb": step(time, [(close, open_), (second, second_open)]),
+        "tmo": step(time, [(close + timeout, open_ + 20e-9)]),
+        "ls_on": step(time, [(open_ + 40e-9, open_ + 640e-9), (second_open + 40e-9, second_open + 440e-9)]),
+        "en": step(time, [(close + 0.3e-6, open_ + 10e-9), (second + 0.3e-6, second_open + 10e-9)]),
+        "rst_on": step(time, [(close + 10e-9, close + 210e-9), (second + 10e-9, second + 210e-9)]),
+    }
+    return time, wave
+
+
+@pytest.mark.parametrize("timeout", [2.5e-6, 1.2e-6])
+def test_sequencer_known_times(timeout):
+    time, wave = sequencer_record(timeout)
+    figures = waveforms.sequencer_figures(time, wave)
+    assert figures["timeout_us"][0] == pytest.approx(timeout * 1e6, abs=0.01)
+    assert figures["blanking_us"][0] == pytest.approx(0.3, abs=0.01)
+    assert figures["reset_pulse_us"][0] == pytest.approx(0.19, abs=0.002)
+    assert figures["lowside_window_us"] == pytest.approx([0.39], abs=0.002)
+    assert figures["il_lowside_off_ua"] == pytest.approx([100 * (1 - 0.435 / 0.6)], abs=0.5)
+
+
+def test_sequencer_fails_without_a_timeout_or_a_second_flyback():
+    time, wave = sequencer_record(2.5e-6)
+    wave["tmo"] = np.zeros_like(time)
+    with pytest.raises(waveforms.WaveformError):
+        waveforms.sequencer_figures(time, wave)
+    time, wave = sequencer_record(2.5e-6)
+    wave["sw_fb"] = step(time, [(1e-6, 3.53e-6)])
+    with pytest.raises(waveforms.WaveformError):
+        waveforms.sequencer_figures(time, wave)
+
+
+def test_flybacks_leave_out_the_power_up():
+    time = np.linspace(0, 10e-6, 100001)
+    wave = {"vres": np.full_like(time, 3.0), "sw_fb": step(time, [(-1e-9, 5e-9), (2e-6, 3.6e-6)])}
+    pairs = waveforms.flybacks(time, wave)
+    assert len(pairs) == 1
+    assert pairs[0] == pytest.approx((2.005e-6, 3.595e-6), abs=1e-9)
 
 
 def startup_record(order):
@@ -171,3 +329,42 @@ def test_main_fails_without_a_record(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert waveforms.main(["waveforms.py", "system"]) == 1
     assert waveforms.main(["waveforms.py", "nothing"]) == 2
+
+
+def test_quiescent_breakdown_known_currents():
+    time = np.unique(np.concatenate([np.linspace(0, 40e-3, 40001), np.linspace(19.9e-3, 20.2e-3, 30001),
+                                     np.linspace(34.9e-3, 35.2e-3, 30001)]))
+    closes = [20e-3, 35e-3]
+    wave = {"vres": np.full_like(time, 3.0), "sw_fb": step(time, [(c, c + 1.6e-6) for c in closes])}
+    wave["rst"] = 3.0 - step(time, [(c - 0.1e-6, c + 3e-6) for c in closes])
+    wave["il"] = np.full_like(time, -3.0 / 20e9)
+    for k, name in enumerate(waveforms.CONSUMERS):
+        wave[f"i_{name}"] = np.full_like(time, (k + 1) * 10e-12)
+    figures = waveforms.quiescent_figures(time, wave)
+    assert figures["q_iref_pa"][0] == pytest.approx(10, rel=1e-3)
+    assert figures["q_switch_pa"][0] == pytest.approx(60, rel=1e-3)
+    assert figures["q_lx_pa"][0] == pytest.approx(150, rel=0.01)
+    assert figures["q_total_pa"][0] == pytest.approx(210 + 150, rel=0.01)
+    wave["sw_fb"] = step(time, [(20e-3, 20.0016e-3)])
+    with pytest.raises(waveforms.WaveformError):
+        waveforms.quiescent_figures(time, wave)
+
+
+def instances(path, rename):
+    lines = {}
+    for line in open(path):
+        words = line.split()
+        if words and words[0].startswith("x"):
+            lines[words[0]] = [rename.get(word, word) for word in words[1:]]
+    return lines
+
+
+def test_metered_top_matches_the_macro():
+    root = os.path.join(os.path.dirname(__file__), "..")
+    macro = instances(os.path.join(root, "circuits", "harvester.spice"), {"vss": "0"})
+    metered = instances(os.path.join(root, "benches", "quiescent.sp"), {})
+    metered.pop("xl")
+    metered.pop("xt")
+    for name, ports in metered.items():
+        metered[name] = ["vdd" if port.startswith("vdd_") else port for port in ports]
+    assert metered == macro
