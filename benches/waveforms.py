@@ -186,8 +186,12 @@ def mid_differences(time, wave, pairs):
         before = falls[(falls <= close) & (falls > close - 5e-6)]
         if not len(before):
             raise WaveformError(f"the off_detector reset does not fall before the closing at {close:.4e} s")
-        instant = float(before[-1]) - 2e-9
-        figures.append((at(time, wave["inp"], instant) - at(time, wave["inn"], instant)) * 1e3)
+        # the last sample with the reset still fully on, so that no step across the release is interpolated
+        held = np.nonzero((time < before[-1]) & (wave["rst"] > 0.9 * wave["vres"]))[0]
+        if not len(held):
+            raise WaveformError(f"the off_detector reset is never fully on before the closing at {close:.4e} s")
+        index = held[-1]
+        figures.append((wave["inp"][index] - wave["inn"][index]) * 1e3)
     return figures
 
 

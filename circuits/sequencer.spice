@@ -92,17 +92,23 @@ xn2 srb q qb vdd vss seq_nor2
 .subckt sequencer vdd vss on off ok high sw_fb dmp_fb lx_fb sw_in sw_in_b damp damp_b ls_on rst en rst_on clr conn_b
 
 * power-up hold
+* a loss of ok resets the flyback only once it has lasted about 0.1 us, so a dip of ok while the closing draws
+* its current from vdd cannot end the flyback
 xok ok okb vdd vss seq_inv
+xokd okb okl vdd vss seq_delay wcap=5 lcap=5
+xokl okl okl_b vdd vss seq_inv
 
 * flyback latch
 * set by an armed on-event or by the coarse trip, reset by off, timeout or loss of ok. Each input holds until
-* the latch has answered: on and high until rst_on or clr clears them, off until the switch is seen open.
+* the latch has answered: on and high until clr clears them, off until the switch is seen open. A set request
+* must also last about 0.1 us, so a comparator that sets and is cleared within a few nanoseconds starts nothing.
 xgo1 on arm onab vdd vss seq_nand2
 xgo2 high highb vdd vss seq_inv
 xgo3 onab highb want vdd vss seq_nand2
-xgo4 want ok gob vdd vss seq_nand2
+xgoq want wantq vdd vss seq_delay wcap=5 lcap=5
+xgo4 wantq ok gob vdd vss seq_nand2
 xgo5 gob go vdd vss seq_inv
-xfr1 off tmo okb frb vdd vss seq_nor3
+xfr1 off tmo okl frb vdd vss seq_nor3
 xfr2 frb fr vdd vss seq_inv
 xfly go fr fly vdd vss seq_latch
 
@@ -141,7 +147,7 @@ xlxb lx_fb lxb vdd vss seq_inv
 xdmxb dmx dmxb vdd vss seq_inv
 xdm1 lxb dmxb back vdd vss seq_nand2
 xdm2 open lsd back dmb vdd vss seq_nand3
-xdm3 dmb ok damp vdd vss seq_nand2
+xdm3 dmb okl_b damp vdd vss seq_nand2
 xdm4 damp damp_b vdd vss seq_inv
 
 * switch command, after damping is seen off and the low side is off
