@@ -219,7 +219,11 @@ def cres_energy(time, wave, instant):
 
 
 def system_figures(time, wave):
-    pairs = flybacks(time, wave)
+    """Figures of the first five flybacks at or above the trip ratio; flybacks below it are counted apart."""
+    pairs, false = [], []
+    for close, open_ in flybacks(time, wave):
+        ratio = at(time, wave["vs"], close - 1e-6) / at(time, wave["vres"], close)
+        (pairs if ratio >= TRIP_RATIO[0] else false).append((close, open_))
     if len(pairs) < 5:
         raise WaveformError(f"{len(pairs)} flybacks, five needed")
     first, fifth = next_phase_zero(pairs[0][1]), next_phase_zero(pairs[4][1])
@@ -237,6 +241,7 @@ def system_figures(time, wave):
         "quiescent_vdd_na": [supply * 1e9],
         "quiescent_lx_na": [inductor * 1e9],
         "closures_per_trip": [closures_per_trip(pairs[:5])],
+        "false_flybacks": [len(false)],
         "flyback_period_ms": [(pairs[4][0] - pairs[0][0]) / 4 * 1e3],
         "closings_ms": [close * 1e3 for close, _ in pairs[:5]],
         "timeouts": [timeouts(time, wave, pairs[:5])],

@@ -72,6 +72,8 @@ def system_record(gain_pj, extra_charge=0.0):
     v5 = math.sqrt(v1**2 + 2 * gain_pj * 1e-12 / waveforms.C_RES)
     vres = np.interp(time, [0, first, fifth, 100e-3], [v1, v1, v5, v5])
     vs = np.full_like(time, 3.5) + extra_charge / waveforms.C_S * (time >= fifth - 1e-4)
+    for close in closes:
+        vs[(time > close - 5e-6) & (time <= close)] = 4.8
     il, lx = flyback_waves(time, closes, 1.6e-6, 1.6e-6 + 0.05 * T4)
     ivdd = np.full_like(time, 0.4e-9)
     wave = {"vs": vs, "vres": vres, "lx": lx, "il": il, "sw_fb": sw_fb, "ivdd": ivdd}
@@ -112,7 +114,7 @@ def test_system_timing_figures():
     assert figures["timeouts"] == [0]
     assert figures["closings_ms"] == pytest.approx([5.3 + 18 * k for k in range(5)], abs=1e-3)
     assert figures["mid_difference_mv"] == pytest.approx([0, 0, 0, 4, 4], abs=0.01)
-    assert figures["vs_max_v"] == [3.5]
+    assert figures["vs_max_v"] == [4.8]
 
 
 def test_system_credits_charge_left_on_cs():
@@ -120,6 +122,15 @@ def test_system_credits_charge_left_on_cs():
     figures = waveforms.system_figures(time, wave)
     expected = -40.0 + 0.5 * (3.0 + math.sqrt(9 - 80e-12 / waveforms.C_RES)) * 14
     assert figures["net_gain_pj"][0] == pytest.approx(expected, rel=0.01)
+
+
+def test_system_counts_a_flyback_below_the_trip_apart():
+    time, wave = system_record(300.0)
+    wave["sw_fb"] = wave["sw_fb"] + step(time, [(1e-3, 1.0016e-3)])
+    wave["vs"] = np.where(time < 2e-3, 2.9, wave["vs"])
+    figures = waveforms.system_figures(time, wave)
+    assert figures["false_flybacks"] == [1]
+    assert figures["closings_ms"] == pytest.approx([5.3 + 18 * k for k in range(5)], abs=1e-3)
 
 
 def test_system_needs_five_flybacks():
