@@ -1,4 +1,4 @@
-sequencer timing alone, loaded by the flyback switch and the inductor, one flyback ended by the timeout and one by off
+sequencer timing alone, loaded by the flyback switch and the inductor, one flyback ended by off and one by the timeout
 
 .include board.spice
 .param v_start={vdd}
@@ -14,8 +14,9 @@ xl lx cres 0 inductor
 von on_source 0 pwl(0 0 20u 0 20.01u {vdd} 21u {vdd} 21.01u 0 60u 0 60.01u {vdd} 61u {vdd} 61.01u 0)
 ron on_source on 10k
 con on 0 10f
-* off near the current peak of the second flyback, held until the sequencer has seen the switch open
-voff off_source 0 pwl(0 0 61.68u 0 61.69u {vdd} 62u {vdd} 62.01u 0)
+* off near the current peak of the first flyback, held until the sequencer has seen the switch open. The second
+* flyback starts with Vs near Vres and only times out.
+voff off_source 0 pwl(0 0 21.78u 0 21.79u {vdd} 22.1u {vdd} 22.11u 0)
 roff off_source off 10k
 coff off 0 10f
 vok ok_source 0 pwl(0 0 5u 0 5.01u {vdd})

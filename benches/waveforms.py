@@ -120,20 +120,12 @@ def first_after(instants, start, stop=math.inf):
 
 
 def timeouts(time, wave, pairs):
-    """Flybacks that the timeout ended: tmo rose before the opening, with no off-event before it.
+    """Flybacks that the timeout ended: tmo rose before the opening.
 
-    off holds only until the switch is seen open, which a large step can pass over, so a flyback with neither
-    edge sampled counts as ended by off.
+    tmo resets as soon as the switch is seen open, so it never rises in a flyback that off has ended.
     """
-    tmo_rises = edges(time, wave, "tmo", True)
-    off_rises = edges(time, wave, "off", True)
-    count = 0
-    for close, open_ in pairs:
-        tmo = first_after(tmo_rises, close, open_)
-        off = first_after(off_rises, close, open_)
-        if tmo is not None and (off is None or tmo < off):
-            count += 1
-    return count
+    rises = edges(time, wave, "tmo", True)
+    return sum(1 for close, open_ in pairs if first_after(rises, close, open_) is not None)
 
 
 def lowside_currents(time, wave, pairs):
@@ -349,11 +341,11 @@ def sequencer_margins(time, wave, close, open_):
 
 
 def sequencer_figures(time, wave):
-    """Delays of a flyback ended by the timeout, and the low-side window of one ended near the current peak."""
+    """Low-side window of a flyback ended near the current peak, then the delays of one ended by the timeout."""
     pairs = flybacks(time, wave)
     if len(pairs) != 2:
         raise WaveformError(f"{len(pairs)} flybacks, two expected")
-    close, open_ = pairs[0]
+    close, open_ = pairs[1]
     tmo = first_after(edges(time, wave, "tmo", True), close, open_)
     en = first_after(edges(time, wave, "en", True), close, open_)
     reset = first_after(edges(time, wave, "rst_on", True), close - 0.1e-6, open_)
@@ -365,8 +357,8 @@ def sequencer_figures(time, wave):
         "timeout_us": [(tmo - close) * 1e6],
         "blanking_us": [(en - close) * 1e6],
         "reset_pulse_us": [(reset_end - reset) * 1e6],
-        "lowside_window_us": lowside_windows(time, wave, pairs[1:]),
-        "il_lowside_off_ua": lowside_currents(time, wave, pairs[1:]),
+        "lowside_window_us": lowside_windows(time, wave, pairs[:1]),
+        "il_lowside_off_ua": lowside_currents(time, wave, pairs[:1]),
     }
 
 

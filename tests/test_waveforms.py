@@ -220,7 +220,7 @@ def test_flyback_counts_a_timeout():
     wave["off"] = np.zeros_like(time)
     wave["tmo"] = step(time, [(2.6e-6, 2.7e-6)])
     assert waveforms.flyback_figures(time, wave)["timeouts"] == [1]
-    wave["off"] = step(time, [(2.5e-6, 2.66e-6)])
+    wave["tmo"] = np.zeros_like(time)
     assert waveforms.flyback_figures(time, wave)["timeouts"] == [0]
 
 
@@ -250,10 +250,10 @@ def test_lx_over_vs_per_opening_in_either_order():
 
 
 def sequencer_record(timeout):
-    """A flyback ended by the timeout at 1 us, then one ended near the current peak at 20 us."""
+    """A flyback ended near the current peak at 1 us, then one ended by the timeout at 20 us."""
     time = np.linspace(0, 30e-6, 300001)
-    close, open_ = 1e-6, 1e-6 + timeout + 30e-9
-    second, second_open = 20e-6, 21.65e-6
+    close, open_ = 20e-6, 20e-6 + timeout + 30e-9
+    second, second_open = 1e-6, 2.65e-6
     wave = {
         "vres": np.full_like(time, 3.0),
         "lx": np.full_like(time, 3.0),
@@ -284,7 +284,7 @@ def test_sequencer_fails_without_a_timeout_or_a_second_flyback():
     with pytest.raises(waveforms.WaveformError):
         waveforms.sequencer_figures(time, wave)
     time, wave = sequencer_record(2.5e-6)
-    wave["sw_fb"] = step(time, [(1e-6, 3.53e-6)])
+    wave["sw_fb"] = step(time, [(20e-6, 22.53e-6)])
     with pytest.raises(waveforms.WaveformError):
         waveforms.sequencer_figures(time, wave)
 
