@@ -1,7 +1,7 @@
 .subckt on_detector vs vdd vss sw_b conn_b rst_on clr vbp on
 
 * vs divider, 5 of 16 units above the mid node
-xcs1 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ unit of about 50 fF
+xcs1 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ 6 % larger than a unit of about 50 fF, so the trip sits 1.2 % low against the response delay
 xcs2 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs3 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs4 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -34,7 +34,7 @@ xcr12 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr13 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr14 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcr15 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcr16 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcr16 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ keeps both mid nodes equal in total
 
 * estimated wire loads, equal on both mid nodes
 cwire_s vs_mid vss 3f
@@ -71,7 +71,7 @@ xmms vs_mid rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=
 xmmr vdd_mid rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias from the reference tap
-xmpb bias vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the reference mirror
+xmpb bias vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=10 ad=0.203 as=0.203 pd=2 ps=2 $ 0.7 of the reference branch, within the current budget
 xmnb bias bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair in weak inversion
@@ -111,14 +111,25 @@ xmsetn set_b decide set_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 
 xmen set_enable clear_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmclr set_b clear_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* regeneration, set_b falling pulls decide to vdd and holds the set state
-xmfb decide set_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold, once state rises it keeps set_b low until the clear
+* the latch sits on set_b, which the limiter holds with nanoamps, and not on decide, whose low level rests on
+* picoamps at almost zero drain voltage and flipped within one large time step
+xmhold set_b state set_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffer
-xmstp state set_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the first two stages draw through limiters, because set_b crosses its threshold as slowly as decide rises
+xmlim2 state_supply vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmstp state set_b state_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmstn state set_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbufp on_b state vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlim3 buffer_supply vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbufp on_b state buffer_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmbufc on_b clear_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ full-strength return to low during the clear
 xmbufn on_b state vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* state and on_b regenerate once state passes the nfet threshold, so the output edge is fast
+xmsfb1 state_feedback clear vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsfb2 state on_b state_feedback vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 xmoutp on on_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmoutn on on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

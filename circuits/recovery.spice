@@ -1,6 +1,6 @@
 .subckt recovery vs vdd vss sw_b conn_b rst_on clr vbp high
 
-* vs divider, 7 of 19 units above the mid node
+* vs divider, 10 of 27 units above the mid node
 xcs1 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ unit of about 20 fF
 xcs2 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs3 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -8,9 +8,9 @@ xcs4 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs5 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs6 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs7 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcs8 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcs9 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcs10 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs8 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs9 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs10 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs11 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs12 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs13 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -20,8 +20,16 @@ xcs16 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs17 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs18 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs19 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs20 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs21 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs22 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs23 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs24 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs25 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs26 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcs27 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* vdd divider, 12 of 19 units above the mid node, so the trip is Vs = 12/7 Vres
+* vdd divider, 17 of 27 units above the mid node, so the trip is Vs = 1.7 Vres before the comparator's delay
 xcr1 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr2 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr3 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -34,13 +42,21 @@ xcr9 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr10 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr11 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr12 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcr13 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcr14 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcr15 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcr16 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcr17 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr13 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr14 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr15 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr16 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr17 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr18 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr19 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr20 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr21 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr22 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr23 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr24 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr25 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr26 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcr27 vdd_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * estimated wire loads, equal on both mid nodes
 cwire_s vs_mid vss 3f
@@ -125,10 +141,19 @@ xmclr set_b clear_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 xmhold set_b state set_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffer
-xmstp state set_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the first two stages draw through limiters, because set_b crosses its threshold as slowly as decide rises
+xmlim2 state_supply vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmstp state set_b state_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmstn state set_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbufp on_b state vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlim3 buffer_supply vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbufp on_b state buffer_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmbufc on_b clear_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ full-strength return to low during the clear
 xmbufn on_b state vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* state and on_b regenerate once state passes the nfet threshold, so the output edge is fast
+xmsfb1 state_feedback clear vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsfb2 state on_b state_feedback vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 xmoutp high on_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmoutn high on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
