@@ -1,4 +1,4 @@
-flyback of the whole macro from vs at the trip, as soon as ok allows
+flyback of the whole macro from a slow rise of vs to the trip
 
 .include board.spice
 .include ../circuits/harvester.spice
@@ -16,13 +16,13 @@ xdut vdd vres vs lx cv1 cv2 0 harvester
 ccv1 cv1 0 5.39p
 ccv2 cv2 0 5.39p
 
-* vs starts at the trip and rises at 100 v/s from a source behind 10 megohm, so the flyback comes as soon as
-* the reference raises ok and the sequencer has armed
-vramp ramp 0 pwl(0 {1.6*vdd} 6m {1.6*vdd+0.6})
+* vs rises at 100 v/s from a source behind 10 megohm and reaches the trip about 4 ms after power-up.
+* The trip waits for the reference's bias to settle, because ok rises well before it does.
+vramp ramp 0 pwl(0 {1.5*vdd} 6m {1.5*vdd+0.6})
 rramp ramp vs 10meg
 
 * lx starts at vres, where the inductor holds it
-.ic v(cres)={vdd} v(lx)={vdd} v(vs)={1.6*vdd} v(cv1)={vdd} v(cv2)={vdd}
+.ic v(cres)={vdd} v(lx)={vdd} v(vs)={1.5*vdd} v(cv1)={vdd} v(cv2)={vdd}
 
 .control
 save v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) v(xdut.ok)
@@ -32,7 +32,7 @@ save @m.xdut.xswitch.xsw1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xswitch.xdmp
 save @m.xdut.xswitch.xlow1.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xon.xmps1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xon.xmts3.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xon.xmpr.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xon.xmtr2.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 100n 200u uic
+tran 100n 5.5m uic
 wrdata flyback.txt v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) v(xdut.ok) v(xdut.sw_in) v(xdut.damp)
 + v(xdut.ls_on) v(xdut.rst_on) v(xdut.conn_b) v(xdut.xseq.fly) v(xdut.xseq.tmo) v(xdut.off)
 + @m.xdut.xswitch.xsw1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xswitch.xdmp.msky130_fd_pr__pfet_g5v0d10v5[id]
