@@ -362,7 +362,8 @@ def sequencer_figures(time, wave):
     }
 
 
-CONSUMERS = ["iref", "on", "rec", "off", "seq", "switch"]
+# in the order of the ammeters in the quiescent deck's wrdata line
+CONSUMERS = ["switch", "off", "on", "rec", "iref", "seq"]
 
 
 def quiescent_figures(time, wave):

@@ -349,16 +349,27 @@ def test_quiescent_breakdown_known_currents():
     wave = {"vres": np.full_like(time, 3.0), "sw_fb": step(time, [(c, c + 1.6e-6) for c in closes])}
     wave["rst"] = 3.0 - step(time, [(c - 0.1e-6, c + 3e-6) for c in closes])
     wave["il"] = np.full_like(time, -3.0 / 20e9)
-    for k, name in enumerate(waveforms.CONSUMERS):
-        wave[f"i_{name}"] = np.full_like(time, (k + 1) * 10e-12)
+    currents = {"iref": 10, "on": 20, "rec": 30, "off": 40, "seq": 50, "switch": 60}
+    for name, current in currents.items():
+        wave[f"i_{name}"] = np.full_like(time, current * 1e-12)
     figures = waveforms.quiescent_figures(time, wave)
     assert figures["q_iref_pa"][0] == pytest.approx(10, rel=1e-3)
+    assert figures["q_off_pa"][0] == pytest.approx(40, rel=1e-3)
     assert figures["q_switch_pa"][0] == pytest.approx(60, rel=1e-3)
     assert figures["q_lx_pa"][0] == pytest.approx(150, rel=0.01)
     assert figures["q_total_pa"][0] == pytest.approx(210 + 150, rel=0.01)
     wave["sw_fb"] = step(time, [(20e-3, 20.0016e-3)])
     with pytest.raises(waveforms.WaveformError):
         waveforms.quiescent_figures(time, wave)
+
+
+def test_quiescent_columns_follow_the_deck():
+    root = os.path.join(os.path.dirname(__file__), "..")
+    deck = open(os.path.join(root, "benches", "quiescent.sp")).read()
+    written = deck[deck.index("wrdata"):deck.index(".endc")]
+    meters = [word[len("i(vm_"):-1] for word in written.split() if word.startswith("i(vm_")]
+    assert meters == waveforms.CONSUMERS
+    assert waveforms.BENCHES["quiescent"][1][4:] == [f"i_{name}" for name in meters]
 
 
 def instances(path, rename):
