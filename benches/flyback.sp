@@ -27,7 +27,7 @@ rramp ramp vs 10meg
 .control
 save v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) v(xdut.ok)
 save v(xdut.sw_in) v(xdut.damp) v(xdut.ls_on) v(xdut.rst_on) v(xdut.conn_b) v(xdut.xseq.fly)
-save v(xdut.xseq.tmo) v(xdut.off) v(xdut.xseq.open)
+save v(xdut.xseq.tmo) v(xdut.off) v(xdut.xseq.open) v(xdut.xseq.arm) v(xdut.on)
 save @m.xdut.xswitch.xsw1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xswitch.xdmp.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xswitch.xlow1.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xon.xmps1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xon.xmts3.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -39,5 +39,6 @@ wrdata flyback.txt v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) v(xdut.ok) v
 + @m.xdut.xswitch.xlow1.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xon.xmps1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xon.xmts3.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xon.xmpr.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xon.xmtr2.msky130_fd_pr__nfet_g5v0d10v5[id]
++ v(xdut.xseq.arm) v(xdut.on)
 .endc
 .end

@@ -128,6 +128,14 @@ def timeouts(time, wave, pairs):
     return sum(1 for close, open_ in pairs if first_after(rises, close, open_) is not None)
 
 
+def rearmed(time, wave, open_):
+    """1 once the sequencer arms again after the opening with on low, else 0."""
+    rise = first_after(edges(time, wave, "arm", True), open_)
+    if rise is None:
+        return 0
+    return int(at(time, wave["on"], rise) < at(time, wave["vres"], rise) / 2)
+
+
 def lowside_currents(time, wave, pairs):
     """Inductor current at each low-side turn-off after an opening, in uA."""
     falls = edges(time, wave, "ls_on", False)
@@ -289,6 +297,7 @@ def flyback_figures(time, wave):
         "diode_pc": [integral(time, wave["il"] * (wave["lx"] < DIODE_ON), open_, stop) * 1e12],
         "switch_timing_pct": switch_timing(time, wave, pairs),
         "timeouts": [timeouts(time, wave, pairs)],
+        "rearmed": [rearmed(time, wave, open_)],
         "il_lowside_off_ua": lowside_currents(time, wave, pairs),
         "lowside_window_us": lowside_windows(time, wave, pairs),
         "sequencer_slack_ns": [slack.least_margin(margins)[1] * 1e9],
@@ -385,7 +394,7 @@ def quiescent_figures(time, wave):
 
 
 FLYBACK = ["vs", "vres", "lx", "il", "sw_fb", "ok", "sw_in", "damp", "ls_on", "rst_on", "conn_b", "fly", "tmo", "off",
-           "i_sw", "i_dmp", "i_low", "i_ser_s", "i_rst_s", "i_ser_r", "i_rst_r"]
+           "i_sw", "i_dmp", "i_low", "i_ser_s", "i_rst_s", "i_ser_r", "i_rst_r", "arm", "on"]
 
 BENCHES = {
     "system": (system_figures, ["vs", "vres", "lx", "il", "sw_fb", "ivdd", "tmo", "off", "ls_on", "rst", "inp", "inn"]),

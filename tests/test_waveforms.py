@@ -169,6 +169,8 @@ def flyback_record(efficiency, late_damping=False):
         "conn_b": step(time, [(close - 90 * n, open_ + 10 * n)]),
         "tmo": np.zeros_like(time),
         "off": step(time, [(open_ - 40 * n, open_ + 10 * n)]),
+        "arm": step(time, [(0, close - 60 * n), (damping_on + 300 * n, 8e-6 + n)]),
+        "on": step(time, [(close - 150 * n, damping_on + 100 * n)]),
     }
     on = 150e-6
     # sw_in falls through half at open_ - 25 ns: switch off 24.8 ns and low side on 55.2 ns later, so the margin
@@ -213,6 +215,16 @@ def test_flyback_lowside_window_and_current():
     figures = waveforms.flyback_figures(time, wave)
     assert figures["lowside_window_us"][0] == pytest.approx(0.39, abs=0.002)
     assert figures["il_lowside_off_ua"][0] == pytest.approx(150 * (1 - 0.425 / 0.63), abs=0.5)
+
+
+def test_flyback_rearms_only_with_on_low():
+    time, wave = flyback_record(0.9)
+    assert waveforms.flyback_figures(time, wave)["rearmed"] == [1]
+    wave["on"] = step(time, [(0.85e-6, 8e-6 + 1e-9)])
+    assert waveforms.flyback_figures(time, wave)["rearmed"] == [0]
+    time, wave = flyback_record(0.9)
+    wave["arm"] = step(time, [(0, 0.94e-6)])
+    assert waveforms.flyback_figures(time, wave)["rearmed"] == [0]
 
 
 def test_flyback_counts_a_timeout():
