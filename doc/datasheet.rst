@@ -64,21 +64,36 @@ Operating conditions
 Absolute limits
 ---------------
 
+The ratings are those of the kit's devices. The g5v0d10v5 transistors are named for a 5.0 V gate oxide and a
+10.5 V drain (SKY130 process design kit documentation, device naming of the MOS devices), and every device of the
+macro is one of them, a kit junction diode or a MIM capacitor.
+
 .. list-table::
    :header-rows: 1
 
    * - item
-     - limit
-     - note
+     - rating
+     - source
+     - in this macro
+   * - gate to channel, every MOS
+     - 5.0 V
+     - g5v0d10v5 device rating
+     - Vs at the trip, at most 1.664 Vres with mismatch, plus one pump step of up to 0.09 V: 5.08 V at Vres = 3.0 V,
+       for the vs-domain gates of the level shifters and gate drivers. After an on-event is lost the recovery
+       comparator forces a flyback at about 1.78 Vres, 5.3 V at 3.0 V, for a few milliseconds. Both exceed the
+       rating by up to 6 %, which the node must accept or avoid by holding Vres lower.
+   * - drain to source or body, every MOS
+     - 10.5 V
+     - g5v0d10v5 device rating
+     - The passive ceiling stack holds Vs within 7 V if flybacks stop (6.5 V at tt, 6.9 V at slow, 6.7 V at fast).
    * - Vres
      - 3.0 V
-     - The node's load must hold Vres at or below 3.0 V. Above 3.06 V the trip at 1.6 Vres can pass 5.0 V.
-   * - Vs
-     - 5.1 V in operation, 7 V with flybacks stopped
-     - A passive ceiling stack holds Vs within 7 V if flybacks stop, below the 10.5 V drain rating.
-   * - gate to channel
-     - 5.0 V
-     - Every vdd-driven nfet whose drain reaches vs is cascoded at vdd.
+     - the trip arithmetic above: above 3.06 V a +4 % trip passes 5.0 V
+     - The node's load must hold Vres at or below 3.0 V.
+   * - temperature
+     - 0 C to 70 C
+     - the operating range of the specification, not a device rating
+     - All corners lie within it.
 
 Blocks
 ------
@@ -92,19 +107,58 @@ Blocks
      - four diode-connected nfet rectifiers in isolated p-wells, each well switched to the lower terminal, and the
        ceiling stack
    * - flyback_switch
-     - 40 um high-side pfet, cross-coupled level shifters for the switch and the damping pfet, timed low-side nfet,
-       freewheel diode, and the switch and damping states fed back to the vdd domain
+     - 40 um high-side pfet, one cross-coupled level shifter subcircuit for both the switch and the damping pfet,
+       a low-side nfet of two 10/1 devices, a 100 um2 freewheel diode, the switch and damping states fed back to the
+       vdd domain, and the lx level sensed through an nfet whose gate is at vdd
    * - off_detector
      - matched MIM dividers (k = 0.85) on lx and vdd, a bump circuit whose tail runs only during the flyback, and
-       the crossing of its two branch currents as the off-event
+       the crossing of its two branch currents as the off-event. Drawn in Magic (see Layout)
    * - on_detector
      - MIM dividers of 5/16 on vs and 8/16 on vdd, reset during each flyback, and a subthreshold comparator with a
        starved regenerative output
+   * - recovery
+     - MIM dividers of 10/27 on vs and 17/27 on vdd and a comparator like the on_detector's, which forces a flyback
+       once Vs passes about 1.72 Vres
    * - iref
-     - self-biased MOS-only picoamp reference with start-up, a tap for the on_detector, and a static gate bias
-       with built-in gain for the burst tail and the delay cells
+     - self-biased MOS-only picoamp reference with start-up, a tap for the on_detector and the recovery comparator,
+       and a static gate bias with built-in gain for the burst tail
    * - sequencer
-     - static 5 V gates and current-starved delays that order the eleven steps of a flyback
+     - static 5 V gates and delay cells that discharge MIM ramps through long nfets with their gates at vdd, so no
+       delay rests on the reference, ordering the eleven steps of a flyback and the recovery path
+
+Layout
+------
+
+The off_detector and its dividers are drawn by ``layout/off_detector.tcl`` in Magic from the kit's device
+generators, and ``make layout`` writes ``build/layout/off_detector.gds``. The block measures 102.9 um by
+121.2 um (12472 um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - arrangement
+   * - dividers
+     - a 6 by 6 array of the 8 um by 8 um MIM units. The inner 4 by 4 holds the lx and vdd dividers in a
+       checkerboard with the two vss units beside the centre, and a ring of 20 dummies with both plates on vss
+       surrounds it. Bottom plates are joined in metal 2 and top plates in metal 4.
+   * - input pair
+     - the units of both sides and the two correlator units in one row, A B B S1 A S2 A B, about one centroid,
+       under the branch mirrors
+   * - transistors
+     - four rows (analog pfets, analog nfets, logic pfets, logic nfets), each nfet row facing its pfet row across
+       one wiring channel, a substrate tap strip under every row and a guard ring around them
+   * - ports
+     - lx, vdd, vss, rst, en, vbn and off, labelled on metal 3 in the top cell
+
+The sign-off extracts capacitance only (559 fF of wiring), and the whole-circuit benches of
+``signoff/harvester.toml`` simulate that extraction in place of the schematic. The wiring on the two divider mid nodes is balanced to about 1 fF, and rst and en couple less than
+0.5 fF into either. The trip stage's nodes carry 14 fF to 18 fF of wiring, which slows the response from 32 ns on
+the schematic to 58 ns to 96 ns on the drawn block.
+
+.. figure:: off_detector_layout.png
+
+   The drawn off_detector, plotted by ``doc/layout_plot.py`` from ``build/layout/off_detector.gds`` of this revision.
 
 Changes from the published design
 ---------------------------------
@@ -123,17 +177,27 @@ Capacitive dividers that fit 5 V gates
 
 Event-gated detector bias
    The published design clocked its detectors at 50 Hz from an external clock (section 3.7.3). Here nothing is
-   clocked. The on_detector runs continuously on about 70 pA, and the off_detector's tail runs only for the
-   1.5 us of each flyback, from a static gate bias switched at its source, so it costs about 100 pA on average.
+   clocked. The on_detector runs continuously on about 100 pA, and the off_detector's tail runs only for the
+   2 us of each flyback, from a static gate bias switched at its source.
 
 Off-event at the current crossing
    The published bump circuit fired where its similarity current crossed a threshold. At the specified offset that
    fires 60 mV to 80 mV early. Here the bump output only arms the detector, and the off-event is the crossing of
    the pair's two mirrored branch currents, which lies at zero inductor voltage apart from mismatch.
 
-Timed freewheel
-   A low-side nfet carries the freewheel for 0.45 us, so the substrate diode takes only the tail of the current,
-   and a damping pfet keeps lx from ringing above vs afterwards.
+Freewheel window and level-sensed damping
+   A low-side nfet carries the freewheel from the moment lx has fallen below about 1 V for a window of 0.34 us to
+   0.54 us, which ends before the current can reverse at any corner, and the substrate diode takes the tail. The
+   damping pfet then closes once lx is back above about 1 V, sensed through an nfet whose gate is at vdd, or after
+   its own maximum delay, so lx never rings above vs and a flyback that opens at low current still ends. No delay of
+   the sequencer rests on the picoamp reference.
+
+Recovery path
+   The published design had no answer to a lost event. Here on high for about 3 us while the sequencer is not
+   armed clears the on_detector and re-arms it, and a second comparator at about 1.72 Vres, with dividers of its
+   own, forces a flyback, so no single lost or false event stops the harvester. The protection mode of "Single
+   Inductor, Multiple Input, Multiple Output (SIMIMO) Power Mixer-Charger-Supply System" (Chen and Rincon-Mora,
+   2007), section 3.5, follows the same idea of a coarse limit behind the regulating loop.
 
 Results
 -------
@@ -229,8 +293,17 @@ Known limitations
 The open items of the sign-off are listed in ``signoff/pending`` with their reasons. The ones that a user of the
 macro should know are these.
 
-* The reference's ok rises 16 us after power-up, while vbn settles to within 30 mV of its final value only after
-  about 2 ms. A trip inside the first 2 ms gives a flyback with short delays.
-* The junctions of the pump's isolated p-wells are not in the schematic, because the kit's models of those
-  junctions do not simulate correctly here.
-* No drawn layout exists yet.
+* With the drawn off_detector in the whole circuit, its reset net falls at the instant the switch closes rather
+  than before it, because the switch command waits for the damping switch seen open and not for the reset as seen
+  at the detector. At tt the off-event still comes, at slow and 2.5 V the detector's mid nodes take the jumped lx
+  as their zero from the third flyback on and those flybacks end by the timeout, and the system bench's reading of
+  the mid nodes refuses every run, so no system row is measured in this revision.
+* A false flyback comes about 0.5 ms after power-up at every corner, with Vs at about 1.03 Vres. Its mechanism was
+  not found.
+* The reference's ok rises 16 us after power-up, while the bias that it sets reaches 5 % of its final value only
+  after about 27 ms. The flyback bench trips about 4 ms after power-up for that reason.
+* The control draws about 0.94 nA at tt and 3.0 V against the 0.6 nA of the specification, mostly the sequencer's
+  delay ramps and the off_detector's burst.
+* The junctions of the pump's isolated p-wells to their deep n-wells are not in the schematic.
+* Vs reaches about 5.1 V in operation at Vres = 3.0 V and about 5.3 V after a lost on-event, above the 5.0 V gate
+  rating (see Absolute limits).

@@ -61,6 +61,36 @@ Blanking and reset pulse too long
    At first sizes the blanking was 0.47 us and the on_detector reset pulse 0.25 us. The delay capacitors were cut
    to 12 um2 and 8 um2.
 
+Delays from vbn
+   Every delay was a subthreshold current from vbn, which drifted by 20 mV between two flybacks at slow and 2.5 V,
+   so the low-side window grew from 0.50 us to 0.70 us and the current reversed. Attempt 1, a MIM ramp discharged by
+   three 0.42/20 nfets with their gates at vdd into a plain inverter: 0.293 us at slow and 2.5 V against 0.154 us at
+   fast and 3.0 V, a spread of 1.90 against the 1.78 that the timeout window allows. Attempt 2, the same ramp into
+   an nfet-heavy detector whose trip sits near Vtn, with a snap-back nfet: a spread of 1.49 to 1.55, kept. Without
+   hysteresis on the detector its output gave a second edge 2 ns to 3 ns after the first, and a pfet now holds it.
+
+Timeout near T/2 at slow
+   With a timeout capacitor of 13.5 the timeout at slow and 2.5 V came at 3.43 us, past T/2, and the fixed low-side
+   window then reversed the current by 101 uA. The capacitor is 12.6, which gives 2.97 us at slow and 2.5 V and
+   2.02 us at the fastest point.
+
+Swapped open state
+   In the first netlist of the new sequencer the NOR output was named as its complement, so the damping switch never
+   released the on_detector clear and no flyback came at tt. The names were corrected.
+
+Low side conducting before its command (open)
+   logic_slack read -1.84 ns at slow and 3.0 V for the switch and the low side, because the low-side nfet conducts
+   with lx as its source as lx falls below vss, whatever its gate does. Attempt 1, two slow inverters ahead of its
+   gate: -1.91 ns, taken out. Attempt 2, a source forcing 0.2 ns steps over the opening: the trip moved by 25 us and
+   the window missed the opening. Attempt 3, the window moved to the new opening: the switch stops 17.5 ns before the
+   low side conducts and the least pair reads +2.2 ns. The whole opening falls inside one accepted 14 ns step of the
+   bench, so the bench's figure does not resolve the order. Open.
+
+Quiescent breakdown read under the wrong names
+   The first breakdown read the six block ammeters in a different order from the one the deck writes them, so the
+   sequencer's 5.3 pC a flyback was read as the switch block's. The post now reads the deck's order, and a unit test
+   compares the two lists.
+
 Reference
 ---------
 
@@ -127,9 +157,10 @@ Trip high at slow
    at tt and 1.8 % at slow on the 100 V/s ramp. One vs-top unit and one vdd-bottom unit are drawn 5.15 um square, so
    the trip by unit count is 1.58, and every sample at every corner now lies within 1.557 to 1.650.
 
-Flyback bench still ramping after the trip
-   The flyback bench's vs source kept ramping through 10 Mohm, and with the trip 1.2 % lower it reached the trip a
-   second time at fast and 2.5 V, so the bench saw two flybacks.
+Flyback bench still ramping after the trip (open)
+   The flyback bench's vs source keeps ramping through 10 Mohm, and with the trip 1.2 % lower it reached the trip a
+   second time at fast and 2.5 V with the first sequencer, so the bench saw two flybacks. With the present sequencer
+   each corner gives one flyback before the run ends at 5.5 ms, but the source is unchanged.
 
 Off-event detector
 ------------------
@@ -183,17 +214,48 @@ Damping switch closed on the freewheel tail
 Whole macro at the corners
 --------------------------
 
-Lock-up at 2.5 V at slow and fast (open)
-   In the system bench from 2.5 V, the macro stops after its first flyback at slow and after its second at fast.
-   Vs then rises past the trip to the ceiling stack, so the next on-event is never acted on. At tt and 2.5 V, and
-   at every corner at 3.0 V, five flybacks run. The cause has not been found. The on_detector's vs-side series pfet
-   now follows Vs only once Vs exceeds Vres by a pfet threshold, which leaves a thin margin at the 2.5 V trip, and
-   is the first suspect.
+Lock-up at 2.5 V at slow and fast
+   In the system bench from 2.5 V the macro stopped after its first flyback at slow and after its second at fast.
+   The same circuit run without the deck's stop-and-resume gave a second flyback at slow, so a state was decided by
+   an event shorter than a step. With the sequencer's nodes saved, on rose within one 1.2 ns step at the second trip,
+   and in the same step rdy, which needs on low, fell and the arm latch that rdy held set was solved into reset. go
+   never rose, and arm could not set again while on stayed high. In the first flyback the whole off-event fell inside
+   one 21 ns step with off never sampled high. rdy now also needs arm low, so it falls only after arm has answered,
+   the arm latch and the on_detector are cleared only once the damping switch is seen open, en follows the blanking
+   delay of the switch state alone, and a request or a loss of ok must last about 0.1 us. The system deck now runs
+   plainly to 110 ms, and five flybacks come at every corner at 2.5 V. A run at slow and 2.5 V with the step cap
+   halved gave the same first three closings within 0.02 ms.
 
-Efficiency at fast (open)
-   The flyback delivers 85.7 % at fast and 2.5 V and 87.6 % at fast and 3.0 V, against 91 % to 92 % at tt and
-   slow. The loss has not been broken down yet. The first suspect is the delay cells, which run faster at fast, so
-   the low-side window and the damping delay may end before the freewheel does.
+False and cut flybacks after the race was mended
+   One false flyback at 0.59 ms at slow and 2.5 V and a fifth flyback cut after 27 ns at tt and 3.0 V remained, in
+   each of which the flyback latch flipped inside one step with none of its inputs high at either end. Attempt 1,
+   the request and ok qualification above, removed a cut flyback at tt and 2.5 V and two false flybacks at fast and
+   2.5 V. With the final detectors and recovery block neither event came again (slow 2.5 V and tt 3.0 V, plain runs
+   with every latch node saved), so the mechanism was not found.
+
+Efficiency at fast
+   The flyback delivered 85.7 % at fast and 2.5 V and 87.6 % at fast and 3.0 V. With the low-side window started
+   by lx falling below 1 V and the damping switch closed on lx back above 1 V, the flyback bench gives 89.2 % to
+   91.0 % at every corner and supply.
+
+Reset released at the closing with the drawn detector (open)
+   With the drawn off_detector's extraction in the whole circuit, the system bench refused every run at every
+   corner, because the off_detector's reset net fell in the same step as the switch closed, not before it. rst is
+   buffered from the damping switch's sensed state in parallel with the switch command, and the extraction's wiring
+   on rst slows its fall. At tt the off-event still came, but at slow and 2.5 V every flyback from the third on ended
+   by the timeout, the mid nodes having taken the jumped lx as their zero. The intended fix is to take the switch
+   command from rst as seen at the detector, so that the closing waits for the reset to have fallen.
+
+False flyback at power-up with the drawn detector (open)
+   With the drawn off_detector in the whole circuit, a flyback closes about 0.5 ms after power-up with Vs at about
+   1.03 Vres at every corner, in the start-up bench and in the system bench, and with the system bench's step cap
+   halved. The schematic detector gave none in the same benches. Not traced yet.
+
+Efficiency at 3.0 V with the drawn detector (open)
+   With the drawn off_detector, and its trip stage made three times stronger, the flyback bench gives 86.9 % at tt
+   and 86.3 % at fast at 3.0 V, against 89.2 % and 89.8 % with the schematic and the first trip stage. The low-side
+   window at 3.0 V is 0.30 us to 0.31 us, so 79 uA is left for the freewheel diode, which carries 8.1 pC, and about
+   15 pJ more leave Cs in the flyback than before. The loss has not been broken down further.
 
 Ceiling stack at the corners
    The stack leaked 25.8 pA at 5.0 V at fast and 70 C, and the bench read 7.30 V at slow and 0 C, against 10 pA
@@ -203,3 +265,45 @@ Ceiling stack at the corners
    Attempt 2, two clamps in series: 24.6 pA. Attempt 3, ten string pfets, a 2/0.5 sink and a 0.42/4 clamp: 5.2 pA at
    fast. The bench now charges Cs with the pump's own current law, and the stack holds 6.52 V at tt, 6.93 V at slow
    and 6.71 V at fast.
+
+Drawn off_detector
+------------------
+
+DRC of the first drawing
+   One-point metal 3 trunks, diffusion over 15 um from a tap, tap contacts crossing and the thick-oxide marker drawn
+   around each device apart broke the kit's rules. Trunks are at least 0.6 um long, a tap strip runs under every
+   row, tap contacts stop short of the well tap, and the GDS is written from a flattened copy so that the marker
+   merges.
+
+Side trunks on nanoamp nodes
+   On the first extraction off never rose, because side trunks put 34 fF to 46 fF on nodes that 10 nA sinks slew.
+   Attempt 1, rows facing each other across shared channels with local metal 3 risers: 12 fF to 19 fF on those
+   nodes and a response of 36.7 ns with the bench current. Attempt 2, stages regrouped and channels packed: 67 ns
+   with the bench's operating-point start (32 ns on the schematic), and removing the wiring from the extraction
+   gives back 32 ns. Attempt 3, the output stage moved beside xc: 75 ns, taken out.
+
+Operating point of the floating mid nodes
+   An offset bench that started from the operating point left the divider mid nodes at levels set by leakage (1.56 V
+   and 2.01 V at slow), and the detector never fired. The bench powers up as the macro does.
+
+Bursts that disturbed each other
+   Three bursts 6 us to 8 us apart disagreed, because each freewheel dip let the followers recharge the lx-side mid
+   node and each burst kicked vbn. The bursts are 2 ms apart and lx returns to vdd without the dip.
+
+Bursts before the bias settled
+   With the bursts 5 ms after power-up, vbn was still far above its settled value. They now start at 30 ms.
+
+Measures at 7 digits
+   ngspice keeps a measure's result to 7 significant digits, 10 ns at 30 ms, so the delay read exactly 100 ns or
+   -10 ns. Each edge is now read as the inductor voltage at the edge, and the delay is that voltage over the slope.
+
+Slow trip stage on the drawn block (open)
+   With the trip stage's sinks and pfets three times stronger the response is 58 ns at tt in a quick deck (80 ns
+   before), and 40 ns only with the wiring of x and xc removed. A stronger correlator and threshold made slow fire
+   at 83 ns and tt 92 ns early, and was not taken.
+
+First burst void at low tail current (open)
+   On the drawn block 8 of 30 first bursts at tt, 20 at slow and 1 at fast never fire. Each has a tail of 0.21 uA to
+   0.65 uA from the reference's mismatch, and the similarity node, pulled down by a sink of about 1 % of the tail,
+   falls too slowly to arm the detector before the crossing.
+
