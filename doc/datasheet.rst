@@ -202,9 +202,10 @@ Recovery path
 Results
 -------
 
-All figures come from one ``signoff run signoff/harvester.toml`` of this revision on the schematic (no block is drawn
-yet), with the corners of the locked limits: tt (tt, 3.0 V, 27 C), slow (ss, 2.5 V, 0 C) and fast (ff, 3.0 V, 70 C).
-Rows at 2.5 V and 3.0 V were run at both supplies at every corner.
+All figures come from one ``bash .ci/run`` on a clean clone of this revision (its ``signoff run`` of
+``signoff/harvester.toml`` and of ``signoff/off_detector.toml``). The whole-circuit benches simulate the schematic
+of every block except the off_detector, whose drawn layout is extracted (capacitance only) and put in its place. The
+corners are those of the locked limits: tt (tt, 3.0 V, 27 C), slow (ss, 2.5 V, 0 C) and fast (ff, 3.0 V, 70 C).
 
 .. list-table::
    :header-rows: 1
@@ -217,75 +218,164 @@ Rows at 2.5 V and 3.0 V were run at both supplies at every corner.
      - status
    * - first flyback from Vres = Vs = 2.5 V (ms)
      - at most 20
-     - 15.6
-     - 17.8
-     - 14.3
+     - 15.97
+     - 18.30
+     - 14.55
      - met
    * - highest Vs during start-up (V)
      - at most 5.0
-     - 4.00
-     - 3.99
-     - 3.99
+     - 3.93
+     - 3.97
+     - 3.95
      - met
+   * - false flybacks before the first at the trip
+     - 0
+     - 1
+     - 1
+     - 1
+     - missed
    * - net gain over five flybacks from 3.0 V (pJ)
      - at least 0
-     - 420
-     - 360
-     - 229
-     - met
-   * - switch opening from the current peak (% of T/4)
+     - no value
+     - no value
+     - no value
+     - open
+   * - switch opening from the current peak, system (% of T/4)
      - -12 to 12
-     - 1.0 to 8.5
-     - 6.1 to 7.0 at 3.0 V, no value at 2.5 V
-     - 0.2 to 6.8 at 3.0 V, no value at 2.5 V
-     - open at 2.5 V
+     - no value
+     - no value
+     - no value
+     - open
+   * - switch opening from the current peak, flyback bench at 2.5 V and 3.0 V (% of T/4)
+     - -12 to 12
+     - 1.15, 1.16
+     - 9.05, 8.81
+     - 1.11, 1.23
+     - met
    * - quiescent current at 3.0 V (nA)
      - at most 0.6
-     - 0.82
-     - 
-     - 
-     - missed
+     - no value
+     -  
+     -  
+     - open
    * - flyback efficiency at 2.5 V and 3.0 V (%)
      - at least 88
-     - 91.1, 91.2
-     - 91.8, 92.1
-     - 85.7, 87.6
+     - 89.4, 86.9
+     - 90.9, 88.3
+     - 88.4, 86.3
+     - missed at 3.0 V
+   * - logic slack at 2.5 V and 3.0 V (ns)
+     - at least 0
+     -  
+     - 2.82, 2.19
+     - -3.30, -3.16
      - missed at fast
+   * - timeout after closing (us)
+     - 1.85 to 3.29
+     - 2.59, 2.07
+     - 2.97, 2.32
+     - 2.47, 2.02
+     - met
+   * - low-side window (us)
+     - 0.30 to 0.55
+     - 0.458, 0.350
+     - 0.534, 0.398
+     - 0.426, 0.336
+     - met
    * - on-event ratio, 30 samples
      - 1.536 to 1.664
-     - 1.500 to 1.632
-     - 1.572 to 1.638
-     - 1.500 to 1.614
-     - missed: 7 false sets
-   * - detector offset, mean and 3 sigma of 30 samples (mV)
-     - -80 to 80
-     - -13.0 to 13.3
-     - -12.9 to 13.0
-     - -11.4 to 16.6
-     - met on the schematic
-   * - detector response at 1.5 V/us (ns)
-     - at most 40
-     - 31.0
-     - 31.8
-     - 31.1
+     - 90 samples from 1.557 to 1.649
+     -  
+     -  
      - met
+   * - recovery trip (Vs/Vres)
+     - 1.664 to 1.767
+     - 1.743
+     - 1.753
+     - 1.745
+     - met
+   * - detector offset on the drawn block, mean and 3 sigma of 30 samples (mV)
+     - -80 to 80
+     - no value (8 void)
+     - no value (20 void)
+     - no value (1 void)
+     - open
+   * - detector response on the drawn block at 1.5 V/us (ns)
+     - at most 40
+     - -8.5 (fires before the crossing)
+     - no value
+     - -24.4
+     - open at slow
    * - pump alone from 2.5 V to 4.0 V (ms)
      - at most 19
-     - 15.4
-     - 17.4
-     - 14.2
+     - 15.38
+     - 17.44
+     - 14.24
      - met
+   * - reference current at tt (pA)
+     - at most 80
+     - 101.7
+     -  
+     -  
+     - missed
+   * - reference settling to 5 % (ms)
+     - at most 5
+     - 27.1
+     - 27.1
+     - 27.1
+     - missed
 
-The model and the sequencer's logic rows are not built yet. ``signoff/pending`` lists every open row with its
-reason.
+The system bench gives no value in this revision: its post refuses every run, because the drawn detector's reset net
+falls in the same step as the switch closes instead of before it (``doc/failures.rst``). The model and the
+sequencer's logic rows are not built yet. ``signoff/pending`` lists every open row with its reason.
 
 .. figure:: system_tt.png
 
-   Five flybacks at tt and 3.0 V, system bench of the same sign-off run, schematic.
+   Flybacks at tt and 3.0 V, system bench of the same run, with the drawn off_detector extracted. The run's post
+   refused these waveforms for the reset ordering above, so no figure is read from them.
 
 .. figure:: flyback_tt.png
 
-   One flyback at tt and 3.0 V, flyback bench of the same sign-off run, schematic.
+   One flyback at tt and 3.0 V, flyback bench of the same run, with the drawn off_detector extracted.
+
+Verification outside CI
+-----------------------
+
+The system bench at slow and 2.5 V was run once more with its step cap halved (2.5 us in place of 5 us) on this
+revision, outside CI. Both runs give the same sequence of flybacks, closing within 0.06 ms of each other: a false
+flyback at 0.50 ms and 0.58 ms, then 18.30 and 18.33 ms, 36.99 and 37.04 ms, 59.57 and 59.63 ms, 82.15 and 82.20 ms,
+104.93 and 104.96 ms, the third to sixth ended by the timeout in both. No step-dependent state decides them.
+
+The quiescent bench feeds each block's vdd pin through its own ammeter. Its one run at tt and 3.0 V that gave a
+value was made before the drawn off_detector entered the whole circuit, with the schematic detector and its first
+trip stage, and read 940 pA in all against the 600 pA of the specification:
+
+.. list-table::
+   :header-rows: 1
+
+   * - consumer
+     - mean (pA)
+     - charge per flyback (pC)
+   * - sequencer
+     - 358.9
+     - 5.29
+   * - off_detector
+     - 296.7
+     - 4.49
+   * - reference
+     - 112.8
+     - 0.02
+   * - on_detector
+     - 105.7
+     - 0.07
+   * - flyback_switch
+     - 42.3
+     - 0.62
+   * - recovery
+     - 21.9
+     - 0.06
+
+The crossings of the specification's ranges (``make crossings``) were not run for this revision.
 
 Known limitations
 -----------------

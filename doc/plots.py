@@ -27,7 +27,7 @@ def system_plot(run, out):
     axes[2].plot(time * 1e3, wave["il"] * 1e6)
     axes[2].set_ylabel("I(L) (uA)")
     axes[2].set_xlabel("time (ms)")
-    axes[0].set_title(f"system bench, tt, 3.0 V, schematic ({run})", fontsize=8)
+    axes[0].set_title(f"system bench, tt, 3.0 V, drawn off_detector extracted ({run})", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
@@ -48,7 +48,7 @@ def flyback_plot(run, out):
     axes[2].plot(shown, wave["sw_fb"][window])
     axes[2].set_ylabel("sw_fb (V)")
     axes[2].set_xlabel("time from closing (us)")
-    axes[0].set_title(f"flyback bench, tt, 3.0 V, schematic ({run})", fontsize=8)
+    axes[0].set_title(f"flyback bench, tt, 3.0 V, drawn off_detector extracted ({run})", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

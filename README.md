@@ -25,7 +25,35 @@ the runs that cover them, and `doc/failures.rst` the design failures met.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `bash .ci/run` on a clean clone of this revision (its `signoff run` of
+`signoff/harvester.toml` and of `signoff/off_detector.toml`). The whole-circuit benches simulate the schematic of
+every block except the off_detector, whose drawn layout is extracted (capacitance only) and put in its place. The
+corners are those of the locked limits: tt (tt, 3.0 V, 27 C), slow (ss, 2.5 V, 0 C) and fast (ff, 3.0 V, 70 C).
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| first flyback from Vres = Vs = 2.5 V (ms) | at most 20 | 15.97 | 18.30 | 14.55 | met |
+| highest Vs during start-up (V) | at most 5.0 | 3.93 | 3.97 | 3.95 | met |
+| false flybacks before the first at the trip | 0 | 1 | 1 | 1 | missed |
+| net gain over five flybacks from 3.0 V (pJ) | at least 0 | no value | no value | no value | open |
+| switch opening from the current peak, system (% of T/4) | -12 to 12 | no value | no value | no value | open |
+| switch opening from the current peak, flyback bench at 2.5 V and 3.0 V (% of T/4) | -12 to 12 | 1.15, 1.16 | 9.05, 8.81 | 1.11, 1.23 | met |
+| quiescent current at 3.0 V (nA) | at most 0.6 | no value | | | open |
+| flyback efficiency at 2.5 V and 3.0 V (%) | at least 88 | 89.4, 86.9 | 90.9, 88.3 | 88.4, 86.3 | missed at 3.0 V |
+| logic slack at 2.5 V and 3.0 V (ns) | at least 0 | | 2.82, 2.19 | -3.30, -3.16 | missed at fast |
+| timeout after closing (us) | 1.85 to 3.29 | 2.59, 2.07 | 2.97, 2.32 | 2.47, 2.02 | met |
+| low-side window (us) | 0.30 to 0.55 | 0.458, 0.350 | 0.534, 0.398 | 0.426, 0.336 | met |
+| on-event ratio, 30 samples | 1.536 to 1.664 | 90 samples from 1.557 to 1.649 | | | met |
+| recovery trip (Vs/Vres) | 1.664 to 1.767 | 1.743 | 1.753 | 1.745 | met |
+| detector offset on the drawn block, mean and 3 sigma of 30 samples (mV) | -80 to 80 | no value (8 void) | no value (20 void) | no value (1 void) | open |
+| detector response on the drawn block at 1.5 V/us (ns) | at most 40 | -8.5 (fires before the crossing) | no value | -24.4 | open at slow |
+| pump alone from 2.5 V to 4.0 V (ms) | at most 19 | 15.38 | 17.44 | 14.24 | met |
+| reference current at tt (pA) | at most 80 | 101.7 | | | missed |
+| reference settling to 5 % (ms) | at most 5 | 27.1 | 27.1 | 27.1 | missed |
+
+The system bench gives no value in this revision: its post refuses every run, because the drawn detector's reset
+net falls in the same step as the switch closes instead of before it (`doc/failures.rst`). The model and the
+sequencer's logic rows are not built yet. `signoff/pending` lists every open row with its reason.
 
 ## Use
 
@@ -40,11 +68,11 @@ On a fresh machine of this project's kind, from the project's root:
 
 `make system` prints each figure of the system bench (net gain, switch timing of each flyback, quiescent current,
 timeouts, the inductor current at low-side turn-off, V(lx) - V(vs), the highest Vs, the divider mid-node difference)
-and then one line per row of the configuration that it feeds, met or missed. It takes SYSTEM_TIME on 8 cores.
-Its exit status is 0 when every row that it prints is met at tt and 3.0 V, and 1 (make's Error 1) when one is
-missed, as quiescent_current is now.
+and then one line per row of the configuration that it feeds, met or missed. It runs the system bench at 2.5 V and 3.0 V in parallel, about 10 to 15 minutes.
+Its exit status is 0 when every row that it prints is met, and 1 (make's Error 1) when one is missed or has no
+value, as in this revision, whose system post refuses the run (see Results).
 
-`bash .ci/run` installs what the tests need and runs `make test`, as CI does. CI_TIME
+`bash .ci/run` installs what the tests need and runs `make test`, as CI does. The rehearsal of this revision took CI_WALL on 8 cores, over the 30-minute aim: the harvester's spec check took 42.5 minutes (2552 s) and its planted faults 31.2 minutes (1874 s), most of it in flyback benches of about 8 to 10 minutes each with their 100 ns step cap.
 
 ## Sign-off
 
