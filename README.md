@@ -72,7 +72,7 @@ and then one line per row of the configuration that it feeds, met or missed. It 
 Its exit status is 0 when every row that it prints is met, and 1 (make's Error 1) when one is missed or has no
 value, as in this revision, whose system post refuses the run (see Results).
 
-`bash .ci/run` installs what the tests need and runs `make test`, as CI does. The rehearsal of this revision took CI_WALL on 8 cores, over the 30-minute aim: the harvester's spec check took 42.5 minutes (2552 s) and its planted faults 31.2 minutes (1874 s), most of it in flyback benches of about 8 to 10 minutes each with their 100 ns step cap.
+`bash .ci/run` installs what the tests need and runs `make test`, as CI does. The clean-clone run of this revision took 4953 s (82.6 minutes) on 8 cores, over the 30-minute aim: the harvester's spec check took 42.5 minutes (2552 s) and its planted faults 31.2 minutes (1874 s), most of it in flyback benches of about 8 to 10 minutes each with their 100 ns step cap.
 
 ## Sign-off
 
