@@ -136,32 +136,28 @@ def rearmed(time, wave, open_):
     return int(at(time, wave["on"], rise) < at(time, wave["vres"], rise) / 2)
 
 
-def lowside_currents(time, wave, pairs):
-    """Inductor current at each low-side turn-off after an opening, in uA."""
+def lowside_edges(time, wave, pairs):
+    """Start and end of the low-side window after each opening."""
     falls = edges(time, wave, "ls_on", False)
     rises = edges(time, wave, "ls_on", True)
-    currents = []
-    for _, open_ in pairs:
-        start = first_after(rises, open_ - 0.1e-6, open_ + 2e-6)
-        stop = first_after(falls, open_, open_ + 3e-6) if start is not None else None
-        if stop is None:
-            raise WaveformError(f"no low-side window after the opening at {open_:.4e} s")
-        currents.append(at(time, wave["il"], stop) * 1e6)
-    return currents
-
-
-def lowside_windows(time, wave, pairs):
-    """Width of the low-side window after each opening, in us."""
-    falls = edges(time, wave, "ls_on", False)
-    rises = edges(time, wave, "ls_on", True)
-    widths = []
+    windows = []
     for _, open_ in pairs:
         start = first_after(rises, open_ - 0.1e-6, open_ + 2e-6)
         stop = first_after(falls, start, open_ + 3e-6) if start is not None else None
         if stop is None:
             raise WaveformError(f"no low-side window after the opening at {open_:.4e} s")
-        widths.append((stop - start) * 1e6)
-    return widths
+        windows.append((start, stop))
+    return windows
+
+
+def lowside_currents(time, wave, pairs):
+    """Inductor current at each low-side turn-off after an opening, in uA."""
+    return [at(time, wave["il"], stop) * 1e6 for _, stop in lowside_edges(time, wave, pairs)]
+
+
+def lowside_windows(time, wave, pairs):
+    """Width of the low-side window after each opening, in us."""
+    return [(stop - start) * 1e6 for start, stop in lowside_edges(time, wave, pairs)]
 
 
 def lx_over_vs(time, wave, pairs, span=DAMPING_SETTLE):
