@@ -150,8 +150,11 @@ xdm2 open lsd back dmb vdd vss seq_nand3
 xdm3 dmb okl_b damp vdd vss seq_nand2
 xdm4 damp damp_b vdd vss seq_inv
 
-* switch command, after damping is seen off and the low side is off
-xsc1 fly dmp_fbb lsb swnb vdd vss seq_nand3
+* switch command, after the off_detector reset is seen released at its own net (it follows the damping switch
+* seen off, and the detector's gates and wiring slow its fall) and the low side is off, so the mid nodes take
+* their zero before lx jumps
+xsc1 fly rstb lsb swnb vdd vss seq_nand3
+xrsb rst rstb vdd vss seq_inv
 xdf1 dmp_fb dmp_fbb vdd vss seq_inv
 xlsb ls_on lsb vdd vss seq_inv
 xsc2 swnb swc vdd vss seq_inv
