@@ -59,12 +59,12 @@ cload off 0 10f
 einductor vl 0 lx vdd 1
 
 * step cap for the bursts only
-* Their edges add breakpoints through each burst, while the settling and the gaps run in steps of up to 50 us.
-* They do not hold every step to 1 ns: steps of over 100 ns occur in the 1.5 V/us ramp, so the edges read here
-* carry a step error of that order.
-vstep1 step1 0 pulse(0 1 {t1-0.3u} 1n 1n 0 2n 1500)
-vstep2 step2 0 pulse(0 1 {t2-0.3u} 1n 1n 0 2n 2500)
-vstep3 step3 0 pulse(0 1 {t3-0.3u} 1n 1n 0 2n 5500)
+* Their edges add breakpoints every 5 ns through each burst, while the settling and the gaps run in steps of up to
+* 50 us. ngspice drops breakpoints closer than 5e-5 of the step cap (2.5 ns here), so a finer grid is not honoured,
+* and with steps of over 100 ns the detector's output was solved high while its driver stayed high.
+vstep1 step1 0 pulse(0 1 {t1-0.3u} 5n 5n 0 10n 300)
+vstep2 step2 0 pulse(0 1 {t2-0.3u} 5n 5n 0 10n 500)
+vstep3 step3 0 pulse(0 1 {t3-0.3u} 5n 5n 0 10n 1100)
 rstep1 step1 0 1meg
 rstep2 step2 0 1meg
 rstep3 step3 0 1meg

@@ -179,7 +179,10 @@ def mid_differences(time, wave, pairs):
     falls = edges(time, wave, "rst", False)
     figures = []
     for close, _ in pairs:
-        before = falls[(falls <= close) & (falls > close - 5e-6)]
+        # A fall inside the step that holds the closing is accepted, because the interlock orders the two within a
+        # few nanoseconds and a step of the system deck can span the whole chain; a later fall is refused.
+        step_end = time[np.searchsorted(time, close)]
+        before = falls[(falls <= step_end) & (falls > close - 5e-6)]
         if not len(before):
             raise WaveformError(f"the off_detector reset does not fall before the closing at {close:.4e} s")
         # the last sample with the reset still fully on, so that no step across the release is interpolated

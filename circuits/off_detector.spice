@@ -61,9 +61,9 @@ xnq2c xc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.12
 * similarity, bump correlator
 xps1 s1 s1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ correlator input, about a twelfth of each branch
 xps2 s2 s2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpb1 pm s1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair passes about i1 i2/(i1 + i2), near 20 nA at balance
-xpb2 sim s2 pm vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xntha sim vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold about 10 nA, half the balanced bump current
+xpb1 pm s1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three times the inputs, so the series pair passes about 3 i1 i2/(i1 + i2), near 60 nA at balance
+xpb2 sim s2 pm vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xntha sim vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold about 30 nA, half the balanced bump current, so sim falls within about 0.5 us of a separated start
 xps sim en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sim starts high (similar) at every burst
 
 * arm once separated while xc is low, cleared by en low

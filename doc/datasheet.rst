@@ -383,11 +383,13 @@ Known limitations
 The open items of the sign-off are listed in ``signoff/pending`` with their reasons. The ones that a user of the
 macro should know are these.
 
-* With the drawn off_detector in the whole circuit, its reset net falls at the instant the switch closes rather
-  than before it, because the switch command waits for the damping switch seen open and not for the reset as seen
-  at the detector. At tt the off-event still comes, at slow and 2.5 V the detector's mid nodes take the jumped lx
-  as their zero from the third flyback on and those flybacks end by the timeout, and the system bench's reading of
-  the mid nodes refuses every run, so no system row is measured in this revision.
+* The results table above is from a revision in which the switch command did not wait for the off_detector's
+  reset. The switch now waits for the reset at the detector's own net, and the detector's arming threshold is three
+  times stronger. One system run at slow and 2.5 V of the present revision gave five flybacks, no timeout, a net
+  gain of 241.5 pJ and switch timing of 9.4 % to 12.4 % of T/4. The other corners were not run.
+* The off_detector responds 69.8 ns after the crossing at tt against the 40 ns budget, read with the offset
+  bench's steps held to 10 ns (signoff sim of the offset bench, present revision). The -8.5 ns read before came
+  from a step of 129 ns in which the detector's output was solved high with its driver still high.
 * A false flyback comes about 0.5 ms after power-up at every corner, with Vs at about 1.03 Vres. Its mechanism was
   not found.
 * The reference's ok rises 16 us after power-up, while the bias that it sets reaches 5 % of its final value only

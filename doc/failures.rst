@@ -238,13 +238,32 @@ Efficiency at fast
    by lx falling below 1 V and the damping switch closed on lx back above 1 V, the flyback bench gives 89.2 % to
    91.0 % at every corner and supply.
 
-Reset released at the closing with the drawn detector (open)
+Reset released at the closing with the drawn detector
    With the drawn off_detector's extraction in the whole circuit, the system bench refused every run at every
    corner, because the off_detector's reset net fell in the same step as the switch closed, not before it. rst is
    buffered from the damping switch's sensed state in parallel with the switch command, and the extraction's wiring
-   on rst slows its fall. At tt the off-event still came, but at slow and 2.5 V every flyback from the third on ended
-   by the timeout, the mid nodes having taken the jumped lx as their zero. The intended fix is to take the switch
-   command from rst as seen at the detector, so that the closing waits for the reset to have fallen.
+   on rst slows its fall. The switch command now takes rst itself through an inverter, so the closing waits for the
+   reset to have fallen at the detector's own net. In the system bench at slow and 2.5 V (signoff sim, this
+   revision) the reset then falls about 2 ns before the closing, inside one accepted step of about 4 ns that holds
+   both edges, so the post accepts a fall inside the step that holds the closing and refuses a later one.
+
+Off-event never armed at slow in the whole circuit
+   After the reset was ordered, every flyback of the system bench at slow and 2.5 V ended by the timeout (switch
+   timing 84 % to 87 %, lx 0.96 V above vs). The detector's nodes, saved in a run to the first flyback, showed the
+   crossing at 1.65 us after the closing, but sim fell from 2.48 V at 0.4 us to 1.56 V only at 1.6 us (about
+   0.8 V/us, its 10 nA threshold sink on about 13 fF), so arm reached only 0.9 V before xc rose and cut its pull-up,
+   and qa never set. The threshold sink and the correlator's series pair now have 1.3 um gates instead of 4 um
+   (about 30 nA and three times the bump current, the same ratio), so sim falls three times faster. The system bench
+   at slow and 2.5 V then gives five flybacks, no timeout, net gain 241.5 pJ and switch timing 9.4 % to 12.4 %.
+
+Detector output solved high in a coarse step
+   With the stronger threshold the offset bench read the response as 97 ns early at tt. Its waveforms showed off
+   rising within one 29 ns step after a 129 ns step while qob, the gate of off's inverter, stayed at 3.0 V, a solution
+   that the circuit cannot hold. The bench's breakpoint pulses were 2 ns apart, under ngspice's least breakpoint
+   spacing of 5e-5 of the step cap (2.5 ns with the 50 us cap), so they were dropped. A run with a 2 ns PWL grid and
+   one with the pulses 10 ns apart both put off's rise at 1.670 us, 70 ns after the crossing. The pulses are now
+   10 ns apart. Figures of the offset bench before this change, including the -8.5 ns response at tt, carry the
+   artifact.
 
 False flyback at power-up with the drawn detector (open)
    With the drawn off_detector in the whole circuit, a flyback closes about 0.5 ms after power-up with Vs at about
@@ -302,8 +321,14 @@ Slow trip stage on the drawn block (open)
    before), and 40 ns only with the wiring of x and xc removed. A stronger correlator and threshold made slow fire
    at 83 ns and tt 92 ns early, and was not taken.
 
-First burst void at low tail current (open)
-   On the drawn block 8 of 30 first bursts at tt, 20 at slow and 1 at fast never fire. Each has a tail of 0.21 uA to
-   0.65 uA from the reference's mismatch, and the similarity node, pulled down by a sink of about 1 % of the tail,
-   falls too slowly to arm the detector before the crossing.
+First burst void at low tail current
+   On the drawn block 8 of 30 first bursts at tt, 20 at slow and 1 at fast never fired. Each had a tail of 0.21 uA
+   to 0.65 uA from the reference's mismatch, and the similarity node, pulled down by a sink of about 1 % of the tail,
+   fell too slowly to arm the detector before the crossing. With the threshold and the correlator three times
+   stronger (above), 30 samples at slow gave an offset within -24.7 mV to 48.2 mV at mean and 3 sigma with no void
+   burst; that run still had the 2 ns breakpoint pulses, and tt and fast were not run with mismatch.
 
+Response of the drawn block (open)
+   With the 10 ns breakpoint grid the response at the real slope is 69.8 ns at tt (limit 40 ns), -12.1 ns at slow
+   and -109.1 ns at fast. The early edge at fast has not been traced, so whether it is a second solver artifact or
+   the clamp of the trip stage releasing before the crossing is not known.

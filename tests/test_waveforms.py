@@ -402,3 +402,25 @@ def test_metered_top_matches_the_macro():
     for name, ports in metered.items():
         metered[name] = ["vdd" if port.startswith("vdd_") else port for port in ports]
     assert metered == macro
+
+
+def reset_record(fall):
+    time = np.array([0.0, 1e-6, 2e-6, 2.004e-6, 3e-6, 4e-6])
+    wave = {
+        "vres": np.full(6, 2.5),
+        "rst": np.where(time < fall, 2.5, 0.0),
+        "inp": np.array([1.6, 1.6, 1.602, 1.7, 1.7, 1.7]),
+        "inn": np.full(6, 1.6),
+    }
+    return time, wave
+
+
+def test_reset_fall_inside_the_closing_step_is_accepted():
+    time, wave = reset_record(2.002e-6)
+    assert waveforms.mid_differences(time, wave, [(2.001e-6, 3.5e-6)]) == pytest.approx([2.0], abs=0.01)
+
+
+def test_reset_fall_after_the_closing_step_is_refused():
+    time, wave = reset_record(2.5e-6)
+    with pytest.raises(waveforms.WaveformError):
+        waveforms.mid_differences(time, wave, [(2.001e-6, 3.5e-6)])
