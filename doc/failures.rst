@@ -268,7 +268,12 @@ Detector output solved high in a coarse step
 False flyback at power-up with the drawn detector (open)
    With the drawn off_detector in the whole circuit, a flyback closes about 0.5 ms after power-up with Vs at about
    1.03 Vres at every corner, in the start-up bench and in the system bench, and with the system bench's step cap
-   halved. The schematic detector gave none in the same benches. Not traced yet.
+   halved. The schematic detector gave none in the same benches. In a start-up run at tt and 2.5 V to 1 ms with
+   every node saved, the flyback latch and the arm latch flip together at 490.33 us inside one 4.3 ns step that
+   follows a 2.1 us step, with on, high, want, go, off, clr and the latches' set and reset inputs low at both ends of
+   it and ok high. In the long step the largest move in the circuit is an inner node of the reference's l = 20
+   stack, solved at 2.73 V, above vdd (2.49 V). With a 0.5 us step cap the same deck gives no flyback within 1 ms,
+   so a state is decided inside one step. Not mended.
 
 Efficiency at 3.0 V with the drawn detector (open)
    With the drawn off_detector, and its trip stage made three times stronger, the flyback bench gives 86.9 % at tt
@@ -325,8 +330,9 @@ First burst void at low tail current
    On the drawn block 8 of 30 first bursts at tt, 20 at slow and 1 at fast never fired. Each had a tail of 0.21 uA
    to 0.65 uA from the reference's mismatch, and the similarity node, pulled down by a sink of about 1 % of the tail,
    fell too slowly to arm the detector before the crossing. With the threshold and the correlator three times
-   stronger (above), 30 samples at slow gave an offset within -24.7 mV to 48.2 mV at mean and 3 sigma with no void
-   burst; that run still had the 2 ns breakpoint pulses, and tt and fast were not run with mismatch.
+   stronger (above) and the 10 ns breakpoint grid, the sign-off of the drawn block (clean clone of this revision,
+   30 samples a corner) puts the offset within -38.8 mV to 53.2 mV at mean and 3 sigma at tt, slow and fast, with
+   no void burst.
 
 Response of the drawn block (open)
    With the 10 ns breakpoint grid the response at the real slope is 69.8 ns at tt (limit 40 ns), -12.1 ns at slow
