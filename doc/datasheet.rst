@@ -390,8 +390,9 @@ macro should know are these.
 * The off_detector responds 69.8 ns after the crossing at tt against the 40 ns budget, read with the offset
   bench's steps held to 10 ns (signoff sim of the offset bench, present revision). The -8.5 ns read before came
   from a step of 129 ns in which the detector's output was solved high with its driver still high.
-* A false flyback comes about 0.5 ms after power-up at every corner, with Vs at about 1.03 Vres. Its mechanism was
-  not found.
+* A false flyback comes about 0.5 ms after power-up at every corner, with Vs at about 1.03 Vres. The flyback and
+  arm latches flip inside one short step after a long one with none of their inputs asserted, and a 0.5 us step
+  cap removes it, so a state is decided inside one step. It is not mended.
 * The reference's ok rises 16 us after power-up, while the bias that it sets reaches 5 % of its final value only
   after about 27 ms. The flyback bench trips about 4 ms after power-up for that reason.
 * The control draws about 0.94 nA at tt and 3.0 V against the 0.6 nA of the specification, mostly the sequencer's
