@@ -250,21 +250,77 @@ def system_figures(time, wave):
 
 def startup_figures(time, wave):
     pairs = flybacks(time, wave)
+    ratio = wave["vs"] / wave["vres"]
+    figures = Figures({"vs_max_v": [float(np.max(wave["vs"]))]})
+    figures.add("trip", lambda: trip_figures(time, wave, pairs))
+    figures.add("ok", lambda: {"iref_start_ms": [reference_start(time, wave) * 1e3]})
+    figures.add("recovery", lambda: recovery_figures(time, ratio, pairs))
+    figures.add("recovery delay", lambda: recovery_delay(time, ratio, pairs))
+    return figures
+
+
+def trip_figures(time, wave, pairs):
     valid = [close for close, _ in pairs
              if TRIP_RATIO[0] <= at(time, wave["vs"], close) / at(time, wave["vres"], close) <= TRIP_RATIO[1]]
     if not valid:
         raise WaveformError("no flyback with Vs/Vres at the trip ratio")
-    ok = crossings(time, wave["ok"] - wave["vres"] / 2, 0.0, True)
-    if not len(ok):
-        raise WaveformError("ok never rises")
     before = time <= valid[0]
     return {
         "first_flyback_ms": [valid[0] * 1e3],
         "false_flybacks": [sum(1 for close, _ in pairs if close < valid[0])],
-        "vs_max_v": [float(np.max(wave["vs"]))],
         "vs_min_v": [float(np.min(wave["vs"][before]))],
-        "iref_start_ms": [float(ok[0]) * 1e3],
     }
+
+
+def reference_start(time, wave):
+    ok = crossings(time, wave["ok"] - wave["vres"] / 2, 0.0, True)
+    if not len(ok):
+        raise WaveformError("ok never rises")
+    return float(ok[0])
+
+
+def recovery_span(time, ratio, pairs):
+    """Samples up to the first flyback from at least the lower trip ratio, or to the end of the run if none comes.
+
+    That flyback is the on-event's or the one that the recovery trip forces. Returns the span and the closing.
+    """
+    closes = [close for close, _ in pairs if at(time, ratio, close) >= TRIP_RATIO[0]]
+    end = closes[0] if closes else None
+    return (time <= end if end is not None else np.full(time.shape, True)), end
+
+
+def recovery_figures(time, ratio, pairs):
+    span, _ = recovery_span(time, ratio, pairs)
+    return {"vs_ratio_max": [float(np.max(ratio[span]))]}
+
+
+def recovery_delay(time, ratio, pairs):
+    """Delay from Vs first passing the upper trip ratio to the next flyback, zero if Vs never passes it."""
+    span, end = recovery_span(time, ratio, pairs)
+    passed = crossings(time[span], ratio[span], TRIP_RATIO[1], True)
+    if not len(passed):
+        return {"recovery_delay_ms": [0.0]}
+    if end is None:
+        raise WaveformError(f"Vs passes {TRIP_RATIO[1]} Vres at {passed[0]:.4e} s and no flyback follows")
+    return {"recovery_delay_ms": [(end - float(passed[0])) * 1e3]}
+
+
+class Figures(dict):
+    """Figures of one run, with the reason for each group of figures left void."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.void = []
+
+    def add(self, group, reader):
+        """Adds the figures that reader returns, or leaves them out and records why.
+
+        A figure left out is missing from the run, so its row fails as unread.
+        """
+        try:
+            self.update(reader())
+        except (WaveformError, slack.SlackError) as error:
+            self.void.append(f"{group}: {error}")
 
 
 def flyback_figures(time, wave):
@@ -282,20 +338,31 @@ def flyback_figures(time, wave):
     through_switch = integral(time, wave["il"], close, open_)
     left_vs = C_S * (at(time, wave["vs"], start) - at(time, wave["vs"], stop))
     after = (time > open_) & (time < stop)
-    margins = sequencer_margins(time, wave, close, open_)
-    return {
+    figures = Figures({
         "efficiency_pct": [100 * gained / lost],
         "trip_ratio": [at(time, wave["vs"], close) / at(time, wave["vres"], close)],
         "trip_us": [close * 1e6],
+        "flyback_us": [(open_ - close) * 1e6],
         "vs_other_pc": [(left_vs - through_switch) * 1e12],
         "lx_over_vs_v": lx_over_vs(time, wave, pairs, stop - open_),
         "lx_min_v": [float(np.min(wave["lx"][after]))],
         "diode_pc": [integral(time, wave["il"] * (wave["lx"] < DIODE_ON), open_, stop) * 1e12],
-        "switch_timing_pct": switch_timing(time, wave, pairs),
         "timeouts": [timeouts(time, wave, pairs)],
         "rearmed": [rearmed(time, wave, open_)],
+    })
+
+    # a flyback that opens near zero current (one ended by the timeout) can leave these edges out
+    figures.add("switch timing", lambda: {"switch_timing_pct": switch_timing(time, wave, pairs)})
+    figures.add("low side", lambda: {
         "il_lowside_off_ua": lowside_currents(time, wave, pairs),
         "lowside_window_us": lowside_windows(time, wave, pairs),
+    })
+    figures.add("slack", lambda: slack_figures(sequencer_margins(time, wave, close, open_)))
+    return figures
+
+
+def slack_figures(margins):
+    return {
         "sequencer_slack_ns": [slack.least_margin(margins)[1] * 1e9],
         **{f"slack_{name}_ns": [margin * 1e9] for name, margin in margins.items()},
     }
@@ -413,6 +480,8 @@ def main(argv):
     except WaveformError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
+    for reason in getattr(result, "void", []):
+        print(f"{argv[1]}: void {reason}", file=sys.stderr)
     for name, values in result.items():
         for value in values:
             print(f"{name} = {value:.6g}")

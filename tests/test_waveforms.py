@@ -236,11 +236,40 @@ def test_flyback_counts_a_timeout():
     assert waveforms.flyback_figures(time, wave)["timeouts"] == [0]
 
 
-def test_flyback_fails_without_a_window():
+def test_flyback_leaves_out_the_window_figures_without_a_window():
     time, wave = flyback_record(0.9)
     wave["ls_on"] = np.zeros_like(time)
-    with pytest.raises(waveforms.WaveformError):
-        waveforms.flyback_figures(time, wave)
+    figures = waveforms.flyback_figures(time, wave)
+    assert "lowside_window_us" not in figures and "il_lowside_off_ua" not in figures
+    assert any(reason.startswith("low side") for reason in figures.void)
+    assert figures["timeouts"] == [0]
+
+
+def test_flyback_reads_a_timeout_with_no_lowside_turn_on():
+    time, wave = flyback_record(0.9)
+    wave["off"] = np.zeros_like(time)
+    wave["tmo"] = step(time, [(2.6e-6, 2.7e-6)])
+    wave["i_low"] = np.zeros_like(time)
+    figures = waveforms.flyback_figures(time, wave)
+    assert figures["timeouts"] == [1]
+    assert figures["flyback_us"][0] == pytest.approx(1.64, abs=0.002)
+    assert "sequencer_slack_ns" not in figures
+    assert any(reason.startswith("slack") for reason in figures.void)
+
+
+def test_main_prints_the_figures_read_and_the_void_groups(tmp_path, monkeypatch, capsys):
+    time, wave = flyback_record(0.9)
+    wave["i_low"] = np.zeros_like(time)
+    columns = []
+    for name in waveforms.FLYBACK:
+        columns += [time, wave[name]]
+    np.savetxt(tmp_path / "flyback.txt", np.column_stack(columns))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert waveforms.main(["waveforms.py", "flyback"]) == 0
+    out, err = capsys.readouterr()
+    assert "timeouts = 0" in out
+    assert "sequencer_slack_ns" not in out
+    assert "void slack" in err
 
 
 def test_flyback_refuses_two_flybacks():
@@ -329,6 +358,53 @@ def test_startup_counts_only_a_flyback_at_the_trip(order):
     assert figures["false_flybacks"] == [1 if order == "false first" else 0]
     assert figures["iref_start_ms"][0] == pytest.approx(2.2, abs=0.01)
     assert figures["vs_max_v"][0] == pytest.approx(4.0)
+
+
+def recovery_record(peak, closes, stop=25e-3):
+    """Vs rising from 2.5 V to peak at 17 ms, then held, with a flyback at each closing that drops Vs to 2.5 V."""
+    time = np.linspace(0, stop, 250001)
+    vres = np.full_like(time, 2.5)
+    vs = np.interp(time, [0, 17e-3, stop], [2.5, peak, peak])
+    for close in closes:
+        vs[time > close + 2e-6] = 2.5
+    sw_fb = step(time, [(c, c + 1.6e-6) for c in closes], 2.5)
+    ok = step(time, [(2.2e-3, 1.0)], 2.5)
+    return time, {"vs": vs, "vres": vres, "sw_fb": sw_fb, "ok": ok}
+
+
+def test_startup_recovery_at_the_trip():
+    time, wave = recovery_record(4.0, [17.1e-3])
+    figures = waveforms.startup_figures(time, wave)
+    assert figures["vs_ratio_max"][0] == pytest.approx(1.6, abs=1e-3)
+    assert figures["recovery_delay_ms"] == [0.0]
+    assert figures["first_flyback_ms"][0] == pytest.approx(17.1, abs=0.01)
+
+
+def test_startup_recovery_forced_flyback():
+    # vs passes 1.664 * 2.5 = 4.16 V at 17 * 1.66 / 1.8 = 15.68 ms and the forced flyback closes at 17.1 ms
+    time, wave = recovery_record(4.3, [17.1e-3])
+    figures = waveforms.startup_figures(time, wave)
+    assert figures["vs_ratio_max"][0] == pytest.approx(1.72, abs=1e-3)
+    assert figures["recovery_delay_ms"][0] == pytest.approx(17.1 - 17 * 1.66 / 1.8, abs=0.01)
+    assert "first_flyback_ms" not in figures
+    assert any(reason.startswith("trip") for reason in figures.void)
+
+
+@pytest.mark.parametrize("peaks", [(4.0, 4.3), (4.3, 4.0)])
+def test_startup_recovery_reads_up_to_the_first_flyback(peaks):
+    time, wave = recovery_record(peaks[0], [17.1e-3])
+    later = time > 20e-3
+    wave["vs"][later] = np.interp(time[later], [20e-3, 24e-3, 25e-3], [2.5, peaks[1], peaks[1]])
+    figures = waveforms.startup_figures(time, wave)
+    assert figures["vs_ratio_max"][0] == pytest.approx(peaks[0] / 2.5, abs=1e-3)
+
+
+def test_startup_recovery_without_a_flyback():
+    time, wave = recovery_record(4.3, [])
+    figures = waveforms.startup_figures(time, wave)
+    assert figures["vs_ratio_max"][0] == pytest.approx(1.72, abs=1e-3)
+    assert "recovery_delay_ms" not in figures
+    assert any(reason.startswith("recovery delay") for reason in figures.void)
 
 
 def test_read_fails_on_missing_and_garbled_files(tmp_path):
