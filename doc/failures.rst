@@ -279,7 +279,12 @@ Efficiency at 3.0 V with the drawn detector (open)
    With the drawn off_detector, and its trip stage made three times stronger, the flyback bench gives 86.9 % at tt
    and 86.3 % at fast at 3.0 V, against 89.2 % and 89.8 % with the schematic and the first trip stage. The low-side
    window at 3.0 V is 0.30 us to 0.31 us, so 79 uA is left for the freewheel diode, which carries 8.1 pC, and about
-   15 pJ more leave Cs in the flyback than before. The loss has not been broken down further.
+   15 pJ more leave Cs in the flyback than before. An ammeter on every block's pins in copies of the flyback deck
+   at tt (closing less 0.5 us to opening plus 3 us) gives 87.15 % at 3.0 V and 89.40 % at 2.5 V. Of the 727.5 pJ
+   leaving Cs at 3.0 V, the off_detector draws 24.4 pJ from vdd (8.8 pJ at 2.5 V), the sequencer 21.3 pJ (14.1 pJ),
+   the inductor's resistance 15.7 pJ and the high-side switch 6.2 pJ, while the low side and the freewheel diode
+   together take about 5 pJ. The window therefore is not the main loss; the detector's and the sequencer's draw per
+   flyback at 3.0 V is. Not mended.
 
 Ceiling stack at the corners
    The stack leaked 25.8 pA at 5.0 V at fast and 70 C, and the bench read 7.30 V at slow and 0 C, against 10 pA
