@@ -386,7 +386,9 @@ macro should know are these.
 * The results table above is from a revision in which the switch command did not wait for the off_detector's
   reset. The switch now waits for the reset at the detector's own net, and the detector's arming threshold is three
   times stronger. One system run at slow and 2.5 V of the present revision gave five flybacks, no timeout, a net
-  gain of 241.5 pJ and switch timing of 9.4 % to 12.4 % of T/4. The other corners were not run.
+  gain of 241.5 pJ and switch timing of 9.4 % to 12.4 % of T/4. At tt the same bench gave net gains of 217.4 pJ
+  (2.5 V) and 222.3 pJ (3.0 V), switch timing up to 12.0 % and 10.7 %, and a quiescent draw of 1.67 nA at 3.0 V.
+  Fast was not run.
 * The off_detector responds 69.8 ns after the crossing at tt against the 40 ns budget, read with the offset
   bench's steps held to 10 ns (signoff sim of the offset bench, present revision). The -8.5 ns read before came
   from a step of 129 ns in which the detector's output was solved high with its driver still high.
