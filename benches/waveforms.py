@@ -17,6 +17,7 @@ TRIP_RATIO = (1.536, 1.664)
 DIODE_ON = -0.3
 DAMPING_SETTLE = 20e-6
 COMMAND_LEAD = 20e-9
+RECLOSE_SPAN = 20e-6
 POWER_UP = 0.1e-6
 
 
@@ -308,6 +309,34 @@ def recovery_delay(time, ratio, pairs):
     return {"recovery_delay_ms": [(end - float(passed[0])) * 1e3]}
 
 
+def lost_event_figures(time, wave):
+    """The first on-event while the arm latch is held low, the recovery's clear, and the next flyback.
+
+    The delay runs from on rising unanswered to the closing of the next flyback, and the highest Vs/Vres is read up
+    to that closing.
+    """
+    pairs = flybacks(time, wave)
+    held = (wave["arm"] < wave["vres"] / 2) & (wave["on"] > wave["vres"] / 2)
+    if not np.any(held):
+        raise WaveformError("on never rises while the sequencer is unarmed")
+    lost = float(time[np.argmax(held)])
+    recover = first_after(edges(time, wave, "recover", True), lost)
+    if recover is None:
+        raise WaveformError(f"on rises unanswered at {lost:.4e} s and the recovery never clears it")
+    closes = [close for close, _ in pairs if close > lost]
+    if not closes:
+        raise WaveformError(f"on rises unanswered at {lost:.4e} s and no flyback follows")
+    before = time <= closes[0]
+    return {
+        "lost_event_ms": [lost * 1e3],
+        "recovery_clear_us": [(recover - lost) * 1e6],
+        "next_flyback_us": [(closes[0] - lost) * 1e6],
+        "vs_ratio_max": [float(np.max(wave["vs"][before] / wave["vres"][before]))],
+        "vs_max_v": [float(np.max(wave["vs"][before]))],
+        "flybacks_before": [sum(1 for close, _ in pairs if close < lost)],
+    }
+
+
 class Figures(dict):
     """Figures of one run, with the reason for each group of figures left void."""
 
@@ -327,10 +356,14 @@ class Figures(dict):
 
 
 def flyback_figures(time, wave):
-    pairs = flybacks(time, wave)
-    if len(pairs) != 1:
-        raise WaveformError(f"{len(pairs)} flybacks, exactly one expected")
-    close, open_ = pairs[0]
+    every = flybacks(time, wave)
+    if not every:
+        raise WaveformError("no flyback")
+    close, open_ = every[0]
+    if any(later < open_ + RECLOSE_SPAN for later, _ in every[1:]):
+        raise WaveformError(f"the switch closes again within {RECLOSE_SPAN * 1e6:.0f} us of the opening")
+    # the feed keeps charging Cs, so a later trip may come before the run ends; only the first flyback is judged
+    pairs = every[:1]
     start, stop = close - 0.5e-6, open_ + 3e-6
     if stop > time[-1]:
         raise WaveformError("the run ends before the flyback settles")
@@ -465,6 +498,7 @@ FLYBACK = ["vs", "vres", "lx", "il", "sw_fb", "ok", "sw_in", "damp", "ls_on", "r
 BENCHES = {
     "system": (system_figures, ["vs", "vres", "lx", "il", "sw_fb", "ivdd", "tmo", "off", "ls_on", "rst", "inp", "inn"]),
     "startup": (startup_figures, ["vs", "vres", "sw_fb", "ok"]),
+    "lost_event": (lost_event_figures, ["vs", "vres", "sw_fb", "on", "arm", "recover", "seen"]),
     "flyback": (flyback_figures, FLYBACK),
     "sequencer": (sequencer_figures, ["vres", "lx", "il", "sw_fb", "tmo", "ls_on", "en", "rst_on"]),
     "quiescent": (quiescent_figures, ["vres", "sw_fb", "rst", "il"] + [f"i_{name}" for name in CONSUMERS]),

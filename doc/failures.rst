@@ -295,6 +295,23 @@ Ceiling stack at the corners
    fast. The bench now charges Cs with the pump's own current law, and the stack holds 6.52 V at tt, 6.93 V at slow
    and 6.71 V at fast.
 
+Second trip in the flyback bench
+   In a mismatch run of the flyback bench at slow and 2.5 V, 4 of 10 samples gave no value, because the post
+   refused any run with more than one flyback. The 10 Mohm feed from a source at about 1.6 Vres charges Cs at about
+   1.5 kV/s once the flyback has emptied it, so a second trip can come before the run ends. A constant feed of
+   11 nA (100 V/s before and after) was tried at slow and 2.5 V: efficiency 90.63 % and switch timing 8.1 %, but
+   the slack pair reset_series_vs found no edge, because the vs-side series device then carries no current at the
+   reconnection. The feed stays, and the post judges the first flyback and refuses only a closing within 20 us of
+   the opening.
+
+On-event lost while unarmed
+   A start-up run at tt and 2.5 V with the arm latch held low while on is high, until the recovery has cleared once
+   (benches/lost_event.sp), shows the recovery clear 2.4 us after the lost on-event, at Vs = 1.594 Vres, and the
+   sequencer armed again at once. The on_detector does not set again at that Vs. It sets only once the pump has
+   raised Vs to 1.621 Vres, 536 us later, and that flyback is normal. So the harvester goes on after a lost event
+   with Vs at most 4.01 V, but a true trip does not set the detector again at once, as the architecture has it. The
+   row reads the delay against one vibration period.
+
 Drawn off_detector
 ------------------
 

@@ -145,14 +145,14 @@ def ramp(time, start, stop, rising, high=1.0):
     return high * (share if rising else 1 - share)
 
 
-def flyback_record(efficiency, late_damping=False):
+def flyback_record(efficiency, late_damping=False, end=8e-6):
     """One flyback with its sequencer commands and device currents on 20 ns ramps."""
-    time = np.unique(np.concatenate([np.linspace(0, 8e-6, 16001), np.linspace(0.9e-6, 3.4e-6, 25001)]))
+    time = np.unique(np.concatenate([np.linspace(0, end, int(end / 0.5e-9) + 1), np.linspace(0.9e-6, 3.4e-6, 25001)]))
     close, open_ = 1e-6, 2.65e-6
-    vs = np.interp(time, [0, close, open_, 8e-6], [4.8, 4.8, 3.0, 3.0])
+    vs = np.interp(time, [0, close, open_, end], [4.8, 4.8, 3.0, 3.0])
     lost = 0.5 * waveforms.C_S * (4.8**2 - 3.0**2)
     v_end = math.sqrt(9 + 2 * efficiency * lost / waveforms.C_RES)
-    vres = np.interp(time, [0, close, open_ + 0.6e-6, 8e-6], [3.0, 3.0, v_end, v_end])
+    vres = np.interp(time, [0, close, open_ + 0.6e-6, end], [3.0, 3.0, v_end, v_end])
     il, lx = flyback_waves(time, [close], 1.6e-6, 1.65e-6)
     n = 1e-9
     window_end = open_ + 430 * n
@@ -163,13 +163,13 @@ def flyback_record(efficiency, late_damping=False):
         "ok": np.full_like(time, 3.0),
         "fly": step(time, [(close - 100 * n, open_ - 30 * n)]),
         "sw_in": step(time, [(close - 40 * n, open_ - 20 * n)]),
-        "damp": step(time, [(0, close - 80 * n), (window_end + 10 * n, 8e-6 + n)]),
+        "damp": step(time, [(0, close - 80 * n), (window_end + 10 * n, end + n)]),
         "ls_on": step(time, [(open_ + 30 * n, window_end)]),
         "rst_on": step(time, [(close + 10 * n, close + 200 * n)]),
         "conn_b": step(time, [(close - 90 * n, open_ + 10 * n)]),
         "tmo": np.zeros_like(time),
         "off": step(time, [(open_ - 40 * n, open_ + 10 * n)]),
-        "arm": step(time, [(0, close - 60 * n), (damping_on + 300 * n, 8e-6 + n)]),
+        "arm": step(time, [(0, close - 60 * n), (damping_on + 300 * n, end + n)]),
         "on": step(time, [(close - 150 * n, damping_on + 100 * n)]),
     }
     on = 150e-6
@@ -277,6 +277,14 @@ def test_flyback_refuses_two_flybacks():
     wave["sw_fb"] = step(time, [(1e-6, 2.65e-6), (4e-6, 5e-6)])
     with pytest.raises(waveforms.WaveformError):
         waveforms.flyback_figures(time, wave)
+
+
+def test_flyback_judges_the_first_of_two_distant_flybacks():
+    time, wave = flyback_record(0.9, end=40e-6)
+    wave["sw_fb"] = step(time, [(1e-6, 2.65e-6), (30e-6, 31e-6)])
+    figures = waveforms.flyback_figures(time, wave)
+    assert figures["efficiency_pct"][0] == pytest.approx(90, abs=0.2)
+    assert figures["flyback_us"][0] == pytest.approx(1.64, abs=0.01)
 
 
 def test_lx_over_vs_per_opening_in_either_order():
@@ -405,6 +413,35 @@ def test_startup_recovery_without_a_flyback():
     assert figures["vs_ratio_max"][0] == pytest.approx(1.72, abs=1e-3)
     assert "recovery_delay_ms" not in figures
     assert any(reason.startswith("recovery delay") for reason in figures.void)
+
+
+def lost_event_record(lost, recover, closes):
+    """Vs at the trip from 16 ms, on rising unanswered at lost, the recovery's clear at recover, and flybacks."""
+    time, wave = recovery_record(4.0, closes)
+    wave["on"] = step(time, [(lost, recover + 0.2e-6)] + [(c - 1e-6, c + 1e-6) for c in closes], 2.5)
+    wave["arm"] = step(time, [(recover + 0.5e-6, c + 1e-6) for c in closes], 2.5)
+    wave["recover"] = step(time, [(recover, recover + 0.3e-6)], 2.5)
+    wave["seen"] = step(time, [(recover, 1.0)], 2.5)
+    return time, wave
+
+
+def test_lost_event_known_delays():
+    time, wave = lost_event_record(16.5e-3, 16.5e-3 + 3e-6, [16.5e-3 + 5e-6])
+    figures = waveforms.lost_event_figures(time, wave)
+    assert figures["lost_event_ms"][0] == pytest.approx(16.5, abs=1e-4)
+    assert figures["recovery_clear_us"][0] == pytest.approx(3.0, abs=0.1)
+    assert figures["next_flyback_us"][0] == pytest.approx(5.0, abs=0.1)
+    assert figures["flybacks_before"] == [0]
+
+
+@pytest.mark.parametrize("missing", ["recover", "flyback"])
+def test_lost_event_fails_without_the_recovery_or_the_next_flyback(missing):
+    recover, closes = 16.5e-3 + 3e-6, [16.5e-3 + 5e-6]
+    time, wave = lost_event_record(16.5e-3, recover, closes if missing == "recover" else [])
+    if missing == "recover":
+        wave["recover"] = np.zeros_like(time)
+    with pytest.raises(waveforms.WaveformError):
+        waveforms.lost_event_figures(time, wave)
 
 
 def test_read_fails_on_missing_and_garbled_files(tmp_path):
