@@ -12,15 +12,16 @@ vam_vres cres vres 0
 xdut vdd vres vs lx cv1 cv2 0 harvester
 xt cv1 cv2 0 transducer
 
-* the first on-event is lost: while on is high, the arm latch's output is held low, until the recovery has
-* cleared the on_detector once, so the sequencer sees on high while unarmed. The recovery's output settles from
-* high at power-up, so a clear is taken only after the first millisecond.
+* the first on-event after power-up is lost: while on is high, the arm latch's output is held low, until the
+* recovery has cleared the on_detector once, so the sequencer sees on high while unarmed. Nothing is held and no
+* clear is taken in the first millisecond, while the macro powers up.
 vhigh hi 0 {vdd}
 vblind blind 0 pwl(0 10 1m 10 1.001m 0)
 sseen hi seen xdut.xseq.recover blind swseen
 cseen seen 0 1p
 rseen seen 0 1t
-slost xdut.xseq.arm 0 xdut.on seen swlost
+blost lost 0 v=v(xdut.on)-v(seen)-v(blind)
+slost xdut.xseq.arm 0 lost 0 swlost
 .model swseen sw vt={vdd/2} vh=0.1 ron=1k roff=1t
 .model swlost sw vt={vdd/2} vh=0.1 ron=1k roff=1t
 

@@ -18,6 +18,7 @@ DIODE_ON = -0.3
 DAMPING_SETTLE = 20e-6
 COMMAND_LEAD = 20e-9
 RECLOSE_SPAN = 20e-6
+LOST_EVENT_BLIND = 1e-3
 POWER_UP = 0.1e-6
 
 
@@ -310,15 +311,16 @@ def recovery_delay(time, ratio, pairs):
 
 
 def lost_event_figures(time, wave):
-    """The first on-event while the arm latch is held low, the recovery's clear, and the next flyback.
+    """The first on-event after the power-up while the arm latch is held low, the recovery's clear, and the next
+    flyback.
 
     The delay runs from on rising unanswered to the closing of the next flyback, and the highest Vs/Vres is read up
     to that closing.
     """
     pairs = flybacks(time, wave)
-    held = (wave["arm"] < wave["vres"] / 2) & (wave["on"] > wave["vres"] / 2)
+    held = (wave["arm"] < wave["vres"] / 2) & (wave["on"] > wave["vres"] / 2) & (time > LOST_EVENT_BLIND)
     if not np.any(held):
-        raise WaveformError("on never rises while the sequencer is unarmed")
+        raise WaveformError("on never rises while the sequencer is unarmed after the power-up")
     lost = float(time[np.argmax(held)])
     recover = first_after(edges(time, wave, "recover", True), lost)
     if recover is None:

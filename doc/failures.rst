@@ -312,6 +312,15 @@ On-event lost while unarmed
    with Vs at most 4.01 V, but a true trip does not set the detector again at once, as the architecture has it. The
    row reads the delay against one vibration period.
 
+Flyback cut after 0.1 us at fast and 2.5 V (open)
+   The system bench at fast and 2.5 V (signoff sim, this revision) gave a sixth closing at 74.722 ms that opened
+   0.16 us later at 26 uA, and the low-side window that followed, sized for a full freewheel, ended on -70.7 uA.
+   A rerun of the same deck with the sequencer's nodes saved, under the sign-off's ngspice start-up file, gave the
+   same closings. Vs was at 1.602 Vres, so the trip was true. In one 155 ns step the flyback latch was solved set
+   with on, want, wantq and go low at both ends, the switch closed, and clr reset the arm latch; in the next 45 ns
+   step the flyback latch was solved reset with off, tmo and okl low. It is the signature of the false flyback
+   at power-up, met here at a true trip. Not mended.
+
 Drawn off_detector
 ------------------
 

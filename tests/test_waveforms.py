@@ -434,6 +434,13 @@ def test_lost_event_known_delays():
     assert figures["flybacks_before"] == [0]
 
 
+def test_lost_event_leaves_out_the_power_up():
+    time, wave = lost_event_record(16.5e-3, 16.5e-3 + 3e-6, [16.5e-3 + 5e-6])
+    wave["on"] += step(time, [(0.4e-3, 0.41e-3)], 2.5)
+    figures = waveforms.lost_event_figures(time, wave)
+    assert figures["lost_event_ms"][0] == pytest.approx(16.5, abs=1e-4)
+
+
 @pytest.mark.parametrize("missing", ["recover", "flyback"])
 def test_lost_event_fails_without_the_recovery_or_the_next_flyback(missing):
     recover, closes = 16.5e-3 + 3e-6, [16.5e-3 + 5e-6]
