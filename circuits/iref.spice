@@ -342,11 +342,25 @@ xmc3 charge_2 vbp charge_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.121
 xmc4 charge_3 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xck kick vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
 
-* ok with regeneration
+* kick detector with regeneration
 xmi1p kickb kick vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit crowbar while kick rises
 xmi1n kickb kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmf kick kickb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmi2p ok kickb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmi2n ok kickb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* settling hold
+* The kick leaves scm near vdd, and the self-cascode then drains one inner node after another for more than half a
+* millisecond, each node barely conducting while it drains. ok waits for the top inner node to come down, so the
+* sequencer's latches are held in reset meanwhile. settle has no regeneration, so that the hold is the only
+* solution while the sink conducts, even across a long step.
+xmhe copy vbn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while vbn is high after the kick
+xmhc settle vbp copy vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ five branch currents
+xmhs settle mn2_1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate on the top inner node
+xmhr settle kickb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ok
+xmo1p settleb settle vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit crowbar while settle rises
+xmo1n settleb settle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmi2p ok settleb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi2n ok settleb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends
