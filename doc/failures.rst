@@ -265,15 +265,35 @@ Detector output solved high in a coarse step
    10 ns apart. Figures of the offset bench before this change, including the -8.5 ns response at tt, carry the
    artifact.
 
-False flyback at power-up with the drawn detector (open)
-   With the drawn off_detector in the whole circuit, a flyback closes about 0.5 ms after power-up with Vs at about
+False flyback at power-up with the drawn detector
+   With the drawn off_detector in the whole circuit, a flyback closed about 0.5 ms after power-up with Vs at about
    1.03 Vres at every corner, in the start-up bench and in the system bench, and with the system bench's step cap
-   halved. The schematic detector gave none in the same benches. In a start-up run at tt and 2.5 V to 1 ms with
-   every node saved, the flyback latch and the arm latch flip together at 490.33 us inside one 4.3 ns step that
-   follows a 2.1 us step, with on, high, want, go, off, clr and the latches' set and reset inputs low at both ends of
-   it and ok high. In the long step the largest move in the circuit is an inner node of the reference's l = 20
-   stack, solved at 2.73 V, above vdd (2.49 V). With a 0.5 us step cap the same deck gives no flyback within 1 ms,
-   so a state is decided inside one step. Not mended.
+   halved. The schematic detector gave none in the same benches. In a start-up run at tt and 2.5 V to 1 ms with every
+   node saved, the flyback latch and the arm latch flipped together at 414.8 us inside one 2.2 ns step that followed
+   a 1.07 us step, with none of their inputs high at either end of it and ok high. Every sharp cut of the step in
+   that run (nine between 0.2 ms and 0.65 ms) follows a long step in which one inner node of the reference's
+   self-cascode is solved between 1.6 V and 2.9 V, above both of its neighbours and above scm. The kick leaves scm
+   near vdd and the stack's inner nodes near 1.7 V, and the stack then drains one node after another from the bottom,
+   the draining node barely conducting to either side. A step retried after such a step can start far from the last
+   solution, and in a short step a latch's own gates outweigh its node capacitance, so either state solves it. A hold
+   node with regeneration, tried first, flipped the same way: in the iref bench at the last cut, and at slow in the
+   start-up bench with its sink on, because the flipped state also opened the sink's switch.
+
+   ok is now held low until the top inner node of the self-cascode has come down, so the flyback and arm latches are
+   held in reset with a single solution while the stack drains. A copy of five branch currents, switched off while
+   vbn is above about 1 V, charges the hold node, a long nfet whose gate is the top inner node holds it low, and the
+   hold node has no regeneration. In start-up runs at 2.5 V with every node saved, the last cut comes at 0.63 ms at
+   tt and 0.59 ms at slow. The start-up bench at 2.5 V gives no false flyback at tt (ok at 1.80 ms, first flyback at
+   15.37 ms, and 15.36 ms with the step cap halved) and at slow (ok at 2.15 ms, first flyback at 17.49 ms).
+
+   The system bench at tt and 2.5 V gives five flybacks and none below the trip ratio, a net gain of 210.8 pJ, switch
+   timing of 9.4 % to 12.4 % and 0.98 nA of quiescent draw. A run of the same bench with a shorter hold sink and
+   reset (l = 4 and l = 1), whose hold path drew 1.3 pA once ok was up against 0.03 pA now, gave 216.2 pJ, 10.0 % to
+   11.3 % and 0.93 nA, and the charge drawn from vdd around each closing varies from 11.2 pC to 14.1 pC between the
+   flybacks of either run, so the system figures move by that much with the step sequence. In the iref bench at 2.5 V
+   ok rises at 1.91 ms at tt, 1.97 ms at fast and 2.28 ms at slow, and the reference takes 88.1 pA at tt (101.6 pA at
+   3.0 V), as before. The quiescent bench, which refused its run before because of the false flyback, gives 950.6 pA
+   at tt and 2.5 V against 600 pA, 96.8 pA of it in the reference.
 
 Efficiency at 3.0 V with the drawn detector (open)
    With the drawn off_detector, and its trip stage made three times stronger, the flyback bench gives 86.9 % at tt
