@@ -285,16 +285,19 @@ False flyback at power-up with the drawn detector
    and the hold node has no regeneration. In start-up runs at 2.5 V with every node saved, the last cut comes at
    0.63 ms at tt and 0.60 ms at slow, and ok rises at 0.98 ms at slow. The start-up bench at 2.5 V gives no false
    flyback at tt (ok at 0.94 ms, first flyback at 15.39 ms, the same with the step cap halved) and at slow (ok at
-   0.98 ms, first flyback at 17.51 ms).
+   0.98 ms, first flyback at 17.51 ms). At fast and 2.5 V and at tt and 3.0 V the start-up bench gives none either
+   (ok at 1.19 ms and 0.83 ms).
 
    The system bench at tt and 2.5 V gives five flybacks and none below the trip ratio, a net gain of 209.9 pJ, switch
    timing of 6.0 % to 11.4 % and 0.94 nA of quiescent draw. Two runs of the same bench with earlier sizes of the
    hold, whose only effect after ok is the load on vbp and a hold path leak of 1.3 pA or less, gave 216.2 pJ and
-   210.8 pJ, up to 11.3 % and 12.4 %, and 0.93 nA and 0.98 nA. The charge drawn from vdd around each closing varies
-   from 11.2 pC to 14.1 pC between the flybacks of one run, so the system figures move by that much with the step
-   sequence. In the iref bench at 2.5 V ok rises at 1.12 ms at tt, 1.29 ms at fast and 1.19 ms at slow, and the
-   reference takes 88.1 pA at tt (101.6 pA at 3.0 V), as before. The quiescent bench, which refused its run before
-   because of the false flyback, gives 954.4 pA at tt and 2.5 V against 600 pA, 96.8 pA of it in the reference.
+   210.8 pJ, up to 11.3 % and 12.4 %, and 0.93 nA and 0.98 nA. At slow and 2.5 V the system bench gives five
+   flybacks, none below the trip ratio, 235.2 pJ, 9.5 % to 13.0 % and 0.70 nA. The charge drawn from vdd around each
+   closing varies from 11.2 pC to 14.1 pC between the flybacks of one run, so the system figures move by that much
+   with the step sequence. In the iref bench at 2.5 V ok rises at 1.12 ms at tt, 1.29 ms at fast and 1.19 ms at slow,
+   and the reference takes 88.1 pA at tt (101.6 pA at 3.0 V), as before. The quiescent bench, which refused its run
+   before because of the false flyback, gives 954.4 pA at tt and 2.5 V against 600 pA, 96.8 pA of it in the
+   reference.
 
 Efficiency at 3.0 V with the drawn detector (open)
    With the drawn off_detector, and its trip stage made three times stronger, the flyback bench gives 86.9 % at tt
