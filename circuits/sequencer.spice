@@ -41,15 +41,33 @@ xnc y c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 
 * delay ramp detector
 * the nfet-heavy detector trips near its threshold, so the swing grows with vdd and offsets most of the sink's
-* rise with vdd. Once the output rises, the feedback nfet empties the ramp, which ends the crowbar current.
-.subckt seq_detect ramp y vdd vss wcap=5 lcap=5
+* rise with vdd. Once the output rises, the feedback nfet empties the ramp through the cell's input switch, which
+* ends the crowbar current, and lets go as soon as the input falls, so the precharge never fights it.
+.subckt seq_detect ramp tail y vdd vss wcap=5 lcap=5
 xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap}
-xtp yb ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtn yb ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xo1 yb yc vdd vss seq_inv
+xtp yb ramp tp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, so the pull-up draws little while the ramp passes through
+xtq tp ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtn yb ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo1 yb yc vdd vss seq_inv_slow
 xo2 yc y vdd vss seq_inv
-xfb ramp y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfy yb yc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hysteresis, so the slow pull-up crosses once
+xfb tail y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfy yb yc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hysteresis, so the slow pull-up crosses once
+.ends
+
+* first stage after the ramp detector
+* long devices keep the crowbar current small while the weak detector pfet lifts its input
+.subckt seq_inv_slow a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
+
+* five long nfets in series, gates at vdd
+.subckt seq_sink d s vdd vss
+xs1 d vdd s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2 s1 vdd s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs3 s2 vdd s3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs4 s3 vdd s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs5 s4 vdd s vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 * rising-edge delays, fast reset
@@ -57,27 +75,31 @@ xfy yb yc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 * subthreshold bias
 .subckt seq_delay a y vdd vss wcap=5 lcap=5
 xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsw ramp a s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xs1 s1 vdd s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2 s2 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
+xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs1 tail vdd s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2 s1 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdet ramp tail y vdd vss seq_detect wcap={wcap} lcap={lcap}
 .ends
 
 * a five times weaker sink for the microsecond delays, so their capacitors stay small
 .subckt seq_timer a y vdd vss wcap=5 lcap=5
 xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsw ramp a s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xs1 s1 vdd s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2 s2 vdd s3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs3 s3 vdd s4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs4 s4 vdd s5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs5 s5 vdd s6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs6 s6 vdd s7 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs7 s7 vdd s8 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs8 s8 vdd s9 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs9 s9 vdd s10 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs10 s10 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
+xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsink1 tail t1 vdd vss seq_sink
+xsink2 t1 vss vdd vss seq_sink
+xdet ramp tail y vdd vss seq_detect wcap={wcap} lcap={lcap}
+.ends
+
+* low-side window delay
+* a pfet gate on the ramp adds capacitance only below vdd less its threshold, so more of the swing is slowed at
+* 3.0 V than at 2.5 V and the window no longer shrinks with vdd
+.subckt seq_window a y vdd vss wcap=5 lcap=5 wmos=4 lmos=4
+xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs1 tail vdd s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2 s1 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmos vdd ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={wmos} l={lmos} ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdet ramp tail y vdd vss seq_detect wcap={wcap} lcap={lcap}
 .ends
 
 * sr latch, reset dominant
@@ -95,7 +117,7 @@ xn2 srb q qb vdd vss seq_nor2
 * a loss of ok resets the flyback only once it has lasted about 0.1 us, so a dip of ok while the closing draws
 * its current from vdd cannot end the flyback
 xok ok okb vdd vss seq_inv
-xokd okb okl vdd vss seq_delay wcap=5 lcap=5
+xokd okb okl vdd vss seq_delay wcap=3.5 lcap=3.5
 xokl okl okl_b vdd vss seq_inv
 
 * flyback latch
@@ -105,7 +127,7 @@ xokl okl okl_b vdd vss seq_inv
 xgo1 on arm onab vdd vss seq_nand2
 xgo2 high highb vdd vss seq_inv
 xgo3 onab highb want vdd vss seq_nand2
-xgoq want wantq vdd vss seq_delay wcap=5 lcap=5
+xgoq want wantq vdd vss seq_delay wcap=3.5 lcap=3.5
 xgo4 wantq ok gob vdd vss seq_nand2
 xgo5 gob go vdd vss seq_inv
 xfr1 off tmo okl frb vdd vss seq_nor3
@@ -127,18 +149,19 @@ xst1 onb arm fly stuck vdd vss seq_nor3
 xdst stuck recover vdd vss seq_timer wcap=13.5 lcap=13.5
 
 * delays from the switch state
-* 0.2 us reset pulse, 0.3 us blanking, 2.5 us timeout (window 1.85 us to 3.29 us after the closing)
-xd200 sw_fb d200 vdd vss seq_delay wcap=7 lcap=7
-xd300 sw_fb d300 vdd vss seq_delay wcap=8.5 lcap=8.5
+* 0.2 us reset pulse, blanking about 0.1 us past its end, 2.5 us timeout (window 1.85 us to 3.29 us after the
+* closing)
+xd200 sw_fb d200 vdd vss seq_delay wcap=6 lcap=6
+xd300 d200 d300 vdd vss seq_delay wcap=3 lcap=3
 xdto sw_fb tmo vdd vss seq_timer wcap=12.6 lcap=12.6
 
 * open state, switch commanded and seen open
 xop1 fly sw_fb open vdd vss seq_nor2
 xop2 open openb vdd vss seq_inv
 
-* low-side window from the opening, about 0.37 us to 0.55 us, ended before the freewheel current can reverse
+* low-side window from the opening, about 0.40 us to 0.53 us, ended before the freewheel current can reverse
 * (0.63 us). It starts only once lx has fallen below about 1 V, so the switch has stopped carrying the current.
-xdls open lsd vdd vss seq_delay wcap=10.9 lcap=10.9
+xdls open lsd vdd vss seq_window wcap=4.7 lcap=4.7 wmos=12 lmos=9.6
 xls1 openb lx_fb lsd ls_on vdd vss seq_nor3
 
 * damping after the window, once lx is back above about 1 V or at most about 1.5 us after the opening
