@@ -149,11 +149,11 @@ xst1 onb arm fly stuck vdd vss seq_nor3
 xdst stuck recover vdd vss seq_timer wcap=13.5 lcap=13.5
 
 * delays from the switch state
-* 0.2 us reset pulse, blanking about 0.1 us past its end, 2.5 us timeout (window 1.85 us to 3.29 us after the
-* closing)
+* 0.2 us reset pulse, 0.3 us blanking, 2.5 us timeout (window 1.85 us to 3.29 us after the closing)
+* The timeout ramp starts at the end of the blanking, so it has run for less time when the off-event ends a flyback.
 xd200 sw_fb d200 vdd vss seq_delay wcap=6 lcap=6
-xd300 d200 d300 vdd vss seq_delay wcap=3 lcap=3
-xdto sw_fb tmo vdd vss seq_timer wcap=12.6 lcap=12.6
+xd300 sw_fb d300 vdd vss seq_delay wcap=7.75 lcap=7.75
+xdto d300 tmo vdd vss seq_timer wcap=11.8 lcap=11.8
 
 * open state, switch commanded and seen open
 xop1 fly sw_fb open vdd vss seq_nor2
@@ -164,8 +164,8 @@ xop2 open openb vdd vss seq_inv
 xdls open lsd vdd vss seq_window wcap=4.7 lcap=4.7 wmos=12 lmos=9.6
 xls1 openb lx_fb lsd ls_on vdd vss seq_nor3
 
-* damping after the window, once lx is back above about 1 V or at most about 1.5 us after the opening
-xdmx open dmx vdd vss seq_timer wcap=9.3 lcap=9.3
+* damping after the window, once lx is back above about 1 V or at most about 0.55 us after the window ends
+xdmx lsd dmx vdd vss seq_timer wcap=6.2 lcap=6.2
 xlxb lx_fb lxb vdd vss seq_inv
 xdmxb dmx dmxb vdd vss seq_inv
 xdm1 lxb dmxb back vdd vss seq_nand2
