@@ -91,6 +91,83 @@ Quiescent breakdown read under the wrong names
    sequencer's 5.3 pC a flyback was read as the switch block's. The post now reads the deck's order, and a unit test
    compares the two lists.
 
+Delay cells' draw per flyback at 3.0 V
+   The flyback bench gave 86.96 % at tt and 3.0 V. In a copy of the sequencer bench with an ammeter on every delay
+   cell, the sequencer drew 7.54 pC a flyback at tt and 3.0 V, 5.78 pC of it in the six delay cells that cycle.
+   Only about half of each cell's charge went into its ramp capacitor. The rest was the precharge pfet fighting
+   the feedback nfet that still held the ramp low, the crowbar current of the detector's long pfet while the ramp
+   passed through, and that of the first inverter while the weak pfet lifted its input. The feedback nfet now
+   empties the ramp through the cell's input switch, so it lets go with the input, the pull-up is two 0.42/20 pfets
+   in series, the first inverter has 0.42/2 and 0.42/4 devices, and the detector nfet is 1/1 in place of 4/1. At
+   equal delay this draws 29 % to 32 % less a cell. The timeout ramp now starts at the end of the blanking and the
+   damping backstop at the end of the low-side window, so both have run for less time when an off-event ends the
+   flyback. The sequencer now draws 5.67 pC a flyback in the same copy, and the flyback bench gives 88.01 % at tt
+   and 87.45 % at fast at 3.0 V.
+
+Weaker sinks with smaller ramps
+   A sink three times weaker (thirty 0.42/20 nfets for the timeout) with a third of the capacitor gave a timeout of
+   0.54 us in place of 2.07 us at tt and 3.0 V. The stack's channel, about 0.7 pF, takes the ramp's charge at
+   once, so the ramp falls to a shared level and then decays through the line. With larger capacitors the delay
+   grew steeply with their size (1.38 us at 9 um, 2.69 us at 11 um) and saved about 0.5 pC. Not taken.
+
+Low-side window shorter at 3.0 V
+   The window shrank from 0.46 us at 2.5 V to 0.35 us at 3.0 V at tt, because the sink's current rises faster with
+   vdd than the ramp's swing. At 3.0 V the window ended at 0.30 us in the flyback bench and left 79 uA to 81 uA for
+   the freewheel diode, 8.1 pC to 8.3 pC a flyback. A 12/9.6 pfet with its gate on the window ramp and the rest of
+   its pins at vdd adds capacitance only below vdd less its threshold, so it slows more of the swing at 3.0 V than
+   at 2.5 V. The sequencer bench now gives 0.419 us at tt and 3.0 V, 0.445 us at fast and 3.0 V and 0.525 us at
+   slow and 2.5 V (9.4 uA left at turn-off), and a scratch run at fast and 2.5 V gave 0.530 us (8.4 uA). The
+   diode carries 2.3 pC at tt and 3.0 V.
+
+Blanking delay from the end of the reset pulse
+   A blanking delay started at the end of the reset pulse, to share its ramp time, gave 0.30 us of blanking at tt
+   and 3.0 V in place of 0.24 us. The off-event then came 0.12 us later, 1.74 us after the closing, and the switch
+   timing read 7.9 % of T/4 in place of 0.9 %. The blanking delay starts at the closing again.
+
+Second closing after an off-event passed in one step (open)
+   In one flyback run at tt and 3.0 V the whole opening fell inside one accepted 11 ns step: the off pulse, the
+   flyback latch's reset, the switch seen open, the end of en and the fall of off. The latch output was left at
+   1.58 V with its reset released, resolved high, and the switch closed again with Vs at 1.03 Vres. The same deck
+   with ammeters in the block supplies took other steps and read one flyback, with the latch reset held 18 ns
+   after the latch output fell. Runs of the final sizes read one flyback at tt and fast. The reset of the flyback
+   latch ends on a chain that starts at the latch output crossing the switch command's threshold, so it does not
+   wait for the latch to settle. Not mended.
+
+Quiescent draw at 3.0 V (open)
+   The quiescent bench at tt and 3.0 V, read over one flyback period by its own post, gave 1495 pA before the
+   delay cells were changed and 1235 pA after, against 600 pA. The run after the change had a false flyback
+   0.17 ms after power-up, so its post refused it, and the figures were read from its waveforms from 2 ms on.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - consumer
+        - before (pA)
+        - after (pA)
+      * - off_detector
+        - 633.3
+        - 622.8
+      * - sequencer
+        - 575.4
+        - 339.9
+      * - on_detector
+        - 167.6
+        - 169.0
+      * - reference
+        - 112.1
+        - 112.4
+      * - recovery
+        - 45.3
+        - 52.7
+      * - flyback_switch
+        - -39.0
+        - -61.3
+      * - inductor outside the flybacks
+        - 0.4
+        - -0.2
+
+   Without the sequencer the other blocks already draw about 0.9 nA, most of it the off_detector's burst.
+
 Reference
 ---------
 
