@@ -182,8 +182,9 @@ by a waveform, a device model or a worked case are kept.
      - serious
      - The recovery path: on high for about 3 us while unarmed clears the on_detector and re-arms, and a recovery
        comparator at about 1.72 Vres (its own dividers, block ``recovery``) forces a flyback.
-     - ``recovery`` prints the trip ratio and the block's current. The planted fault on_event_held_low holds the
-       on_detector's output low in the whole macro.
+     - ``recovery`` prints the trip ratio and the block's current. ``lost_event`` holds the arm latch low at the
+       first on-event after power-up and prints the recovery's clear, the delay to the next flyback and the highest
+       Vs at every corner. The planted fault on_event_held_low holds the on_detector's output low in the whole macro.
    * - D3
      - Slow, 2.5 V. Every delay was a subthreshold current from vbn, which drifted 20 mV between two flybacks. The
        low-side window grew from 0.50 us to 0.70 us, outlasted the freewheel, and lx rose 0.86 V above vs. The timeout
@@ -288,7 +289,7 @@ Review of the revised plan
      - serious
      - on high while unarmed clears and re-arms, and Vs above about 1.72 Vres forces a flyback. The datasheet states
        the highest Vs in operation and after a lost event against the device rating.
-     - The planted fault on_event_held_low, and ``recovery``.
+     - The planted fault on_event_held_low, ``lost_event`` and ``recovery``.
    * - P4
      - logic_slack as first worded passed any positive gap, and sensed states flip before the pfets stop.
      - serious
