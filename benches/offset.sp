@@ -59,15 +59,17 @@ cload off 0 10f
 einductor vl 0 lx vdd 1
 
 * step cap for the bursts only
-* Their edges add breakpoints every 5 ns through each burst, while the settling and the gaps run in steps of up to
-* 50 us. ngspice drops breakpoints closer than 5e-5 of the step cap (2.5 ns here), so a finer grid is not honoured,
-* and with steps of over 100 ns the detector's output was solved high while its driver stayed high.
-vstep1 step1 0 pulse(0 1 {t1-0.3u} 5n 5n 0 10n 300)
-vstep2 step2 0 pulse(0 1 {t2-0.3u} 5n 5n 0 10n 500)
-vstep3 step3 0 pulse(0 1 {t3-0.3u} 5n 5n 0 10n 1100)
-rstep1 step1 0 1meg
-rstep2 step2 0 1meg
-rstep3 step3 0 1meg
+* A pulse train cannot hold the step here, because ngspice chains a pulse's breakpoints by comparing the time
+* within a period to a few ulps, which fails 30 ms after power-up, so the train stopped after its first period and
+* the bursts ran in steps of up to 270 ns. A 50 MHz sine on a capacitor, gated by a window whose corners are
+* breakpoints, holds the step near 3 ns through the truncation error while each burst lasts.
+vwave wave 0 sin(0 1 50meg)
+vwindow window 0 pwl(0 0
++ {t1-0.3u} 0 {t1-0.29u} 1 {e1+1u} 1 {e1+1.01u} 0
++ {t2-0.3u} 0 {t2-0.29u} 1 {e2+1u} 1 {e2+1.01u} 0
++ {t3-0.3u} 0 {t3-0.29u} 1)
+bgrid grid 0 v = v(wave)*v(window)
+cgrid grid 0 1p
 
 .option reltol=1e-4 abstol=1e-15
 
