@@ -39,8 +39,10 @@ xm2c x inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xm1c a1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail
-xtl tail vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1 uA at vbn
-xten ten en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switched at its source, so vbn stays static
+xtla tail vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ three units, about 3 uA at vbn, which sets how fast the branch difference grows past the crossing
+xtlb tail vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtlc tail vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xten ten en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tail switched at its source, so vbn stays static
 xpt tail en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail at vdd while idle keeps the pair off, so no subthreshold current settles through it
 
 * lx branch mirror
@@ -50,27 +52,40 @@ xpx x en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 
 * clamped trip stage
 xpcl x xb tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ returns the excess of the lx branch to the tail, so x rests at the trip and the excess is not drawn from vdd again
-xpq xb x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ its 30 nA balance point sets x about 0.7 V below vdd
-xnq xb vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 nA, off with the tail, so that the clamp settles within the first microsecond of the burst
-xpxb xb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp starts open, so x settles onto the trip from above and xc stays low
-xpq2 xc x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same device as xpq against three sinks, so xc stays low until x drops
-xnq2a xc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnq2b xc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnq2c xc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpq xb x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, so x carries little gate charge
+xnq xb vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=1.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ about 90 nA, so that the clamp settles before the crossing at slow
+xpxb xb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp starts open, so x settles onto the trip from above
+
+* trip detector on xb
+* The pull-down of xbn has its source on the tail, so it stays off while xb rests at the clamp level and only
+* conducts once xb has risen well above it. xbn is high and xbb low while the clamp holds x.
+xpbi xbn xb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnbi xbn xb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbr xbn en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbb xbb xbn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the long xbb net to both logic rows
+xnbs xbb vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 nA, holds xbb low while xbn is high
+xnbr xbb enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * similarity, bump correlator
 xps1 s1 s1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ correlator input, about a twelfth of each branch
 xps2 s2 s2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpb1 pm s1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three times the inputs, so the series pair passes about 3 i1 i2/(i1 + i2), near 60 nA at balance
+xpb1 pm s1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three times the inputs, so the series pair passes about 3 i1 i2/(i1 + i2), near 180 nA at balance
 xpb2 sim s2 pm vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xntha sim vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold about 30 nA, half the balanced bump current, so sim falls within about 0.5 us of a separated start
+xntha sim vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold about 30 nA, a sixth of the balanced bump current, so sim falls within about 0.5 us of a separated start
 xps sim en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sim starts high (similar) at every burst
 
-* arm once separated while xc is low, cleared by en low
-* The pull-down is a 10 nA sink rather than a gate on sim, because sim falls slowly and a static gate on it draws crowbar current.
+* en inverted, for the resets
+xpe enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xne enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* arm once separated while xbb is low, cleared by en low
+* The pull-down is a 10 nA sink rather than a gate on sim, because sim falls slowly and a static gate on it draws
+* crowbar current. arm is cleared at once when en falls, because a slow fall through the inverter's trip draws
+* crowbar current for microseconds after every flyback.
 xpg1 pg1 sim vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpg2 arm xc pg1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg2 arm xbb pg1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnga arm vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 10 nA
+xnar arm enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpi armb arm vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xni armb arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long gate, off while idle
 xpa1 qa armb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -82,11 +97,11 @@ xpa4 qab en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.121
 xna3 qab qa na3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long gate, off while idle
 xna4 na3 en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long gate, off while idle
 
-* off set by armed crossing, cleared by en low
+* off set by an armed crossing, cleared by en low
 xpf1 fb qa vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpf2 fb xc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high trip on xc, fires only on a clean high
+xpf2 fb xbb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnf1 fb qa nf1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long gate, off while idle
-xnf2 nf1 xc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnf2 nf1 xbb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpf3 qo fb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpf4 qo qob vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnf3 qo fb nf3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -340,6 +340,28 @@ First burst void at low tail current
    no void burst.
 
 Response of the drawn block (open)
-   With the 10 ns breakpoint grid the response at the real slope is 69.8 ns at tt (limit 40 ns), -12.1 ns at slow
-   and -109.1 ns at fast. The early edge at fast has not been traced, so whether it is a second solver artifact or
-   the clamp of the trip stage releasing before the crossing is not known.
+   The early edge at fast (-109.1 ns) was a solver artifact. The bench's breakpoint pulses stopped after their first
+   period, because ngspice chains a pulse's breakpoints by comparing the time within the period to a few ulps, which
+   fails 30 ms after power-up. The bursts therefore ran in steps of up to 270 ns, and in one 42 ns step after a 267 ns
+   step the off latch (qo, qob) was solved in its other state while fb stayed at 3.0 V and no input moved. The bench
+   now holds the step near 3 ns through each burst with a 50 MHz sine on a capacitor, gated by a window whose corners
+   are breakpoints. The first drawn block then gives 70.2 ns at tt, 72.2 ns at fast and 81.6 ns at slow, and the
+   offset at zero slope moves from 15.0 mV to -0.8 mV at tt, so earlier offset figures of this bench carry the
+   artifact.
+
+   The delay was in the trip stage. Near the crossing the tail carried 0.6 uA, so the branch difference grew at
+   about 5 nA/ns, and x (about 30 fF) had to fall 0.24 V below its clamp level before xpq2 could lift xc (17 fF of
+   wiring) to the trip of fb. The tail is now three times wider, and the trip is taken from xb, the gate of the
+   clamp, which starts to rise at the crossing. A detector on xb with its pull-down returned to the tail stays off
+   while xb rests at the clamp level, and drives xbb to the arm and fb gates. xpq is narrowed to 1 um to unload x,
+   and the clamp's sink is three times stronger so that the clamp has settled by the crossing at slow. On the
+   schematic-level estimate this gives 39 ns at tt, but the drawn block gives 48.6 ns at tt and 44.2 ns at fast,
+   because xb, xbn and xbb carry 11 fF, 6 fF and 16 fF of wiring. At slow it gives 66.8 ns. Not mended.
+
+Draw per flyback at 3.0 V
+   The offset bench's first burst, integrated from 0.5 us before the burst to 8 us after it, drew 37.2 pJ from vdd at
+   tt and 44.8 pJ at fast at 3.0 V. Most of it came after en fell, when arm decayed through its 10 nA sink and xc
+   through its 90 nA sinks, each passing slowly through the trip of a static gate (7.3 pC in the second microsecond
+   after en fell). The crowbar current of these gates is far lower at 2.5 V, which fits the flyback breakdown's
+   8.8 pJ at 2.5 V against 24.4 pJ at 3.0 V. en is now inverted in the block, and enb clears arm and xbb at once. The
+   same integral gives 8.2 pJ at tt with the drawn block, the wider tail included.

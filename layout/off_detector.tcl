@@ -68,12 +68,12 @@ proc place {name type w l x y {flip 0}} {
 # meet on short tracks. The nanoamp nodes (sim, pg1, arm, xb) must stay within a few femtofarads, so their stages
 # sit in the analog rows, and no inner net goes out to a trunk at the side.
 # The pair's units are placed A B B S1 A S2 A B, so the three units of each side share one centroid, and the
-# mirror pfets above sit either side of the same x. The logic rows line up their xc gates under xpq2.
+# mirror pfets above sit either side of the same x. The logic rows line up their xbb gates under xpbb.
 set rows {
-    {pfet 0 {xpt xpb1 xps1 xp10 xp30 xpx xpcl xpq xpxb xpq2 xps2 xpb2 xps xpg1 xpg2} {xp10 xp30}}
-    {nfet 1 {xcm1 xeq xcm2 xm1a xm2a xm2b xm1s xm1b xm2s xm1c xm2c xtl xten xnq xnq2a xnq2b xnq2c xntha xnga} {xm1s xm1b}}
-    {pfet 0 {xpo xpf6 xpf5 xpf4 xpf3 xpf2 xpf1 xpa4 xpa3 xpa2 xpa1 xpi} {xpf2 xpq2}}
-    {nfet 1 {xno xnf6 xnf5 xnf4 xnf3 xnf2 xnf1 xna4 xna3 xna2 xna1 xni} {xnf2 xpq2}}
+    {pfet 0 {xpt xpb1 xps1 xp10 xp30 xpx xpcl xpq xpxb xpbi xpbr xpbb xps2 xpb2 xps xpg1 xpg2} {xp10 xp30}}
+    {nfet 1 {xcm1 xeq xcm2 xm1a xm2a xm2b xm1s xm1b xm2s xm1c xm2c xnq xnbi xtla xtlb xtlc xten xnbs xnbr xntha xnga} {xm1s xm1b}}
+    {pfet 0 {xpo xpf6 xpf5 xpf4 xpf3 xpf2 xpf1 xpa4 xpa3 xpa2 xpa1 xpi xpe} {xpf2 xpbb}}
+    {nfet 1 {xno xnf6 xnf5 xnf4 xnf3 xnf2 xnf1 xna4 xna3 xna2 xna1 xni xne xnar} {xnf2 xpbb}}
 }
 set gap(pfet) 0.3
 set gap(nfet) 1.0
