@@ -358,6 +358,16 @@ Response of the drawn block (open)
    schematic-level estimate this gives 39 ns at tt, but the drawn block gives 48.6 ns at tt and 44.2 ns at fast,
    because xb, xbn and xbb carry 11 fF, 6 fF and 16 fF of wiring. At slow it gives 66.8 ns. Not mended.
 
+First burst void at slow with the xb trip (open)
+   A mismatch run at slow (30 samples) puts the offset at -0.1 mV mean and 5.8 mV sigma (-17.5 mV to 17.3 mV at
+   3 sigma), but 4 first bursts never fired, so the run gives no figure. Their tails were 0.37 uA to 0.56 uA from
+   the reference's mismatch, and in sample 2 the clamp never engaged: xb fell from vdd by only 0.1 V in 1.3 us, x
+   stayed at vdd, xbn stayed low and xbb high, so the detector never armed. The responses of the other 26 lie
+   between 31.8 ns and 142.4 ns. A copy that keeps the xc stage (with the tail three times wider, xpq and xpq2 at
+   1 um and the resets on enb) also left 4 of 30 first bursts void with the same seeds (tails of 0.39 uA to 0.61 uA),
+   gave 68.8 ns at slow without mismatch and 33.7 ns to 121.1 ns with it, so it was not taken. Whether the first block would also miss these bursts with the
+   bench's step held is not known. Not mended.
+
 Draw per flyback at 3.0 V
    The offset bench's first burst, integrated from 0.5 us before the burst to 8 us after it, drew 37.2 pJ from vdd at
    tt and 44.8 pJ at fast at 3.0 V. Most of it came after en fell, when arm decayed through its 10 nA sink and xc
