@@ -374,4 +374,4 @@ Draw per flyback at 3.0 V
    through its 90 nA sinks, each passing slowly through the trip of a static gate (7.3 pC in the second microsecond
    after en fell). The crowbar current of these gates is far lower at 2.5 V, which fits the flyback breakdown's
    8.8 pJ at 2.5 V against 24.4 pJ at 3.0 V. en is now inverted in the block, and enb clears arm and xbb at once. The
-   same integral gives 8.2 pJ at tt with the drawn block, the wider tail included.
+   same integral gives 8.2 pJ at tt and 10.1 pJ at fast with the drawn block, the wider tail included.
