@@ -159,9 +159,9 @@ xdto d300 tmo vdd vss seq_timer wcap=11.8 lcap=11.8
 xop1 fly sw_fb open vdd vss seq_nor2
 xop2 open openb vdd vss seq_inv
 
-* low-side window from the opening, about 0.40 us to 0.53 us, ended before the freewheel current can reverse
+* low-side window from the opening, about 0.36 us to 0.47 us, ended before the freewheel current can reverse
 * (0.63 us). It starts only once lx has fallen below about 1 V, so the switch has stopped carrying the current.
-xdls open lsd vdd vss seq_window wcap=4.7 lcap=4.7 wmos=12 lmos=9.6
+xdls open lsd vdd vss seq_window wcap=4.3 lcap=4.3 wmos=10.2 lmos=9.6
 xls1 openb lx_fb lsd ls_on vdd vss seq_nor3
 
 * damping after the window, once lx is back above about 1 V or at most about 0.55 us after the window ends

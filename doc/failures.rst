@@ -422,6 +422,14 @@ Flyback cut after 0.1 us at fast and 2.5 V (open)
    step the flyback latch was solved reset with off, tmo and okl low. It is the signature of the false flyback
    at power-up, met here at a true trip. Not mended.
 
+Low-side window past the freewheel at fast and 2.5 V
+   With the low-side window held near 0.42 us at 3.0 V by a pfet gate on its ramp, the system bench at fast and
+   2.5 V turned the low side off at -4.0 uA, lx rose 0.31 V to 0.43 V above vs, and the off_detector's mid nodes
+   kept 71 mV to 212 mV of residue that the equalizer, near threshold at 2.5 V, could not remove. Switch timing went
+   to 14.3 % to 23.9 %. The window was 0.53 us there against about 0.55 us of freewheel. The window's capacitor and
+   pfet gate are now smaller: the sequencer bench gives 0.465 us and 24.3 uA left at fast and 2.5 V, 0.467 us and
+   24.0 uA at slow and 2.5 V, and 0.357 us with 62.9 uA left for the diode at tt and 3.0 V.
+
 Drawn off_detector
 ------------------
 
