@@ -20,10 +20,11 @@ vblind blind 0 pwl(0 10 1m 10 1.001m 0)
 sseen hi seen xdut.xseq.recover blind swseen
 cseen seen 0 1p
 rseen seen 0 1t
+* The hold is a smooth conductance rather than a switch, because a switch acts only on the control of the last
+* accepted step and lets an on-event inside one step through.
 blost lost 0 v=v(xdut.on)-v(seen)-v(blind)
-slost xdut.xseq.arm 0 lost 0 swlost
+bhold xdut.xseq.arm 0 i=v(xdut.xseq.arm)*0.5m*(1+tanh(20*(v(lost)-{vdd/2})))
 .model swseen sw vt={vdd/2} vh=0.1 ron=1k roff=1t
-.model swlost sw vt={vdd/2} vh=0.1 ron=1k roff=1t
 
 * lx starts at vres, where the inductor holds it
 .ic v(cres)={vdd} v(lx)={vdd} v(vs)={vdd} v(cv1)={vdd} v(cv2)={vdd} v(seen)=0

@@ -121,7 +121,8 @@ Blocks
        once Vs passes about 1.72 Vres
    * - iref
      - self-biased MOS-only picoamp reference with start-up, a tap for the on_detector and the recovery comparator,
-       and a static gate bias with built-in gain for the burst tail
+       a static gate bias with built-in gain for the burst tail, and ok, held low until the long stack of the
+       reference has drained after the start-up kick (about 1.1 ms at tt)
    * - sequencer
      - static 5 V gates and delay cells that discharge MIM ramps through long nfets with their gates at vdd, so no
        delay rests on the reference, ordering the eleven steps of a flyback and the recovery path
@@ -130,8 +131,8 @@ Layout
 ------
 
 The off_detector and its dividers are drawn by ``layout/off_detector.tcl`` in Magic from the kit's device
-generators, and ``make layout`` writes ``build/layout/off_detector.gds``. The block measures 102.9 um by
-121.2 um (12472 um2).
+generators, and ``make layout`` writes ``build/layout/off_detector.gds``. The block measures 104.6 um by
+122.8 um (12848 um2).
 
 .. list-table::
    :header-rows: 1
@@ -151,10 +152,11 @@ generators, and ``make layout`` writes ``build/layout/off_detector.gds``. The bl
    * - ports
      - lx, vdd, vss, rst, en, vbn and off, labelled on metal 3 in the top cell
 
-The sign-off extracts capacitance only (559 fF of wiring), and the whole-circuit benches of
-``signoff/harvester.toml`` simulate that extraction in place of the schematic. The wiring on the two divider mid nodes is balanced to about 1 fF, and rst and en couple less than
-0.5 fF into either. The trip stage's nodes carry 14 fF to 18 fF of wiring, which slows the response from 32 ns on
-the schematic to 58 ns to 96 ns on the drawn block.
+The sign-off extracts capacitance only (581 fF of wiring), and the whole-circuit benches of
+``signoff/harvester.toml`` simulate that extraction in place of the schematic. The extraction puts 118.5 fF of
+wiring on the lx-side mid node and 114.3 fF on the vdd side, and rst and en couple less than 0.5 fF into either. The trip stage's nodes xb,
+xbn and xbb carry 11 fF, 6 fF and 16 fF of wiring, which slows the response from about 39 ns without it to
+44 ns to 67 ns on the drawn block (offset bench, signoff sim at each corner).
 
 .. figure:: off_detector_layout.png
 
@@ -202,178 +204,70 @@ Recovery path
 Results
 -------
 
-All figures come from one ``bash .ci/run`` on a clean clone of this revision (its ``signoff run`` of
-``signoff/harvester.toml`` and of ``signoff/off_detector.toml``). The whole-circuit benches simulate the schematic
-of every block except the off_detector, whose drawn layout is extracted (capacitance only) and put in its place. The
-corners are those of the locked limits: tt (tt, 3.0 V, 27 C), slow (ss, 2.5 V, 0 C) and fast (ff, 3.0 V, 70 C).
+The tables below are the row tables of one ``bash .ci/run`` on a clean clone of commit 6ba8e77, written into
+``doc/results.rst`` by ``doc/results_table.py``. The whole-circuit benches simulate the schematic of every block
+except the off_detector, whose drawn layout is extracted (capacitance only) and put in its place, although the
+sign-off's status column says "on the schematic" for the whole circuit. The corners are those of the locked limits:
+tt (tt, 3.0 V, 27 C), slow (ss, 2.5 V, 0 C) and fast (ff, 3.0 V, 70 C), with the supply of each row given under
+"where".
 
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - tt
-     - slow
-     - fast
-     - status
-   * - first flyback from Vres = Vs = 2.5 V (ms)
-     - at most 20
-     - 15.97
-     - 18.30
-     - 14.55
-     - met
-   * - highest Vs during start-up (V)
-     - at most 5.0
-     - 3.93
-     - 3.97
-     - 3.95
-     - met
-   * - false flybacks before the first at the trip
-     - 0
-     - 1
-     - 1
-     - 1
-     - missed
-   * - net gain over five flybacks from 3.0 V (pJ)
-     - at least 0
-     - no value
-     - no value
-     - no value
-     - open
-   * - switch opening from the current peak, system (% of T/4)
-     - -12 to 12
-     - no value
-     - no value
-     - no value
-     - open
-   * - switch opening from the current peak, flyback bench at 2.5 V and 3.0 V (% of T/4)
-     - -12 to 12
-     - 1.15, 1.16
-     - 9.05, 8.81
-     - 1.11, 1.23
-     - met
-   * - quiescent current at 3.0 V (nA)
-     - at most 0.6
-     - no value
-     -  
-     -  
-     - open
-   * - flyback efficiency at 2.5 V and 3.0 V (%)
-     - at least 88
-     - 89.4, 86.9
-     - 90.9, 88.3
-     - 88.4, 86.3
-     - missed at 3.0 V
-   * - logic slack at 2.5 V and 3.0 V (ns)
-     - at least 0
-     -  
-     - 2.82, 2.19
-     - -3.30, -3.16
-     - missed at fast
-   * - timeout after closing (us)
-     - 1.85 to 3.29
-     - 2.59, 2.07
-     - 2.97, 2.32
-     - 2.47, 2.02
-     - met
-   * - low-side window (us)
-     - 0.30 to 0.55
-     - 0.458, 0.350
-     - 0.534, 0.398
-     - 0.426, 0.336
-     - met
-   * - on-event ratio, 30 samples
-     - 1.536 to 1.664
-     - 90 samples from 1.557 to 1.649
-     -  
-     -  
-     - met
-   * - recovery trip (Vs/Vres)
-     - 1.664 to 1.767
-     - 1.743
-     - 1.753
-     - 1.745
-     - met
-   * - detector offset on the drawn block, mean and 3 sigma of 30 samples (mV)
-     - -80 to 80
-     - no value (8 void)
-     - no value (20 void)
-     - no value (1 void)
-     - open
-   * - detector response on the drawn block at 1.5 V/us (ns)
-     - at most 40
-     - -8.5 (fires before the crossing)
-     - no value
-     - -24.4
-     - open at slow
-   * - pump alone from 2.5 V to 4.0 V (ms)
-     - at most 19
-     - 15.38
-     - 17.44
-     - 14.24
-     - met
-   * - reference current at tt (pA)
-     - at most 80
-     - 101.7
-     -  
-     -  
-     - missed
-   * - reference settling to 5 % (ms)
-     - at most 5
-     - 27.1
-     - 27.1
-     - 27.1
-     - missed
-
-The system bench gives no value in this revision: its post refuses every run, because the drawn detector's reset net
-falls in the same step as the switch closes instead of before it (``doc/failures.rst``). The model and the
+The two lost-event rows read "not measured" in that run, because the bench's hold then let an on-event inside one
+step through. With the hold amended (the next commit), signoff sim of the bench gives 387 us, 1250 us and 445 us to
+the next flyback at tt, slow and fast, and Vs at most 3.99 V, 4.05 V and 3.99 V, all met. The model and the
 sequencer's logic rows are not built yet. ``signoff/pending`` lists every open row with its reason.
+
+.. include:: results.rst
 
 .. figure:: system_tt.png
 
-   Flybacks at tt and 3.0 V, system bench of the same run, with the drawn off_detector extracted. The run's post
-   refused these waveforms for the reset ordering above, so no figure is read from them.
+   Flybacks at tt and 3.0 V, system bench of the clean-clone CI run of commit 6ba8e77, with the drawn
+   off_detector extracted. The flyback near 45 ms ends its low-side window on -30.8 uA.
 
 .. figure:: flyback_tt.png
 
-   One flyback at tt and 3.0 V, flyback bench of the same run, with the drawn off_detector extracted.
+   One flyback at tt and 3.0 V, flyback bench of the same run.
 
 Verification outside CI
 -----------------------
 
-The system bench at slow and 2.5 V was run once more with its step cap halved (2.5 us in place of 5 us) on this
-revision, outside CI. Both runs give the same sequence of flybacks, closing within 0.06 ms of each other: a false
-flyback at 0.50 ms and 0.58 ms, then 18.30 and 18.33 ms, 36.99 and 37.04 ms, 59.57 and 59.63 ms, 82.15 and 82.20 ms,
-104.93 and 104.96 ms, the third to sixth ended by the timeout in both. No step-dependent state decides them.
+The start-up bench at tt and 2.5 V was run with its step cap halved (2.5 us in place of 5 us) on the revision
+that holds ok until the reference's stack has drained, outside CI. Both runs give no false flyback and the first
+flyback at 15.39 ms. An earlier revision, before that hold, ran the system bench at slow and 2.5 V with the step cap
+halved: both runs gave the same closings within 0.06 ms, a false flyback at 0.50 ms and 0.58 ms among them. The
+system bench at fast and 2.5 V still gave one flyback of this kind at a true trip (``doc/failures.rst``, flyback cut
+after 0.1 us), so not every latch state is yet free of the step.
 
-The quiescent bench feeds each block's vdd pin through its own ammeter. Its one run at tt and 3.0 V that gave a
-value was made before the drawn off_detector entered the whole circuit, with the schematic detector and its first
-trip stage, and read 940 pA in all against the 600 pA of the specification:
+A start-up run with the first on-event after power-up lost (``lost_event``, the arm latch held low while on is
+high) was run at every corner at 2.5 V with signoff sim on this revision. The recovery clears the on_detector 2.3 us
+to 2.7 us later, and the next flyback comes only once the pump has raised Vs further: 387 us later at tt, 1250 us
+at slow and 445 us at fast, with Vs at most 4.05 V (1.636 Vres at slow).
+
+The quiescent bench feeds each block's vdd pin through its own ammeter and reads one flyback period from
+1 ms before the first closing. At tt and 3.0 V in the clean-clone CI run of commit 6ba8e77 it reads 1359.6 pA in all against the
+600 pA of the specification:
 
 .. list-table::
    :header-rows: 1
 
    * - consumer
      - mean (pA)
-     - charge per flyback (pC)
+   * - inductor outside the flyback
+     - 460.5
    * - sequencer
-     - 358.9
-     - 5.29
+     - 361.3
    * - off_detector
-     - 296.7
-     - 4.49
-   * - reference
-     - 112.8
-     - 0.02
+     - 192.3
    * - on_detector
-     - 105.7
-     - 0.07
-   * - flyback_switch
-     - 42.3
-     - 0.62
+     - 149.4
+   * - reference
+     - 109.1
    * - recovery
-     - 21.9
-     - 0.06
+     - 43.7
+   * - flyback_switch
+     - 43.2
+
+The inductor's share has not been traced. The system bench's own figure over five flybacks at the same corner is
+0.94 nA.
 
 The crossings of the specification's ranges (``make crossings``) were not run for this revision.
 
@@ -383,22 +277,22 @@ Known limitations
 The open items of the sign-off are listed in ``signoff/pending`` with their reasons. The ones that a user of the
 macro should know are these.
 
-* The results table above is from a revision in which the switch command did not wait for the off_detector's
-  reset. The switch now waits for the reset at the detector's own net, and the detector's arming threshold is three
-  times stronger. One system run at slow and 2.5 V of the present revision gave five flybacks, no timeout, a net
-  gain of 241.5 pJ and switch timing of 9.4 % to 12.4 % of T/4. At tt the same bench gave net gains of 217.4 pJ
-  (2.5 V) and 222.3 pJ (3.0 V), switch timing up to 12.0 % and 10.7 %, and a quiescent draw of 1.67 nA at 3.0 V.
-  Fast was not run.
-* The off_detector responds 69.8 ns after the crossing at tt against the 40 ns budget, read with the offset
-  bench's steps held to 10 ns (signoff sim of the offset bench, present revision). The -8.5 ns read before came
-  from a step of 129 ns in which the detector's output was solved high with its driver still high.
-* A false flyback comes about 0.5 ms after power-up at every corner, with Vs at about 1.03 Vres. The flyback and
-  arm latches flip inside one short step after a long one with none of their inputs asserted, and a 0.5 us step
-  cap removes it, so a state is decided inside one step. It is not mended.
-* The reference's ok rises 16 us after power-up, while the bias that it sets reaches 5 % of its final value only
-  after about 27 ms. The flyback bench trips about 4 ms after power-up for that reason.
-* The control draws about 0.94 nA at tt and 3.0 V against the 0.6 nA of the specification, mostly the sequencer's
-  delay ramps and the off_detector's burst.
+* The control draws 0.94 nA at tt and 3.0 V in the system bench against the 0.6 nA of the specification.
+* The off_detector responds 44 ns to 67 ns after the crossing against the 40 ns budget. At slow, 4 of 30 mismatch
+  samples with a low tail current never fire at the real slope, so those flybacks would end by the timeout.
+* One of ten mismatch samples of the whole flyback at slow and 2.5 V never sets its on_detector before Vs passes
+  1.68 Vres; only the recovery trip near 1.72 Vres would end its charging.
+* An on-event lost while unarmed is cleared within 3 us, but the on_detector sets again only once Vs has risen
+  further, up to 1.25 ms later at slow.
+* At fast and 2.5 V one flyback of a system run opened 0.16 us after closing, with the flyback latch solved set and
+  then reset in two long steps with its inputs low, and at tt and 3.0 V one flyback of five ended its low-side window
+  on -30.8 uA. Neither has been mended.
+* The reference takes 102 pA against its own 80 pA, and the bias that it sets reaches 5 % of its final value only
+  about 27 ms after power-up, while ok rises at about 1.1 ms. The flyback bench trips about 4 ms after power-up for
+  that reason.
+* logic_slack reads -1.9 ns at slow and 3.0 V, because the whole opening falls inside one accepted step.
 * The junctions of the pump's isolated p-wells to their deep n-wells are not in the schematic.
-* Vs reaches about 5.1 V in operation at Vres = 3.0 V and about 5.3 V after a lost on-event, above the 5.0 V gate
-  rating (see Absolute limits).
+* Vs reaches 4.81 V in operation at Vres = 3.0 V (system bench at tt). After a lost on-event at 3.0 V it is
+  estimated at about 5.3 V, above the 5.0 V gate rating (see Absolute limits); the lost-event run is made at 2.5 V
+  only.
+* The Python model and the sequencer's SystemVerilog are not built yet.

@@ -174,6 +174,8 @@ by a waveform, a device model or a worked case are kept.
        needed its output, so the latch fell into reset, and it could not set again while on stayed high. rdy now
        also needs arm low, the arm latch and the on_detector are cleared only once the damping switch is seen open,
        en follows the blanking delay of the switch state alone, and a request or a loss of ok must last about 0.1 us.
+       A later false flyback at power-up came from the reference's long stack draining after its start-up kick, so
+       ok is now held low until that stack has drained, and the latches stay in reset until then.
      - ``system`` at 2.5 V at every corner, a plain run with no stop-and-resume, prints five flybacks and
        false_flybacks. One run outside CI at slow and 2.5 V with the step cap halved (datasheet, Verification).
    * - D2

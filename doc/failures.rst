@@ -411,7 +411,18 @@ On-event lost while unarmed
    sequencer armed again at once. The on_detector does not set again at that Vs. It sets only once the pump has
    raised Vs to 1.621 Vres, 536 us later, and that flyback is normal. So the harvester goes on after a lost event
    with Vs at most 4.01 V, but a true trip does not set the detector again at once, as the architecture has it. The
-   row reads the delay against one vibration period.
+   row reads the delay against one vibration period. In the first sign-off of the bench the hold was an ideal
+   switch, which acts on the control of the last accepted step, so at tt an on-event that rose and was answered
+   inside one step went through and the post found no lost event. The hold is now a smooth conductance, and the
+   bench gives 387 us at tt, 1250 us at slow and 445 us at fast.
+
+On-event never set in one mismatch sample (open)
+   In the sign-off's mismatch run of the whole flyback at slow and 2.5 V, sample 5 of 10 gave no flyback in 5.5 ms.
+   Its waveforms, rerun with the on_detector's nodes saved, show the divider mid nodes crossing at Vs = 1.58 Vres,
+   as in the other samples, but decide rising only to 0.03 V at the crossing and 0.47 V at Vs = 1.68 Vres, with the
+   mid nodes then 71 mV apart, short of the set stage's threshold. The current comparison of four mirror copies
+   against two tail copies sits near balance far past the crossing in this sample. The recovery trip would force a
+   flyback near 1.72 Vres, after the run ends. Not mended.
 
 Flyback cut after 0.1 us at fast and 2.5 V (open)
    The system bench at fast and 2.5 V (signoff sim, this revision) gave a sixth closing at 74.722 ms that opened

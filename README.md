@@ -25,35 +25,30 @@ the runs that cover them, and `doc/failures.rst` the design failures met.
 
 ## Results
 
-All figures come from one `bash .ci/run` on a clean clone of this revision (its `signoff run` of
-`signoff/harvester.toml` and of `signoff/off_detector.toml`). The whole-circuit benches simulate the schematic of
-every block except the off_detector, whose drawn layout is extracted (capacitance only) and put in its place. The
-corners are those of the locked limits: tt (tt, 3.0 V, 27 C), slow (ss, 2.5 V, 0 C) and fast (ff, 3.0 V, 70 C).
+From one `bash .ci/run` on a clean clone of commit 6ba8e77 (its `signoff run` of `signoff/harvester.toml` and of
+`signoff/off_detector.toml`). The whole-circuit benches simulate the schematic of every block except the
+off_detector, whose drawn layout is extracted (capacitance only) and put in its place. The corners are those of the
+locked limits: tt (tt, 3.0 V, 27 C), slow (ss, 2.5 V, 0 C) and fast (ff, 3.0 V, 70 C). Every row with its worst
+corner is in `doc/results.rst`, included by the datasheet.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| first flyback from Vres = Vs = 2.5 V (ms) | at most 20 | 15.97 | 18.30 | 14.55 | met |
-| highest Vs during start-up (V) | at most 5.0 | 3.93 | 3.97 | 3.95 | met |
-| false flybacks before the first at the trip | 0 | 1 | 1 | 1 | missed |
-| net gain over five flybacks from 3.0 V (pJ) | at least 0 | no value | no value | no value | open |
-| switch opening from the current peak, system (% of T/4) | -12 to 12 | no value | no value | no value | open |
-| switch opening from the current peak, flyback bench at 2.5 V and 3.0 V (% of T/4) | -12 to 12 | 1.15, 1.16 | 9.05, 8.81 | 1.11, 1.23 | met |
-| quiescent current at 3.0 V (nA) | at most 0.6 | no value | | | open |
-| flyback efficiency at 2.5 V and 3.0 V (%) | at least 88 | 89.4, 86.9 | 90.9, 88.3 | 88.4, 86.3 | missed at 3.0 V |
-| logic slack at 2.5 V and 3.0 V (ns) | at least 0 | | 2.82, 2.19 | -3.30, -3.16 | missed at fast |
-| timeout after closing (us) | 1.85 to 3.29 | 2.59, 2.07 | 2.97, 2.32 | 2.47, 2.02 | met |
-| low-side window (us) | 0.30 to 0.55 | 0.458, 0.350 | 0.534, 0.398 | 0.426, 0.336 | met |
-| on-event ratio, 30 samples | 1.536 to 1.664 | 90 samples from 1.557 to 1.649 | | | met |
-| recovery trip (Vs/Vres) | 1.664 to 1.767 | 1.743 | 1.753 | 1.745 | met |
-| detector offset on the drawn block, mean and 3 sigma of 30 samples (mV) | -80 to 80 | no value (8 void) | no value (20 void) | no value (1 void) | open |
-| detector response on the drawn block at 1.5 V/us (ns) | at most 40 | -8.5 (fires before the crossing) | no value | -24.4 | open at slow |
-| pump alone from 2.5 V to 4.0 V (ms) | at most 19 | 15.38 | 17.44 | 14.24 | met |
-| reference current at tt (pA) | at most 80 | 101.7 | | | missed |
-| reference settling to 5 % (ms) | at most 5 | 27.1 | 27.1 | 27.1 | missed |
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| first flyback from Vres = Vs = 2.5 V (ms) | at most 20 | 17.51 | slow | met |
+| false flybacks before the first at the trip | 0 | 0 | every corner | met |
+| net gain over five flybacks (pJ) | at least 0 | 194.6 | fast, 3.0 V | met |
+| switch opening from the current peak, every system flyback (% of T/4) | -12 to 12 | 10.57 (30 values from 6.45) | slow, 2.5 V | met |
+| flyback efficiency (%) | at least 88 | 90.02 | tt, 3.0 V | met |
+| quiescent current (nA) | at most 0.6 | 0.94 | tt, 3.0 V | missed |
+| logic slack (ns) | at least 0 | -1.88 | slow, 3.0 V | missed |
+| on-event ratio, 90 samples | 1.536 to 1.664 | 1.552 to 1.646 | every corner | met |
+| low-side current at turn-off, system (uA) | at least 0 | -30.8 | tt, 3.0 V | missed |
+| whole flyback over mismatch, 10 samples | timing, no timeout, re-armed | 9 of 10 met, one never set its on_detector | slow, 2.5 V | open |
+| detector offset on the drawn block, 30 samples (mV) | -80 to 80 | no value (4 void first bursts) | slow | open |
+| detector response on the drawn block (ns) | at most 40 | 44.2 to 66.6 | slow | missed |
+| reference current (pA) | at most 80 | 101.6 | tt | missed |
+| reference settling to 5 % (ms) | at most 5 | 27.1 | tt | missed |
 
-The system bench gives no value in this revision: its post refuses every run, because the drawn detector's reset
-net falls in the same step as the switch closes instead of before it (`doc/failures.rst`). The model and the
-sequencer's logic rows are not built yet. `signoff/pending` lists every open row with its reason.
+The model and the sequencer's logic rows are not built yet. `signoff/pending` lists every open row with its reason.
 
 ## Use
 
@@ -70,9 +65,10 @@ On a fresh machine of this project's kind, from the project's root:
 timeouts, the inductor current at low-side turn-off, V(lx) - V(vs), the highest Vs, the divider mid-node difference)
 and then one line per row of the configuration that it feeds, met or missed. It runs the system bench at 2.5 V and 3.0 V in parallel, about 10 to 15 minutes.
 Its exit status is 0 when every row that it prints is met, and 1 (make's Error 1) when one is missed or has no
-value, as in this revision, whose system post refuses the run (see Results).
+value. In the clean-clone CI run of commit 6ba8e77 the tt system runs missed the quiescent current and, at 3.0 V,
+the low-side current at turn-off (see Results), so it exits with 1.
 
-`bash .ci/run` installs what the tests need and runs `make test`, as CI does. The clean-clone run of this revision took 4953 s (82.6 minutes) on 8 cores, over the 30-minute aim: the harvester's spec check took 42.5 minutes (2552 s) and its planted faults 31.2 minutes (1874 s), most of it in flyback benches of about 8 to 10 minutes each with their 100 ns step cap.
+`bash .ci/run` installs what the tests need and runs `make test`, as CI does. The clean-clone run of commit 6ba8e77 took 4889 s (81.5 minutes) on 8 cores, over the 30-minute aim: the harvester's spec check took 2234 s, its planted faults 1372 s and the off_detector's spec check 1270 s.
 
 ## Sign-off
 
