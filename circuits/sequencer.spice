@@ -98,7 +98,7 @@ xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd
 xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xs1 tail vdd s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2 s1 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmos vdd ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={wmos} l={lmos} ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmos vdd ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={wmos} l={lmos} ad=0.24 as=0.24 pd=2.26 ps=2.26 $ gate capacitor only, its junctions sit at vdd on both sides
 xdet ramp tail y vdd vss seq_detect wcap={wcap} lcap={lcap}
 .ends
 
