@@ -26,15 +26,16 @@ layout:
 	test -s build/layout/off_detector.gds
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings:
-	for corner in slow ff_passives_high ss_passives_low; do \
+# signoff sim exits non-zero on a missed row too, so every run goes on, and the table refuses a run without values
+crossings: layout
+	rm -rf build/crossings
+	for corner in slow fast ss_passives_low ff_passives_high; do \
 	  for bench in pump iref ratio flyback; do \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner --at vdd=2.5 || true; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --at vdd=2.5 --samples 0 -j 1 \
+	      --out build/crossings/$${corner}_$$bench; \
 	  done; \
 	done
-	for bench in pump iref ratio flyback; do \
-	  signoff sim $(CROSSINGS) $$bench --corner fast --at vdd=2.5 || true; \
-	done
+	$(PYTHON) doc/crossings_table.py build/crossings "$$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build spec

@@ -25,7 +25,9 @@ Well-junction diodes of the kit
    0.26 s. Both models carry a series resistance of a few picohms. On ps2dn its end is vss, on pw2dn it is the
    p-well, which the body switches leave floating near Vs = Vres, so the matrix holds a link of about 1e11 S on a node
    otherwise tied by femtosiemens. Attempts: all eight junctions, ps2dn alone (kept), pw2dn alone (stalls). The
-   p-well junctions stay out and are listed as open.
+   p-well junctions stay out and are listed as open. A later rerun of the pump bench's deck at ff with high
+   passives and 2.5 V, with the four pw2dn junctions (194 um2, 95 um) added to a copy of the pump, took 62643 steps
+   to reach 5.06 ns, where the transient ended; the same deck without them runs its 25 ms in 2 s.
 
 Ceiling leakage read through the rectifiers
    The first ceiling bench tied cv1 and cv2 to vs with vres at vdd, so the reverse leakage of two rectifiers was
@@ -432,6 +434,22 @@ Flyback cut after 0.1 us at fast and 2.5 V (open)
    with on, want, wantq and go low at both ends, the switch closed, and clr reset the arm latch; in the next 45 ns
    step the flyback latch was solved reset with off, tmo and okl low. It is the signature of the false flyback
    at power-up, met here at a true trip. Not mended.
+
+First flyback 28 % late in the quiescent bench (open)
+   The quiescent bench at tt and 3.0 V (clean-clone CI run of commit 6ba8e77) counted 461 pA in the inductor outside
+   the flyback, where the system bench at the same corner counts 6 pA. A rerun of its deck with the off_detector's
+   nodes saved shows the cause. In the first 60 ns after the start lx fell to 5 mV and then rang up to 3.35 V, while
+   rst was still low, so the lx-side mid node was left at 3.59 V against 2.01 V on the vdd side. The followers only
+   raise a mid node, and the equalizer conducts only below about vdd less a threshold, so the reset left the two
+   548 mV apart at the first closing (14.5 ms). The crossing came 460 ns after the current peak (28 % of T/4), Cs was
+   left 0.59 V below Cres, and the high-side switch's drain-to-well junction then carried Cres charge into Cs for
+   about 1 ms. Which switch pulled lx down at the start was not saved. The same deck with a 1 ns print step took lx
+   up to 3.32 V instead, and the system bench, the same circuit without the block ammeters, kept lx within 10 mV of
+   Cres, so the start state of the switch drives is decided within the first steps.
+   This is the residue of design review D9, for which the mid-node difference at the system bench's closings was
+   taken as the bound. A reset that sets both mid nodes from either side is needed. A pfet equalizer would
+   forward-bias its drain to the vdd well when the closing lifts the lx-side node by 0.6 Vres, and a pulse to vss at
+   every reset drew about 15 pC a flyback (above). Not mended.
 
 Low-side window past the freewheel at fast and 2.5 V
    With the low-side window held near 0.42 us at 3.0 V by a pfet gate on its ramp, the system bench at fast and
