@@ -103,12 +103,31 @@ xdet ramp tail y vdd vss seq_detect wcap={wcap} lcap={lcap}
 .ends
 
 * sr latch, reset dominant
-.subckt seq_latch s r q vdd vss
+.subckt seq_sr s r q vdd vss
 xrb r rb vdd vss seq_inv
 xs s rb sr vdd vss seq_nand2
 xsn sr srb vdd vss seq_inv
 xn1 r qb q vdd vss seq_nor2
 xn2 srb q qb vdd vss seq_nor2
+.ends
+
+* sr latch, reset dominant, whose output moves only once both of its sides have crossed
+* A muller element on q and the inverse of qb holds y while the pair passes through its balance point, so a set or
+* reset request that y releases is never withdrawn from a latch still deciding.
+.subckt seq_latch s r y vdd vss
+xrb r rb vdd vss seq_inv
+xs s rb sr vdd vss seq_nand2
+xsn sr srb vdd vss seq_inv
+xn1 r qb q vdd vss seq_nor2
+xn2 srb q qb vdd vss seq_nor2
+xqi qb qn vdd vss seq_inv
+xcp1 m1 q vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcp2 yb qn m1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcn1 yb q m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcn2 m2 qn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xkp yb y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, a quarter of the stacks at most
+xkn yb y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo yb y vdd vss seq_inv
 .ends
 
 .subckt sequencer vdd vss on off ok high sw_fb dmp_fb lx_fb sw_in sw_in_b damp damp_b ls_on rst en rst_on clr conn_b
@@ -142,7 +161,7 @@ xon1 on onb vdd vss seq_inv
 xfl1 fly flyb vdd vss seq_inv
 xrd1 onb flyb dmp_fb rdyb1 vdd vss seq_nand3
 xrd2 clr rdyb1 arm rdy vdd vss seq_nor3
-xarm rdy clr arm vdd vss seq_latch
+xarm rdy clr arm vdd vss seq_sr
 
 * on high while not armed, for about 3 us, clears the on_detector and so re-arms without a flyback
 xst1 onb arm fly stuck vdd vss seq_nor3
