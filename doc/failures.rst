@@ -84,7 +84,9 @@ Low side conducting before its command (open)
    gate: -1.91 ns, taken out. Attempt 2, a source forcing 0.2 ns steps over the opening: the trip moved by 25 us and
    the window missed the opening. Attempt 3, the window moved to the new opening: the switch stops 17.5 ns before the
    low side conducts and the least pair reads +2.2 ns. The whole opening falls inside one accepted 14 ns step of the
-   bench, so the bench's figure does not resolve the order. Open.
+   bench, so the bench's figure does not resolve the order. With the flyback latch's Muller element (below) the
+   bench reads +2.1 ns at slow and 3.0 V and +2.4 ns at fast and 2.5 V, but the fall of fly, the switch turning off
+   and most of the fall of lx still lie in one accepted step of about 20 ns. Open.
 
 Quiescent breakdown read under the wrong names
    The first breakdown read the six block ammeters in a different order from the one the deck writes them, so the
@@ -124,14 +126,32 @@ Blanking delay from the end of the reset pulse
    and 3.0 V in place of 0.24 us. The off-event then came 0.12 us later, 1.74 us after the closing, and the switch
    timing read 7.9 % of T/4 in place of 0.9 %. The blanking delay starts at the closing again.
 
-Second closing after an off-event passed in one step (open)
+Second closing after an off-event passed in one step
    In one flyback run at tt and 3.0 V the whole opening fell inside one accepted 11 ns step: the off pulse, the
    flyback latch's reset, the switch seen open, the end of en and the fall of off. The latch output was left at
    1.58 V with its reset released, resolved high, and the switch closed again with Vs at 1.03 Vres. The same deck
    with ammeters in the block supplies took other steps and read one flyback, with the latch reset held 18 ns
    after the latch output fell. Runs of the final sizes read one flyback at tt and fast. The reset of the flyback
    latch ends on a chain that starts at the latch output crossing the switch command's threshold, so it does not
-   wait for the latch to settle. Not mended.
+   wait for the latch to settle. The latch output now waits for both of its sides (next entry).
+
+Flyback cut after 48 ns at tt and 3.0 V
+   In the system bench at tt and 3.0 V the third flyback opened 48 ns after its closing with 20 uA in the inductor,
+   and the low-side window that followed ended on -30.8 uA, because a window sized for a full flyback outlasts the
+   short freewheel of a cut one. At fast and 2.5 V one flyback had opened 0.16 us after a true trip in the same way,
+   with the latch solved set in one 155 ns step and reset in the next with none of its reset inputs high. A copy of
+   the tt deck with the latch nodes saved took other steps and gave seven full flybacks, so the event itself could
+   not be read. Both ends of the latch had the fault of the second closing above: the set request fell once arm
+   was cleared and the reset request once en fell, and both chains started at the latch output crossing the
+   threshold of the next gate, so a step could release either request while the latch was still near its balance
+   point. fly is now the output of a Muller element on q and the inverse of qb, which moves only once both sides
+   have crossed and holds through the balance point, so a request is never released to a latch still deciding.
+   The arm latch keeps its plain form, because the lost_event bench forces its output. The system bench now gives
+   five full flybacks at tt and 3.0 V (1.61 us to 1.74 us, 61.8 uA at low-side turn-off) and at fast and 2.5 V
+   (19.2 uA), and a copy of the tt deck with the step cap halved to 2.5 us gives the same five closings within
+   0.014 ms. The same copy at fast and 2.5 V also gives five full flybacks, but its first closing comes 0.20 ms
+   earlier at the same 1.571 Vres. Vs over Vres is the same in both runs up to that point, so the earlier trip is
+   the on_detector's and not the flyback latch's.
 
 Quiescent draw at 3.0 V (open)
    The quiescent bench at tt and 3.0 V, read over one flyback period by its own post, gave 1495 pA before the
