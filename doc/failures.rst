@@ -150,8 +150,8 @@ Flyback cut after 48 ns at tt and 3.0 V
    five full flybacks at tt and 3.0 V (1.61 us to 1.74 us, 61.8 uA at low-side turn-off) and at fast and 2.5 V
    (19.2 uA), and a copy of the tt deck with the step cap halved to 2.5 us gives the same five closings within
    0.014 ms. The same copy at fast and 2.5 V also gives five full flybacks, but its first closing comes 0.20 ms
-   earlier at the same 1.571 Vres. Vs over Vres is the same in both runs up to that point, so the earlier trip is
-   the on_detector's and not the flyback latch's.
+   earlier at the same 1.571 Vres. Vs over Vres is the same in both runs up to that point and no flyback has yet
+   taken place, so the difference lies ahead of the flyback latch and was not traced.
 
 Quiescent draw at 3.0 V (open)
    The quiescent bench at tt and 3.0 V, read over one flyback period by its own post, gave 1495 pA before the
