@@ -188,6 +188,47 @@ Quiescent draw at 3.0 V (open)
 
    Without the sequencer the other blocks already draw about 0.9 nA, most of it the off_detector's burst.
 
+Flybacks ended by the timeout in the quiescent bench
+   At tt and 3.0 V the quiescent bench read 460 pA in the inductor outside the flybacks, which the system bench at
+   the same corner did not show. Both flybacks of that run lasted 2.09 us and opened at 160 uA, so each was ended by
+   the timeout and not by its off-event, and the current left in the inductor after the late opening was read
+   outside the flyback. The off signal was not saved, so whether the off-event came and was lost was not read. The same deck with only the flyback latch's Muller element added opens both flybacks
+   on the off-event at 1.73 us and 176 uA, and reads as follows over one flyback period.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - consumer
+        - before (pA)
+        - after (pA)
+      * - inductor outside the flybacks
+        - 466.9
+        - 0.3
+      * - sequencer
+        - 356.9
+        - 336.5
+      * - off_detector
+        - 193.6
+        - 205.1
+      * - on_detector
+        - 143.9
+        - 146.3
+      * - reference
+        - 109.1
+        - 111.4
+      * - recovery
+        - 41.7
+        - 46.7
+      * - flyback_switch
+        - 47.0
+        - 43.5
+      * - total
+        - 1359.1
+        - 889.9
+
+   Between flybacks the sequencer draws 6.5 pA. The rest of its share is the 5.08 pC that it draws in each flyback
+   (6.21 pC before, when the timeout ramp ran to its end), so its leakage is not where its draw can be cut.
+
 Reference
 ---------
 
