@@ -227,7 +227,11 @@ Flybacks ended by the timeout in the quiescent bench
         - 889.9
 
    Between flybacks the sequencer draws 6.5 pA. The rest of its share is the 5.08 pC that it draws in each flyback
-   (6.21 pC before, when the timeout ramp ran to its end), so its leakage is not where its draw can be cut.
+   (6.21 pC before, when the timeout ramp ran to its end), so its leakage is not where its draw can be cut. A copy
+   of the sequencer bench at tt and 3.0 V with an ammeter on each delay cell and latch gives 5.64 pC for a flyback
+   ended by off. The low-side window takes 1.07 pC, the timeout 0.68 pC, the blanking 0.65 pC, the damping backstop
+   0.56 pC, the reset pulse 0.49 pC, the request delay 0.33 pC, the flyback latch 0.26 pC and the arm latch
+   0.13 pC, and the gates and drivers the remaining 1.47 pC.
 
 Reference
 ---------
