@@ -151,7 +151,12 @@ Flyback cut after 48 ns at tt and 3.0 V
    (19.2 uA), and a copy of the tt deck with the step cap halved to 2.5 us gives the same five closings within
    0.014 ms. The same copy at fast and 2.5 V also gives five full flybacks, but its first closing comes 0.20 ms
    earlier at the same 1.571 Vres. Vs over Vres is the same in both runs up to that point and no flyback has yet
-   taken place, so the difference lies ahead of the flyback latch and was not traced.
+   taken place, so the difference lies ahead of the flyback latch and was not traced. The set side is still decided
+   inside one step in the system bench. At the one closing read in each of two runs, old latch and new, the step
+   that sets the latch starts and ends with on and go low (10 ns long in the old run, 0.9 ns in the new run with
+   the halved cap, after a step of 0.42 us), although go can only rise 0.1 us after on. The sequencer bench, with
+   steps of 2 ns, gives the order as drawn: go rises, then qb falls, q rises 0.25 ns later and fly 0.75 ns after q,
+   and go falls 12 ns after fly.
 
 Quiescent draw at 3.0 V (open)
    The quiescent bench at tt and 3.0 V, read over one flyback period by its own post, gave 1495 pA before the
