@@ -85,8 +85,9 @@ Low side conducting before its command (open)
    the window missed the opening. Attempt 3, the window moved to the new opening: the switch stops 17.5 ns before the
    low side conducts and the least pair reads +2.2 ns. The whole opening falls inside one accepted 14 ns step of the
    bench, so the bench's figure does not resolve the order. With the flyback latch's Muller element (below) the
-   bench reads +2.1 ns at slow and 3.0 V and +2.4 ns at fast and 2.5 V, but the fall of fly, the switch turning off
-   and most of the fall of lx still lie in one accepted step of about 20 ns. Open.
+   bench reads +2.1 ns at slow and 3.0 V, +2.8 ns at slow and 2.5 V, +2.4 ns at fast and 2.5 V and +1.9 ns at fast
+   and 3.0 V, the least pair being the on_detector's series and reset devices on vs, but the fall of fly, the switch
+   turning off and most of the fall of lx still lie in one accepted step of about 20 ns. Open.
 
 Quiescent breakdown read under the wrong names
    The first breakdown read the six block ammeters in a different order from the one the deck writes them, so the
