@@ -86,7 +86,10 @@ Low side conducting before its command (open)
    gate: -1.91 ns, taken out. Attempt 2, a source forcing 0.2 ns steps over the opening: the trip moved by 25 us and
    the window missed the opening. Attempt 3, the window moved to the new opening: the switch stops 17.5 ns before the
    low side conducts and the least pair reads +2.2 ns. The whole opening falls inside one accepted 14 ns step of the
-   bench, so the bench's figure does not resolve the order. Open.
+   bench, so the bench's figure does not resolve the order. With the flyback latch's Muller element (below) the
+   bench reads +2.1 ns at slow and 3.0 V, +2.8 ns at slow and 2.5 V, +2.4 ns at fast and 2.5 V and +1.9 ns at fast
+   and 3.0 V, the least pair being the on_detector's series and reset devices on vs, but the fall of fly, the switch
+   turning off and most of the fall of lx still lie in one accepted step of about 20 ns. Open.
 
 Quiescent breakdown read under the wrong names
    The first breakdown read the six block ammeters in a different order from the one the deck writes them, so the
@@ -126,14 +129,37 @@ Blanking delay from the end of the reset pulse
    and 3.0 V in place of 0.24 us. The off-event then came 0.12 us later, 1.74 us after the closing, and the switch
    timing read 7.9 % of T/4 in place of 0.9 %. The blanking delay starts at the closing again.
 
-Second closing after an off-event passed in one step (open)
+Second closing after an off-event passed in one step
    In one flyback run at tt and 3.0 V the whole opening fell inside one accepted 11 ns step: the off pulse, the
    flyback latch's reset, the switch seen open, the end of en and the fall of off. The latch output was left at
    1.58 V with its reset released, resolved high, and the switch closed again with Vs at 1.03 Vres. The same deck
    with ammeters in the block supplies took other steps and read one flyback, with the latch reset held 18 ns
    after the latch output fell. Runs of the final sizes read one flyback at tt and fast. The reset of the flyback
    latch ends on a chain that starts at the latch output crossing the switch command's threshold, so it does not
-   wait for the latch to settle. Not mended.
+   wait for the latch to settle. The latch output now waits for both of its sides (next entry).
+
+Flyback cut after 48 ns at tt and 3.0 V
+   In the system bench at tt and 3.0 V the third flyback opened 48 ns after its closing with 20 uA in the inductor,
+   and the low-side window that followed ended on -30.8 uA, because a window sized for a full flyback outlasts the
+   short freewheel of a cut one. At fast and 2.5 V one flyback had opened 0.16 us after a true trip in the same way,
+   with the latch solved set in one 155 ns step and reset in the next with none of its reset inputs high. A copy of
+   the tt deck with the latch nodes saved took other steps and gave seven full flybacks, so the event itself could
+   not be read. Both ends of the latch had the fault of the second closing above: the set request fell once arm
+   was cleared and the reset request once en fell, and both chains started at the latch output crossing the
+   threshold of the next gate, so a step could release either request while the latch was still near its balance
+   point. fly is now the output of a Muller element on q and the inverse of qb, which moves only once both sides
+   have crossed and holds through the balance point, so a request is never released to a latch still deciding.
+   The arm latch keeps its plain form, because the lost_event bench forces its output. The system bench now gives
+   five full flybacks at tt and 3.0 V (1.61 us to 1.74 us, 61.8 uA at low-side turn-off) and at fast and 2.5 V
+   (19.2 uA), and a copy of the tt deck with the step cap halved to 2.5 us gives the same five closings within
+   0.014 ms. The same copy at fast and 2.5 V also gives five full flybacks, but its first closing comes 0.20 ms
+   earlier at the same 1.571 Vres. Vs over Vres is the same in both runs up to that point and no flyback has yet
+   taken place, so the difference lies ahead of the flyback latch and was not traced. The set side is still decided
+   inside one step in the system bench. At the one closing read in each of two runs, old latch and new, the step
+   that sets the latch starts and ends with on and go low (10 ns long in the old run, 0.9 ns in the new run with
+   the halved cap, after a step of 0.42 us), although go can only rise 0.1 us after on. The sequencer bench, with
+   steps of 2 ns, gives the order as drawn: go rises, then qb falls, q rises 0.25 ns later and fly 0.75 ns after q,
+   and go falls 12 ns after fly.
 
 Quiescent draw at 3.0 V (open)
    The quiescent bench at tt and 3.0 V, read over one flyback period by its own post, gave 1495 pA before the
@@ -169,6 +195,51 @@ Quiescent draw at 3.0 V (open)
         - -0.2
 
    Without the sequencer the other blocks already draw about 0.9 nA, most of it the off_detector's burst.
+
+Flybacks ended by the timeout in the quiescent bench
+   At tt and 3.0 V the quiescent bench read 460 pA in the inductor outside the flybacks, which the system bench at
+   the same corner did not show. Both flybacks of that run lasted 2.09 us and opened at 160 uA, so each was ended by
+   the timeout and not by its off-event, and the current left in the inductor after the late opening was read
+   outside the flyback. The off signal was not saved, so whether the off-event came and was lost was not read. The same deck with only the flyback latch's Muller element added opens both flybacks
+   on the off-event at 1.73 us and 176 uA, and reads as follows over one flyback period.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - consumer
+        - before (pA)
+        - after (pA)
+      * - inductor outside the flybacks
+        - 466.9
+        - 0.3
+      * - sequencer
+        - 356.9
+        - 336.5
+      * - off_detector
+        - 193.6
+        - 205.1
+      * - on_detector
+        - 143.9
+        - 146.3
+      * - reference
+        - 109.1
+        - 111.4
+      * - recovery
+        - 41.7
+        - 46.7
+      * - flyback_switch
+        - 47.0
+        - 43.5
+      * - total
+        - 1359.1
+        - 889.9
+
+   Between flybacks the sequencer draws 6.5 pA. The rest of its share is the 5.08 pC that it draws in each flyback
+   (6.21 pC before, when the timeout ramp ran to its end), so its leakage is not where its draw can be cut. A copy
+   of the sequencer bench at tt and 3.0 V with an ammeter on each delay cell and latch gives 5.64 pC for a flyback
+   ended by off. The low-side window takes 1.07 pC, the timeout 0.68 pC, the blanking 0.65 pC, the damping backstop
+   0.56 pC, the reset pulse 0.49 pC, the request delay 0.33 pC, the flyback latch 0.26 pC and the arm latch
+   0.13 pC, and the gates and drivers the remaining 1.47 pC.
 
 Reference
 ---------
