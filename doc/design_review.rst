@@ -239,8 +239,8 @@ by a waveform, a device model or a worked case are kept.
        followers cannot remove.
      - minor
      - A shown bound on the residue. The system bench reads at most 2.2 mV at its closings at every corner, but in
-       the quiescent bench at tt and 3.0 V an excursion of lx at power-up left the mid nodes 548 mV apart at the
-       first closing, so the bound does not hold for every start and the row is open.
+       the quiescent bench at tt and 3.0 V (CI run of commit 6ba8e77) an excursion of lx at power-up left the mid
+       nodes 548 mV apart at the first closing, so the bound does not hold for every start and the row is open.
      - ``system`` prints mid_difference_mv at each closing.
    * - D10
      - CI took 40.8 minutes against the 30-minute aim, mostly 90 ratio runs each carrying the reference.

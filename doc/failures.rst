@@ -200,8 +200,21 @@ Flybacks ended by the timeout in the quiescent bench
    At tt and 3.0 V the quiescent bench read 460 pA in the inductor outside the flybacks, which the system bench at
    the same corner did not show. Both flybacks of that run lasted 2.09 us and opened at 160 uA, so each was ended by
    the timeout and not by its off-event, and the current left in the inductor after the late opening was read
-   outside the flyback. The off signal was not saved, so whether the off-event came and was lost was not read. The same deck with only the flyback latch's Muller element added opens both flybacks
-   on the off-event at 1.73 us and 176 uA, and reads as follows over one flyback period.
+   outside the flyback. A rerun of that deck with the off_detector's nodes saved shows why no off-event came. In the
+   first 60 ns after the start lx fell to 5 mV and then rang up to 3.35 V while rst was still low, and the lx-side
+   mid node was left at 3.59 V against 2.01 V on the vdd side. The followers only raise a mid node, and the
+   equalizer conducts only below about vdd less a threshold, so the two were still 548 mV apart at the first closing
+   (14.5 ms). The detector armed 580 ns after the closing, but the mid nodes did not cross before the timeout, Cs was
+   left 0.59 V below Cres, and the high-side switch's drain-to-well junction then carried Cres charge into Cs for
+   about 1 ms. Which switch pulled lx down at the start was not saved. The same deck with a 1 ns print step took lx up
+   to 3.32 V instead, and the system bench, the same circuit without the block ammeters, kept lx within 10 mV of
+   Cres, so the start state of the switch drives is decided within the first steps. This is the residue of design
+   review D9, for which the mid-node difference at the system bench's closings was taken as the bound. A reset that
+   sets both mid nodes from either side is still needed (open). A pfet equalizer would forward-bias its drain to the
+   vdd well when the closing lifts the lx-side node by 0.6 Vres, and a pulse to vss at every reset drew about 15 pC
+   a flyback (off-event detector, mid nodes apart by 0.4 V). The same deck with only the flyback latch's Muller
+   element added had no excursion of lx at the start, opens both flybacks on the off-event at 1.73 us and 176 uA,
+   and reads as follows over one flyback period.
 
    .. list-table::
       :header-rows: 1
@@ -505,22 +518,6 @@ Flyback cut after 0.1 us at fast and 2.5 V (open)
    with on, want, wantq and go low at both ends, the switch closed, and clr reset the arm latch; in the next 45 ns
    step the flyback latch was solved reset with off, tmo and okl low. It is the signature of the false flyback
    at power-up, met here at a true trip. Not mended.
-
-First flyback 28 % late in the quiescent bench (open)
-   The quiescent bench at tt and 3.0 V (clean-clone CI run of commit 6ba8e77) counted 461 pA in the inductor outside
-   the flyback, where the system bench at the same corner counts 6 pA. A rerun of its deck with the off_detector's
-   nodes saved shows the cause. In the first 60 ns after the start lx fell to 5 mV and then rang up to 3.35 V, while
-   rst was still low, so the lx-side mid node was left at 3.59 V against 2.01 V on the vdd side. The followers only
-   raise a mid node, and the equalizer conducts only below about vdd less a threshold, so the reset left the two
-   548 mV apart at the first closing (14.5 ms). The crossing came 460 ns after the current peak (28 % of T/4), Cs was
-   left 0.59 V below Cres, and the high-side switch's drain-to-well junction then carried Cres charge into Cs for
-   about 1 ms. Which switch pulled lx down at the start was not saved. The same deck with a 1 ns print step took lx
-   up to 3.32 V instead, and the system bench, the same circuit without the block ammeters, kept lx within 10 mV of
-   Cres, so the start state of the switch drives is decided within the first steps.
-   This is the residue of design review D9, for which the mid-node difference at the system bench's closings was
-   taken as the bound. A reset that sets both mid nodes from either side is needed. A pfet equalizer would
-   forward-bias its drain to the vdd well when the closing lifts the lx-side node by 0.6 Vres, and a pulse to vss at
-   every reset drew about 15 pC a flyback (above). Not mended.
 
 Low-side window past the freewheel at fast and 2.5 V
    With the low-side window held near 0.42 us at 3.0 V by a pfet gate on its ramp, the system bench at fast and
