@@ -418,23 +418,24 @@ On-event lost while unarmed
 
 On-event never set in one mismatch sample
    In the sign-off's mismatch run of the whole flyback at slow and 2.5 V, sample 5 of 10 gave no flyback in 5.5 ms.
-   Its waveforms, rerun with the on_detector's nodes saved, show the divider mid nodes crossing at Vs = 1.58 Vres,
-   as in the other samples, but decide rising only to 0.03 V at the crossing and 0.47 V at Vs = 1.68 Vres, with the
-   mid nodes then 71 mV apart, short of the set stage's threshold. The device currents of that run show the cause.
-   decide compared four pfet copies of the vs branch against two nfet copies of the tail, so its margin could never
-   exceed a factor of two, reached only with the whole tail in the vs branch. In weak inversion at 0 C the pfet's
-   slope factor of about 1.7 turns 28 mV of threshold mismatch into that factor, and in this sample the four copies
-   stood 21 mV above their diode. With 59 mV at the inputs they gave 89 pA against 85 pA from the tail copies. The
-   comparator is now a mirror of the vdd branch onto the vs branch, whose output (left) drives a pfet second stage
-   over a sink copied from the bias, so any mismatch of the mirror only moves the trip and the gain stays. left is
-   held at vdd while cleared, because the mid node reset kicks it low and the vdd branch's diode, recharged with
-   picoamps after each reconnection, would pull it back up only a millisecond later, past the release. The wide
-   diode that joined the vs branch during the clear is no longer needed and was removed. With the new comparator
-   sample 5 trips at 1.613 with a switch timing of 1.7 %, and the mismatch run at slow and 2.5 V gives a value in
-   every sample. The ratio bench gives 1.593 to 1.635 over 30 samples at slow, 1.582 to 1.614 at tt and 1.580 to
-   1.609 at fast, and 92.0 pA at tt and 3.0 V. In three of those 90 runs (sample 20 at slow, samples 20 and 25 at
-   tt) on rose within the last step before the bench's stop, and the bench's find of Vs at t_on fell outside the
-   run. The same decks, with Vs found at the crossing of on itself, read 1.616, 1.601 and 1.592.
+   Its waveforms, rerun with the on_detector's nodes saved, show the divider mid nodes crossing at Vs = 1.58 Vres, as
+   in the other samples, but decide rising only to 0.03 V at the crossing and 0.47 V at Vs = 1.68 Vres, with the mid
+   nodes then 71 mV apart, short of the set stage's threshold. The device currents of that run show the cause. The
+   decide node compared four pfet copies of the vs branch against two nfet copies of the tail, so its margin could
+   never exceed a factor of two, reached only with the whole tail in the vs branch. In weak inversion at 0 C the
+   pfet's slope factor of about 1.7 turns 28 mV of threshold mismatch into that factor, and in this sample the four
+   copies stood 21 mV above their diode. With 59 mV at the inputs they gave 89 pA against 85 pA from the tail copies.
+   The comparator is now a mirror of the vdd branch onto the vs branch, whose output (left) drives a pfet second
+   stage over a sink copied from the bias, so any mismatch of the mirror only moves the trip and the gain stays. The
+   left node is held at vdd while cleared, because the mid node reset kicks it low and the vdd branch's diode,
+   recharged with picoamps after each reconnection, would pull it back up only a millisecond later, past the release.
+   The wide diode that joined the vs branch during the clear is no longer needed and was removed. With the new
+   comparator sample 5 trips at 1.613 with a switch timing of 1.7 %, and the mismatch run at slow and 2.5 V gives a
+   value in every sample (trip 1.586 to 1.627, switch timing 1.7 % to 8.7 %, no timeout, re-armed in each). The ratio
+   bench gives 1.593 to 1.635 over 30 samples at slow, 1.582 to 1.614 at tt and 1.580 to 1.609 at fast, and 92.0 pA
+   at tt and 3.0 V. In three of those 90 runs (sample 20 at slow, samples 20 and 25 at tt) on rose within the last
+   step before the bench's stop, and the bench's find of Vs at t_on fell outside the run. The same decks, with Vs
+   found at the crossing of on itself, read 1.616, 1.601 and 1.592.
 
 Flyback cut after 0.1 us at fast and 2.5 V (open)
    The system bench at fast and 2.5 V (signoff sim, this revision) gave a sixth closing at 74.722 ms that opened
