@@ -435,7 +435,10 @@ On-event never set in one mismatch sample
    bench gives 1.593 to 1.635 over 30 samples at slow, 1.582 to 1.614 at tt and 1.580 to 1.609 at fast, and 92.0 pA
    at tt and 3.0 V. In three of those 90 runs (sample 20 at slow, samples 20 and 25 at tt) on rose within the last
    step before the bench's stop, and the bench's find of Vs at t_on fell outside the run. The same decks, with Vs
-   found at the crossing of on itself, read 1.616, 1.601 and 1.592.
+   found at the crossing of on itself, read 1.616, 1.601 and 1.592. The system bench at tt and 2.5 V with the new
+   comparator (signoff sim) closed the switch at 31.652 ms with Vs = 1.611 Vres and opened it 40 ns later with no
+   low-side window, and the next flyback came 0.56 ms later. It has the signature of the flyback cut at fast and 2.5
+   V below, and it has not been traced.
 
 Flyback cut after 0.1 us at fast and 2.5 V (open)
    The system bench at fast and 2.5 V (signoff sim, this revision) gave a sixth closing at 74.722 ms that opened
