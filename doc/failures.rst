@@ -437,8 +437,10 @@ On-event never set in one mismatch sample
    step before the bench's stop, and the bench's find of Vs at t_on fell outside the run. The same decks, with Vs
    found at the crossing of on itself, read 1.616, 1.601 and 1.592. The system bench at tt and 2.5 V with the new
    comparator (signoff sim) closed the switch at 31.652 ms with Vs = 1.611 Vres and opened it 40 ns later with no
-   low-side window, and the next flyback came 0.56 ms later. It has the signature of the flyback cut at fast and 2.5
-   V below, and it has not been traced.
+   low-side window, and the next flyback came 0.56 ms later. A rerun of the deck to 32.3 ms with the on_detector
+   saved gave the same closing. decide had risen over 50 us to 0.53 V with set_b at 1.63 V, and within the next
+   single 32 ns step, after steps of 10 us, the switch closed and clr came high with on never seen high. It has the
+   signature of the flyback cut at fast and 2.5 V below. Not mended.
 
 Flyback cut after 0.1 us at fast and 2.5 V (open)
    The system bench at fast and 2.5 V (signoff sim, this revision) gave a sixth closing at 74.722 ms that opened
