@@ -44,9 +44,10 @@ stop when v(stop) > 0.9
 tran 1u 17m 0 5u uic
 meas tran vres find v(vdd) at=5m
 let half = vres/2
+* read at the crossing itself, because the stop can end the run inside the step in which on rises
 meas tran t_on when v(on)=$&half rise=1 from=6.003m
-meas tran vs_on find v(vs) at=t_on
-meas tran vdd_on find v(vdd) at=t_on
+meas tran vs_on find v(vs) when v(on)=$&half rise=1 from=6.003m
+meas tran vdd_on find v(vdd) when v(on)=$&half rise=1 from=6.003m
 meas tran ok_at_fly find v(ok) at=6m
 meas tran vbn_fly find v(vbn) at=6m
 meas tran vbn_early find v(vbn) at=5m
