@@ -29,31 +29,36 @@ xcm2 vdd rst inn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218
 xeq inp rst inn vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about a volt of overdrive at the followers' level
 
 * input pair, three matched units a side plus a narrow correlator unit, common centroid
-xm1a a1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2 units, sigma 1.7 mV per side of three, weak inversion
-xm2a x inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1s s1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow fourth unit feeds the correlator, so 12/13 of the tail sets the slope at x
-xm2s s2 inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2b x inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1b a1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2c x inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1c a1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1a a1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 units, sigma 2.4 mV per side of three, weak inversion
+xm1s s1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow fourth unit feeds the correlator, so 12/13 of the tail sets the slope at x
+xm2a x inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2b x inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1b a1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2c x inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1c a1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2s s2 inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail
-xtla tail vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ three units, about 3 uA at vbn, which sets how fast the branch difference grows past the crossing
-xtlb tail vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtlc tail vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xten ten en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tail switched at its source, so vbn stays static
+* The switches are on the drain side. With the switch at the source, the sources of the tail units rose to about
+* 0.9 V while idle, and their fall at en pulled vbn down by about 45 mV for the whole burst.
+xtla sink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.25 l=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ four units, about 3 uA at vbn, which sets how fast the branch difference grows past the crossing
+xtlb sink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.25 l=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+xtlc sink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.25 l=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+xtld sink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.25 l=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+xtsw tail en switched vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, because it holds off most of vdd while idle
+xstop switched qob sink vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the tail once off is latched, which saves about a sixth of the burst
+xten ten en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the small sinks switched at their source
 xpt tail en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail at vdd while idle keeps the pair off, so no subthreshold current settles through it
 
 * lx branch mirror
-xp10 a1 a1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long gate for matching, 12 um2 against 12 um2
-xp30 x a1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp10 a1 a1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long gate for matching, 6 um2 against 6 um2
+xp30 x a1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpx x en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ x starts high at every burst
 
 * clamped trip stage
 xpcl x xb tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ returns the excess of the lx branch to the tail, so x rests at the trip and the excess is not drawn from vdd again
-xpq xb x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, so x carries little gate charge
-xnq xb vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=1.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ about 90 nA, so that the clamp settles before the crossing at slow
+xpq xb x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnq xb vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=3.78 l=1.3 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ about 0.4 uA at tt, so that the clamp settles before the crossing at slow and with a low tail
 xpxb xb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp starts open, so x settles onto the trip from above
 
 * trip detector on xb

@@ -485,7 +485,7 @@ First burst void at low tail current
    30 samples a corner) puts the offset within -38.8 mV to 53.2 mV at mean and 3 sigma at tt, slow and fast, with
    no void burst.
 
-Response of the drawn block (open)
+Response of the drawn block
    The early edge at fast (-109.1 ns) was a solver artifact. The bench's breakpoint pulses stopped after their first
    period, because ngspice chains a pulse's breakpoints by comparing the time within the period to a few ulps, which
    fails 30 ms after power-up. The bursts therefore ran in steps of up to 270 ns, and in one 42 ns step after a 267 ns
@@ -502,17 +502,46 @@ Response of the drawn block (open)
    while xb rests at the clamp level, and drives xbb to the arm and fb gates. xpq is narrowed to 1 um to unload x,
    and the clamp's sink is three times stronger so that the clamp has settled by the crossing at slow. On the
    schematic-level estimate this gives 39 ns at tt, but the drawn block gives 48.6 ns at tt and 44.2 ns at fast,
-   because xb, xbn and xbb carry 11 fF, 6 fF and 16 fF of wiring. At slow it gives 66.8 ns. Not mended.
+   because xb, xbn and xbb carry 11 fF, 6 fF and 16 fF of wiring. At slow it gives 66.8 ns.
 
-First burst void at slow with the xb trip (open)
+   Much of the rest came from the bias. The tail switch sat at the sources of the tail units, which rose to about
+   0.9 V while idle, and their fall when en rose pulled vbn down by 44 mV at tt for the whole burst. The tail then
+   carried 1.45 uA instead of about 3 uA, and the clamp's sink a third of its value, which is also why the clamp was
+   still settling at the crossing at slow. The switch is now on the drain side, where the drains of the tail units
+   rest at vss while idle, and the small sinks keep a switch of their own at the source. In decks built from the
+   drawn block's netlist, removing the wiring of x saved 12 ns at tt and removing that of x, xb, xbn and xbb together
+   saved 21 ns, while the sizes of xpq, xnq, xpcl and the xbn inverter moved the response by 1 ns or less. The rows
+   are reordered so that the vdd-side units of the pair sit together (A S1 B B A B A S2, one centroid a side), xpq
+   sits between xp30 and xpcl, and xpg2, xnbs and xnbr sit beside xpbb. The channel track of x fell from 22 um to
+   12 um and that of xbb from 17 um to 5 um, but the extracted wiring of x only from 12.9 fF to 11.5 fF, because much
+   of it is the contact metal on the wide drains. The pair's gates are now 1 um and the mirror's 2 um long.
+
+   A pair with 0.5 um gates or a narrower mirror gave up to 16 ns more, but moved the offset at zero slope by 14 mV
+   to 42 mV in the direction of an early trip, which accounts for the gain, so neither was taken. A second trip
+   stage on x (a quarter-size copy of xpq against a sink like xnq, then an inverter) was as fast per unit of charge
+   drawn as a wider tail and more sensitive to its own wiring (7 ns at slow for 6 fF), and was not taken either.
+   The response is therefore bought with tail current. Four tail units of 5.25 um (about 3 uA at tt) give 28.1 ns at
+   tt, 37.7 ns at slow and 29.3 ns at fast in the offset bench (signoff sim, this revision, no mismatch), with the
+   offset at zero slope at 4.3 mV, 2.6 mV and 0.0 mV. Three units of 5 um, with a wider switch, gave 33.8 ns at tt
+   and 45.0 ns at slow. xstop cuts the tail once off is latched, which removes about a sixth of the burst's draw in
+   a deck built from the drawn netlist and does not move the response. The cost in draw is under "Draw per flyback
+   at 3.0 V".
+
+First burst void at slow with the xb trip
    A mismatch run at slow (30 samples) puts the offset at -0.1 mV mean and 5.8 mV sigma (-17.5 mV to 17.3 mV at
    3 sigma), but 4 first bursts never fired, so the run gives no figure. Their tails were 0.37 uA to 0.56 uA from
    the reference's mismatch, and in sample 2 the clamp never engaged: xb fell from vdd by only 0.1 V in 1.3 us, x
    stayed at vdd, xbn stayed low and xbb high, so the detector never armed. The responses of the other 26 lie
    between 31.8 ns and 142.4 ns. A copy that keeps the xc stage (with the tail three times wider, xpq and xpq2 at
    1 um and the resets on enb) also left 4 of 30 first bursts void with the same seeds (tails of 0.39 uA to 0.61 uA),
-   gave 68.8 ns at slow without mismatch and 33.7 ns to 121.1 ns with it, so it was not taken. Whether the first block would also miss these bursts with the
-   bench's step held is not known. Not mended.
+   gave 68.8 ns at slow without mismatch and 33.7 ns to 121.1 ns with it, so it was not taken. Whether the first
+   block would also miss these bursts with the bench's step held is not known.
+
+   The clamp's sink took its current from vbn after the dip that the tail switch caused at en (see "Response of the
+   drawn block"), so in a sample whose reference already ran low it passed a few nanoamps and xb barely moved. With
+   the switch on the drain side and the sink three times wider, the same mismatch run at slow (30 samples, the same
+   seeds) fires every first burst. The offset is 2.3 mV mean and 5.8 mV sigma (-15.0 mV to 19.7 mV at 3 sigma), and
+   the responses lie between 19.7 ns and 56.0 ns. Sample 2, whose tail is now 0.92 uA, gives 8.8 mV and 54.8 ns.
 
 Draw per flyback at 3.0 V
    The offset bench's first burst, integrated from 0.5 us before the burst to 8 us after it, drew 37.2 pJ from vdd at
@@ -521,3 +550,13 @@ Draw per flyback at 3.0 V
    after en fell). The crowbar current of these gates is far lower at 2.5 V, which fits the flyback breakdown's
    8.8 pJ at 2.5 V against 24.4 pJ at 3.0 V. en is now inverted in the block, and enb clears arm and xbb at once. The
    same integral gives 8.2 pJ at tt and 10.1 pJ at fast with the drawn block, the wider tail included.
+
+   With the switch moved to the drain side, so that the tail carries its design current, the same integral gives
+   13.3 pJ at tt. The whole circuit draws more than this bench, because vbn rests at 0.79 V there against 0.756 V
+   in the offset bench. An ammeter on the off_detector's vdd pin in copies of the flyback deck at tt and 3.0 V
+   (closing less 0.5 us to opening plus 3 us) read 8.0 pJ before the change, with vbn pulled from 0.790 V to
+   0.726 V by the old switch, and 20.6 pJ with the switch moved and the tail uncut, when the flyback bench gave
+   88.4 % against 90.0 %. With xstop, and the two series switches at 1 um by 1 um, the flyback bench gives 89.7 %,
+   switch timing of 5.9 % (1.1 % before), no timeout and a sequencer slack of 2.0 ns. The draw per flyback remains
+   above its former value, and the off_detector's share of the quiescent current (192 pA at tt and 3.0 V) will grow
+   with it. The quiescent bench has not been run with this revision.
