@@ -542,6 +542,8 @@ First burst void at slow with the xb trip
    the switch on the drain side and the sink three times wider, the same mismatch run at slow (30 samples, the same
    seeds) fires every first burst. The offset is 2.3 mV mean and 5.8 mV sigma (-15.0 mV to 19.7 mV at 3 sigma), and
    the responses lie between 19.7 ns and 56.0 ns. Sample 2, whose tail is now 0.92 uA, gives 8.8 mV and 54.8 ns.
+   At tt (30 samples) every first burst fires too, with the offset at 3.9 mV mean and 5.5 mV sigma (-12.7 mV to
+   20.5 mV at 3 sigma) and responses of 13.8 ns to 44.0 ns. The mismatch run at fast has not been made.
 
 Draw per flyback at 3.0 V
    The offset bench's first burst, integrated from 0.5 us before the burst to 8 us after it, drew 37.2 pJ from vdd at
