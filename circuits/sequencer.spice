@@ -181,7 +181,11 @@ xop2 open openb vdd vss seq_inv
 * low-side window from the opening, about 0.36 us to 0.47 us, ended before the freewheel current can reverse
 * (0.63 us). It starts only once lx has fallen below about 1 V, so the switch has stopped carrying the current.
 xdls open lsd vdd vss seq_window wcap=4.3 lcap=4.3 wmos=10.2 lmos=9.6
-xls1 openb lx_fb lsd ls_on vdd vss seq_nor3
+xls1 openb lx_fb lsd lsw vdd vss seq_nor3
+
+* the window also needs ok, because at power-up the switch reads as just opened and the window would start
+xls2 lsw lswb vdd vss seq_inv
+xls3 lswb okb ls_on vdd vss seq_nor2
 
 * damping after the window, once lx is back above about 1 V or at most about 0.55 us after the window ends
 xdmx lsd dmx vdd vss seq_timer wcap=6.2 lcap=6.2
