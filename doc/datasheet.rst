@@ -111,11 +111,12 @@ Blocks
        a low-side nfet of two 10/1 devices, a 100 um2 freewheel diode, the switch and damping states fed back to the
        vdd domain, and the lx level sensed through an nfet whose gate is at vdd
    * - off_detector
-     - matched MIM dividers (k = 0.85) on lx and vdd, a bump circuit whose tail runs only during the flyback, and
-       the crossing of its two branch currents as the off-event. Drawn in Magic (see Layout)
+     - matched MIM dividers (k = 0.85) on lx and vdd, a bump circuit whose tail runs only during the flyback and
+       is cut once the off-event is latched, and the crossing of its two branch currents as the off-event. Drawn in
+       Magic (see Layout)
    * - on_detector
-     - MIM dividers of 5/16 on vs and 8/16 on vdd, reset during each flyback, and a subthreshold comparator with a
-       starved regenerative output
+     - MIM dividers of 5/16 on vs and 8/16 on vdd, reset during each flyback, and a subthreshold comparator that
+       mirrors the vdd branch onto the vs branch and drives a pfet second stage, with a starved regenerative output
    * - recovery
      - MIM dividers of 10/27 on vs and 17/27 on vdd and a comparator like the on_detector's, which forces a flyback
        once Vs passes about 1.72 Vres
@@ -125,14 +126,16 @@ Blocks
        reference has drained after the start-up kick (about 1.1 ms at tt)
    * - sequencer
      - static 5 V gates and delay cells that discharge MIM ramps through long nfets with their gates at vdd, so no
-       delay rests on the reference, ordering the eleven steps of a flyback and the recovery path
+       delay rests on the reference, ordering the eleven steps of a flyback and the recovery path. The flyback
+       latch drives the switch command through a Muller element, which moves only once both sides of the latch
+       have crossed
 
 Layout
 ------
 
 The off_detector and its dividers are drawn by ``layout/off_detector.tcl`` in Magic from the kit's device
-generators, and ``make layout`` writes ``build/layout/off_detector.gds``. The block measures 104.6 um by
-122.8 um (12848 um2).
+generators, and ``make layout`` writes ``build/layout/off_detector.gds``. The block measures 112.1 um by
+120.8 um (13548 um2).
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +147,7 @@ generators, and ``make layout`` writes ``build/layout/off_detector.gds``. The bl
        checkerboard with the two vss units beside the centre, and a ring of 20 dummies with both plates on vss
        surrounds it. Bottom plates are joined in metal 2 and top plates in metal 4.
    * - input pair
-     - the units of both sides and the two correlator units in one row, A B B S1 A S2 A B, about one centroid,
+     - the units of both sides and the two correlator units in one row, A S1 B B A B A S2, one centroid a side,
        under the branch mirrors
    * - transistors
      - four rows (analog pfets, analog nfets, logic pfets, logic nfets), each nfet row facing its pfet row across
@@ -152,11 +155,10 @@ generators, and ``make layout`` writes ``build/layout/off_detector.gds``. The bl
    * - ports
      - lx, vdd, vss, rst, en, vbn and off, labelled on metal 3 in the top cell
 
-The sign-off extracts capacitance only (581 fF of wiring), and the whole-circuit benches of
-``signoff/harvester.toml`` simulate that extraction in place of the schematic. The extraction puts 118.5 fF of
-wiring on the lx-side mid node and 114.3 fF on the vdd side, and rst and en couple less than 0.5 fF into either. The trip stage's nodes xb,
-xbn and xbb carry 11 fF, 6 fF and 16 fF of wiring, which slows the response from about 39 ns without it to
-44 ns to 67 ns on the drawn block (offset bench, signoff sim at each corner).
+The sign-off extracts capacitance only (582 fF of wiring in the clean-clone CI run of commit e01a5db), and the
+whole-circuit benches of ``signoff/harvester.toml`` simulate that extraction in place of the schematic. The
+extraction puts 117.9 fF of wiring on the lx-side mid node and 113.9 fF on the vdd side, and rst and en couple at
+most 0.41 fF into either. The trip stage's nodes x, xb, xbn and xbb carry 11.6 fF, 10.6 fF, 5.4 fF and 12.6 fF.
 
 .. figure:: off_detector_layout.png
 
@@ -180,7 +182,8 @@ Capacitive dividers that fit 5 V gates
 Event-gated detector bias
    The published design clocked its detectors at 50 Hz from an external clock (section 3.7.3). Here nothing is
    clocked. The on_detector runs continuously on about 100 pA, and the off_detector's tail runs only for the
-   2 us of each flyback, from a static gate bias switched at its source.
+   2 us of each flyback, from a static gate bias, switched at its drain so that the bias line does not sag when
+   the burst starts, and it is cut as soon as the off-event is latched.
 
 Off-event at the current crossing
    The published bump circuit fired where its similarity current crossed a threshold. At the specified offset that
@@ -191,8 +194,9 @@ Freewheel window and level-sensed damping
    A low-side nfet carries the freewheel from the moment lx has fallen below about 1 V for a window of 0.34 us to
    0.54 us, which ends before the current can reverse at any corner, and the substrate diode takes the tail. The
    damping pfet then closes once lx is back above about 1 V, sensed through an nfet whose gate is at vdd, or after
-   its own maximum delay, so lx never rings above vs and a flyback that opens at low current still ends. No delay of
-   the sequencer rests on the picoamp reference.
+   its own maximum delay, so lx never rings above vs and a flyback that opens at low current still ends. The window
+   also needs ok, because at power-up the switch reads as just opened. No delay of the sequencer rests on the
+   picoamp reference.
 
 Recovery path
    The published design had no answer to a lost event. Here on high for about 3 us while the sequencer is not
@@ -204,24 +208,20 @@ Recovery path
 Results
 -------
 
-The tables below are the row tables of one ``bash .ci/run`` on a clean clone of commit 6ba8e77, written into
+The tables below are the row tables of one ``bash .ci/run`` on a clean clone of commit e01a5db, written into
 ``doc/results.rst`` by ``doc/results_table.py``. The whole-circuit benches simulate the schematic of every block
 except the off_detector, whose drawn layout is extracted (capacitance only) and put in its place, although the
 sign-off's status column says "on the schematic" for the whole circuit. The corners are those of the locked limits:
 tt (tt, 3.0 V, 27 C), slow (ss, 2.5 V, 0 C) and fast (ff, 3.0 V, 70 C), with the supply of each row given under
-"where".
-
-The two lost-event rows read "not measured" in that run, because the bench's hold then let an on-event inside one
-step through. With the hold amended (the next commit), signoff sim of the bench gives 387 us, 1250 us and 445 us to
-the next flyback at tt, slow and fast, and Vs at most 3.99 V, 4.05 V and 3.99 V, all met. The model and the
-sequencer's logic rows are not built yet. ``signoff/pending`` lists every open row with its reason.
+"where". The model and the sequencer's logic rows are not built yet. ``signoff/pending`` lists every open row with
+its reason.
 
 .. include:: results.rst
 
 .. figure:: system_tt.png
 
-   Flybacks at tt and 3.0 V, system bench of the clean-clone CI run of commit 6ba8e77, with the drawn
-   off_detector extracted. The flyback near 45 ms ends its low-side window on -30.8 uA.
+   Flybacks at tt and 3.0 V, system bench of the clean-clone CI run of commit e01a5db, with the drawn
+   off_detector extracted.
 
 .. figure:: flyback_tt.png
 
@@ -232,44 +232,66 @@ Verification outside CI
 
 The start-up bench at tt and 2.5 V was run with its step cap halved (2.5 us in place of 5 us) on the revision
 that holds ok until the reference's stack has drained, outside CI. Both runs give no false flyback and the first
-flyback at 15.39 ms. An earlier revision, before that hold, ran the system bench at slow and 2.5 V with the step cap
-halved: both runs gave the same closings within 0.06 ms, a false flyback at 0.50 ms and 0.58 ms among them. The
-system bench at fast and 2.5 V still gave one flyback of this kind at a true trip (``doc/failures.rst``, flyback cut
-after 0.1 us), so not every latch state is yet free of the step.
+flyback at 15.39 ms. On the revision that added the flyback latch's Muller element, before the new detectors were
+merged, the system bench was also run with its step cap halved. At tt and 3.0 V both runs gave the same five closings
+within 0.014 ms. At fast and 2.5 V both gave five full flybacks, but with the cap halved the first closing came
+0.20 ms earlier at the same trip ratio (1.571), a difference that arises before any flyback and was not traced.
 
-A start-up run with the first on-event after power-up lost (``lost_event``, the arm latch held low while on is
-high) was run at every corner at 2.5 V with signoff sim on this revision. The recovery clears the on_detector 2.3 us
-to 2.7 us later, and the next flyback comes only once the pump has raised Vs further: 387 us later at tt, 1250 us
-at slow and 445 us at fast, with Vs at most 4.05 V (1.636 Vres at slow).
+The flyback bench holds its step near 3 ns from the closing through the low-side window. Copies of its deck at tt and
+3.0 V on commit e01a5db with a 50 ns, 100 ns and 200 ns cap on the rest of the run give switch timings of 6.43 %,
+6.39 % and 6.40 % of T/4 and efficiencies within 0.003 %.
+
+The lost-event bench (the arm latch held low at the first on-event after power-up) gives the next flyback 592 us,
+460 us and 182 us after the lost event at tt, slow and fast and 2.5 V, with Vs at most 4.00 V, in the CI run above.
+The on_detector is cleared and re-armed within about 3 us, but it sets again only once the pump has raised Vs a
+little further.
 
 The quiescent bench feeds each block's vdd pin through its own ammeter and reads one flyback period from
-1 ms before the first closing. At tt and 3.0 V in the clean-clone CI run of commit 6ba8e77 it reads 1359.6 pA in all against the
-600 pA of the specification:
+1 ms before the first closing. At tt and 3.0 V in the clean-clone CI run of commit e01a5db it reads 1158.3 pA in all
+against the 600 pA of the specification:
 
 .. list-table::
    :header-rows: 1
 
    * - consumer
      - mean (pA)
-   * - inductor outside the flyback
-     - 460.5
-   * - sequencer
-     - 361.3
    * - off_detector
-     - 192.3
+     - 392.7
+   * - sequencer
+     - 390.7
    * - on_detector
-     - 149.4
+     - 135.3
    * - reference
-     - 109.1
-   * - recovery
-     - 43.7
+     - 113.6
    * - flyback_switch
-     - 43.2
+     - 79.7
+   * - recovery
+     - 45.4
+   * - inductor outside the flyback
+     - 0.9
 
-The inductor's share has not been traced. The system bench's own figure over five flybacks at the same corner is
-0.94 nA.
+The system bench's own figure over five flybacks at the same corner is 0.96 nA. Nearly all of the sequencer's and
+the off_detector's shares are charge taken in each flyback, by the delay cells and by the detector's burst.
 
-The crossings of the specification's ranges (``make crossings``) were not run for this revision.
+Crossings
+~~~~~~~~~
+
+``make crossings`` runs each block's shortest bench at 2.5 V, without mismatch and on the schematic, at the two
+process corners of the specification (slow: ss at 0 C with resistors and capacitors high, fast: ff at 70 C with
+them low) and at the two crossings of the passives against the transistors (ss at 0 C with them low, ff at 70 C
+with them high). ``doc/crossings_table.py`` writes the table below from those runs, made on commit e01a5db while and after its CI
+ran. The iref run at slow first ran out of the sign-off's 30-minute time-out while CI held every core, and was run
+again alone.
+
+.. include:: crossings.rst
+
+No block stops working at a crossing. The passives move the flyback rows little, the most the freewheel diode's
+charge, 0.95 pC at ss with low passives against 0.44 pC at slow, far below its 10 pC limit. The
+rows that miss there are those that miss at the corners too (the reference's current, bias error and settling) and
+on_detector_current, which reads 194 pA at fast and 195 pA at ff with high passives against its limit of 100 pA at
+tt. That current follows the reference's tap, which the reference sets higher at 70 C, and the specification
+states the budget at tt only. The flyback rows are met at all four, and the pump's rows do not depend on the
+passives, as the pump holds no resistor or capacitor of the kit.
 
 Known limitations
 -----------------
@@ -277,22 +299,22 @@ Known limitations
 The open items of the sign-off are listed in ``signoff/pending`` with their reasons. The ones that a user of the
 macro should know are these.
 
-* The control draws 0.94 nA at tt and 3.0 V in the system bench against the 0.6 nA of the specification.
-* The off_detector responds 44 ns to 67 ns after the crossing against the 40 ns budget. At slow, 4 of 30 mismatch
-  samples with a low tail current never fire at the real slope, so those flybacks would end by the timeout.
-* One of ten mismatch samples of the whole flyback at slow and 2.5 V never sets its on_detector before Vs passes
-  1.68 Vres; only the recovery trip near 1.72 Vres would end its charging.
+* The control draws 0.96 nA at tt and 3.0 V in the system bench against the 0.6 nA of the specification, most of it
+  the charge that the sequencer's delay cells and the off_detector's burst take in each flyback.
+* At fast and 3.0 V one flyback of six in a system run opened 18 ns after closing, because the off_detector's output
+  was already high inside the blanking. Its low-side window then ended on -21.6 uA and lx rose 0.65 V above vs. The
+  cause has not been traced.
+* The off_detector's reset sets its mid nodes only from below. A disturbance of lx that lifts the lx-side node above
+  about vdd less a threshold, seen once after a power-up in the quiescent bench, leaves the two apart until leakage
+  removes it, and the flybacks meanwhile end by the timeout.
 * An on-event lost while unarmed is cleared within 3 us, but the on_detector sets again only once Vs has risen
-  further, up to 1.25 ms later at slow.
-* At fast and 2.5 V one flyback of a system run opened 0.16 us after closing, with the flyback latch solved set and
-  then reset in two long steps with its inputs low, and at tt and 3.0 V one flyback of five ended its low-side window
-  on -30.8 uA. Neither has been mended.
+  further, up to 0.6 ms later.
 * The reference takes 102 pA against its own 80 pA, and the bias that it sets reaches 5 % of its final value only
   about 27 ms after power-up, while ok rises at about 1.1 ms. The flyback bench trips about 4 ms after power-up for
   that reason.
-* logic_slack reads -1.9 ns at slow and 3.0 V, because the whole opening falls inside one accepted step.
-* The junctions of the pump's isolated p-wells to their deep n-wells are not in the schematic.
-* Vs reaches 4.81 V in operation at Vres = 3.0 V (system bench at tt). After a lost on-event at 3.0 V it is
+* The junctions of the pump's isolated p-wells to their deep n-wells are not in the schematic, because the kit's
+  model stops the transient.
+* Vs reaches 4.83 V in operation at Vres = 3.0 V (system bench at slow). After a lost on-event at 3.0 V it is
   estimated at about 5.3 V, above the 5.0 V gate rating (see Absolute limits); the lost-event run is made at 2.5 V
   only.
 * The Python model and the sequencer's SystemVerilog are not built yet.

@@ -231,7 +231,9 @@ by a waveform, a device model or a worked case are kept.
      - The sensed switch states flip near 1.0 V on the sensed gate, while the pfets conduct until about
        Vres - abs(Vtp), so every break-before-make gap was a few gate delays and unmeasured.
      - serious
-     - The locked row logic_slack, read from drain currents.
+     - The locked row logic_slack, read from drain currents. The flyback bench holds its step near 3 ns from the
+       closing through the low-side window, because with coarser steps the whole opening fell inside one step and
+       the pair of the switch and the low side read -1.9 ns where the resolved gap is about 19 ns.
      - ``flyback`` prints sequencer_slack_ns at slow and fast, both supplies, from ``benches/slack.py``, which has
        its own unit tests.
    * - D9

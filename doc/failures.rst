@@ -80,7 +80,7 @@ Swapped open state
    In the first netlist of the new sequencer the NOR output was named as its complement, so the damping switch never
    released the on_detector clear and no flyback came at tt. The names were corrected.
 
-Low side conducting before its command (open)
+Low side conducting before its command
    logic_slack read -1.84 ns at slow and 3.0 V for the switch and the low side, because the low-side nfet conducts
    with lx as its source as lx falls below vss, whatever its gate does. Attempt 1, two slow inverters ahead of its
    gate: -1.91 ns, taken out. Attempt 2, a source forcing 0.2 ns steps over the opening: the trip moved by 25 us and
@@ -89,7 +89,23 @@ Low side conducting before its command (open)
    bench, so the bench's figure does not resolve the order. With the flyback latch's Muller element (below) the
    bench reads +2.1 ns at slow and 3.0 V, +2.8 ns at slow and 2.5 V, +2.4 ns at fast and 2.5 V and +1.9 ns at fast
    and 3.0 V, the least pair being the on_detector's series and reset devices on vs, but the fall of fly, the switch
-   turning off and most of the fall of lx still lie in one accepted step of about 20 ns. Open.
+   turning off and most of the fall of lx still lie in one accepted step of about 20 ns. The flyback bench now holds
+   its step near 3 ns from the closing until about 0.1 us after the low-side window, with a 50 MHz sine on a bench
+   capacitor gated by the switch state and the window, so the trip itself is not moved. signoff sim of the merged
+   revision then reads +18.9 ns for the switch and the low side at slow and 3.0 V and at fast and 2.5 V, and +18.6 ns
+   at tt and 3.0 V, and the least pair, the on_detector's series and reset devices on vs, +2.1 ns, +2.3 ns and
+   +2.0 ns. The opening no longer moves with the bench's step cap: copies of the deck at tt and 3.0 V with a 50 ns,
+   100 ns and 200 ns cap give switch timings of 6.43 %, 6.39 % and 6.40 % and the same least pair within 2 ps.
+
+Low-side window at power-up
+   With the flyback latch's Muller element and the new on_detector merged, the system bench at slow and 2.5 V read
+   switch timings of 31 % to 38 % of T/4 and lx 0.62 V to 0.73 V above vs after each opening. From the start of the
+   run ls_on was high and the low side held lx at 5 mV while the inductor current grew to -23 uA, because the open
+   state is the switch command and the sensed switch both low, which is also the state of power-up, and the window
+   ran until its delay ended. When the window ended the current lifted lx, and the lx-side mid node of the
+   off_detector was left 476 mV above the vdd side, where its reset cannot reach it (design review D9), so every
+   crossing came about 0.45 us late. The window now also needs ok. With it the same run (signoff sim at slow and
+   2.5 V) gives 1.6 % to 8.6 %, lx at most 0.21 V over vs and a mid-node difference of 1.4 mV to 1.6 mV.
 
 Quiescent breakdown read under the wrong names
    The first breakdown read the six block ammeters in a different order from the one the deck writes them, so the
@@ -195,6 +211,15 @@ Quiescent draw at 3.0 V (open)
         - -0.2
 
    Without the sequencer the other blocks already draw about 0.9 nA, most of it the off_detector's burst.
+
+   In the clean-clone CI run of commit e01a5db the same bench reads 1158 pA: 391 pA in the sequencer, 393 pA in the
+   off_detector, 135 pA in the on_detector, 114 pA in the reference, 80 pA in the flyback_switch and 45 pA in the
+   recovery, and the system bench reads 0.96 nA. Attempts so far: the delay cells' precharge and crowbar paths
+   (sequencer 575 pA to 340 pA), the detector's arm and trip nodes cleared by en low (37.2 pJ to 8.2 pJ a burst),
+   and the sequencer's leakage, which is only 6.5 pA between flybacks. The wider tail that meets the detector's
+   response then doubled its share. Both shares are almost all charge taken in each flyback (the sequencer's is
+   5.1 pC in the sequencer bench, the detector's burst 13.3 pJ at 3.0 V in the offset bench), so the row needs far
+   less charge per flyback in both blocks, not less leakage.
 
 Flybacks ended by the timeout in the quiescent bench
    At tt and 3.0 V the quiescent bench read 460 pA in the inductor outside the flybacks, which the system bench at
@@ -462,7 +487,7 @@ False flyback at power-up with the drawn detector
    before because of the false flyback, gives 954.4 pA at tt and 2.5 V against 600 pA, 96.8 pA of it in the
    reference.
 
-Efficiency at 3.0 V with the drawn detector (open)
+Efficiency at 3.0 V with the drawn detector
    With the drawn off_detector, and its trip stage made three times stronger, the flyback bench gives 86.9 % at tt
    and 86.3 % at fast at 3.0 V, against 89.2 % and 89.8 % with the schematic and the first trip stage. The low-side
    window at 3.0 V is 0.30 us to 0.31 us, so 79 uA is left for the freewheel diode, which carries 8.1 pC, and about
@@ -471,7 +496,9 @@ Efficiency at 3.0 V with the drawn detector (open)
    leaving Cs at 3.0 V, the off_detector draws 24.4 pJ from vdd (8.8 pJ at 2.5 V), the sequencer 21.3 pJ (14.1 pJ),
    the inductor's resistance 15.7 pJ and the high-side switch 6.2 pJ, while the low side and the freewheel diode
    together take about 5 pJ. The window therefore is not the main loss; the detector's and the sequencer's draw per
-   flyback at 3.0 V is. Not mended.
+   flyback at 3.0 V is. With the delay cells' draw cut and the flyback bench's step held through the flyback, the
+   clean-clone CI run of commit e01a5db gives 89.5 % to 90.5 % at every corner and supply, with the wider detector
+   tail included.
 
 Ceiling stack at the corners
    The stack leaked 25.8 pA at 5.0 V at fast and 70 C, and the bench read 7.30 V at slow and 0 C, against 10 pA
@@ -535,7 +562,13 @@ Flyback cut after 0.1 us at fast and 2.5 V (open)
    same closings. Vs was at 1.602 Vres, so the trip was true. In one 155 ns step the flyback latch was solved set
    with on, want, wantq and go low at both ends, the switch closed, and clr reset the arm latch; in the next 45 ns
    step the flyback latch was solved reset with off, tmo and okl low. It is the signature of the false flyback
-   at power-up, met here at a true trip. Not mended.
+   at power-up, met here at a true trip. The flyback latch now drives the switch command through a Muller element
+   (above), and the system runs at fast and 2.5 V gave no cut flyback since. In the clean-clone CI run of commit
+   e01a5db, though, the second of six closings at fast and 3.0 V (27.480 ms, Vs at 1.605 Vres) opened 18 ns later:
+   the off_detector's output was already high in the first step after the closing, 7.7 ns later, while en is meant
+   to stay low for the 0.3 us blanking. The low-side window that followed ended on -21.6 uA, and lx rose 0.65 V
+   above vs. The system bench does not save en or the detector's nodes, and the run was not repeated with them.
+   Not mended.
 
 Low-side window past the freewheel at fast and 2.5 V
    With the low-side window held near 0.42 us at 3.0 V by a pfet gate on its ramp, the system bench at fast and
@@ -576,10 +609,11 @@ Measures at 7 digits
    ngspice keeps a measure's result to 7 significant digits, 10 ns at 30 ms, so the delay read exactly 100 ns or
    -10 ns. Each edge is now read as the inductor voltage at the edge, and the delay is that voltage over the slope.
 
-Slow trip stage on the drawn block (open)
+Slow trip stage on the drawn block
    With the trip stage's sinks and pfets three times stronger the response is 58 ns at tt in a quick deck (80 ns
    before), and 40 ns only with the wiring of x and xc removed. A stronger correlator and threshold made slow fire
-   at 83 ns and tt 92 ns early, and was not taken.
+   at 83 ns and tt 92 ns early, and was not taken. The response was met later by the tail and its switch (response
+   of the drawn block, below), not by the trip stage.
 
 First burst void at low tail current
    On the drawn block 8 of 30 first bursts at tt, 20 at slow and 1 at fast never fired. Each had a tail of 0.21 uA

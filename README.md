@@ -25,7 +25,7 @@ the runs that cover them, and `doc/failures.rst` the design failures met.
 
 ## Results
 
-From one `bash .ci/run` on a clean clone of commit 6ba8e77 (its `signoff run` of `signoff/harvester.toml` and of
+From one `bash .ci/run` on a clean clone of commit e01a5db (its `signoff run` of `signoff/harvester.toml` and of
 `signoff/off_detector.toml`). The whole-circuit benches simulate the schematic of every block except the
 off_detector, whose drawn layout is extracted (capacitance only) and put in its place. The corners are those of the
 locked limits: tt (tt, 3.0 V, 27 C), slow (ss, 2.5 V, 0 C) and fast (ff, 3.0 V, 70 C). Every row with its worst
@@ -33,18 +33,19 @@ corner is in `doc/results.rst`, included by the datasheet.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| first flyback from Vres = Vs = 2.5 V (ms) | at most 20 | 17.51 | slow | met |
+| first flyback from Vres = Vs = 2.5 V (ms) | at most 20 | 17.68 | slow | met |
 | false flybacks before the first at the trip | 0 | 0 | every corner | met |
-| net gain over five flybacks (pJ) | at least 0 | 194.6 | fast, 3.0 V | met |
-| switch opening from the current peak, every system flyback (% of T/4) | -12 to 12 | 10.57 (30 values from 6.45) | slow, 2.5 V | met |
-| flyback efficiency (%) | at least 88 | 90.02 | tt, 3.0 V | met |
-| quiescent current (nA) | at most 0.6 | 0.94 | tt, 3.0 V | missed |
-| logic slack (ns) | at least 0 | -1.88 | slow, 3.0 V | missed |
-| on-event ratio, 90 samples | 1.536 to 1.664 | 1.552 to 1.646 | every corner | met |
-| low-side current at turn-off, system (uA) | at least 0 | -30.8 | tt, 3.0 V | missed |
-| whole flyback over mismatch, 10 samples | timing, no timeout, re-armed | 9 of 10 met, one never set its on_detector | slow, 2.5 V | open |
-| detector offset on the drawn block, 30 samples (mV) | -80 to 80 | no value (4 void first bursts) | slow | open |
-| detector response on the drawn block (ns) | at most 40 | 44.2 to 66.6 | slow | missed |
+| net gain over five flybacks (pJ) | at least 0 | 91.0 | fast, 3.0 V | met |
+| switch opening from the current peak, every system flyback (% of T/4) | -12 to 12 | 9.63 (30 values from 1.62) | fast, 3.0 V | met |
+| flyback efficiency (%) | at least 88 | 89.48 | fast, 3.0 V | met |
+| quiescent current (nA) | at most 0.6 | 0.96 | tt, 3.0 V | missed |
+| logic slack (ns) | at least 0 | 1.90 | fast, 3.0 V | met |
+| on-event ratio, 90 samples | 1.536 to 1.664 | 1.580 to 1.635 | every corner | met |
+| low-side current at turn-off, system (uA) | at least 0 | -21.6 (one cut flyback) | fast, 3.0 V | missed |
+| V(lx) - V(vs) after each system opening (V) | at most 0.3 | 0.65 (the same flyback) | fast, 3.0 V | missed |
+| whole flyback over mismatch, 10 samples (% of T/4) | -12 to 12, no timeout, re-armed | 6.49 to 7.59, 0, every sample | slow, 2.5 V | met |
+| detector offset on the drawn block, 30 samples (mV) | -80 to 80 | -17.4 to 20.5 (mean and 3 sigma) | tt, slow, fast | met |
+| detector response on the drawn block (ns) | at most 40 | 37.7 (28.1 at tt) | slow | met |
 | reference current (pA) | at most 80 | 101.6 | tt | missed |
 | reference settling to 5 % (ms) | at most 5 | 27.1 | tt | missed |
 
@@ -65,10 +66,12 @@ On a fresh machine of this project's kind, from the project's root:
 timeouts, the inductor current at low-side turn-off, V(lx) - V(vs), the highest Vs, the divider mid-node difference)
 and then one line per row of the configuration that it feeds, met or missed. It runs the system bench at 2.5 V and 3.0 V in parallel, about 10 to 15 minutes.
 Its exit status is 0 when every row that it prints is met, and 1 (make's Error 1) when one is missed or has no
-value. In the clean-clone CI run of commit 6ba8e77 the tt system runs missed the quiescent current and, at 3.0 V,
-the low-side current at turn-off (see Results), so it exits with 1.
+value. In the clean-clone CI run of commit e01a5db the tt system run at 3.0 V missed the quiescent current (see
+Results), so it exits with 1.
 
-`bash .ci/run` installs what the tests need and runs `make test`, as CI does. The clean-clone run of commit 6ba8e77 took 4889 s (81.5 minutes) on 8 cores, over the 30-minute aim: the harvester's spec check took 2234 s, its planted faults 1372 s and the off_detector's spec check 1270 s.
+`bash .ci/run` installs what the tests need and runs `make test`, as CI does. The clean-clone run of commit e01a5db
+took 5012 s (83.5 minutes) on 8 cores, over the 30-minute aim: the harvester's spec check took 2548 s, its planted
+faults 1287 s and the off_detector's spec check 1147 s.
 
 ## Sign-off
 
