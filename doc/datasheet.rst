@@ -303,7 +303,8 @@ macro should know are these.
   the charge that the sequencer's delay cells and the off_detector's burst take in each flyback.
 * At fast and 3.0 V one flyback of six in a system run opened 18 ns after closing, because the off_detector's output
   was already high inside the blanking. Its low-side window then ended on -21.6 uA and lx rose 0.65 V above vs. The
-  cause has not been traced.
+  blanking delay cell was solved in its fired state in the first step after the closing, because its feedback
+  makes it bistable while its input is high. It has not been mended.
 * The off_detector's reset sets its mid nodes only from below. A disturbance of lx that lifts the lx-side node above
   about vdd less a threshold, seen once after a power-up in the quiescent bench, leaves the two apart until leakage
   removes it, and the flybacks meanwhile end by the timeout.

@@ -567,8 +567,14 @@ Flyback cut after 0.1 us at fast and 2.5 V (open)
    e01a5db, though, the second of six closings at fast and 3.0 V (27.480 ms, Vs at 1.605 Vres) opened 18 ns later:
    the off_detector's output was already high in the first step after the closing, 7.7 ns later, while en is meant
    to stay low for the 0.3 us blanking. The low-side window that followed ended on -21.6 uA, and lx rose 0.65 V
-   above vs. The system bench does not save en or the detector's nodes, and the run was not repeated with them.
-   Not mended.
+   above vs. A rerun of that deck with the sequencer's and the detector's nodes saved, under the sign-off's ngspice
+   start-up file, gave the same cut closing. In the first accepted step after the closing (6.6 ns, from 3.5 ns before
+   it) the blanking delay's output d300 was solved high at 2.93 V, so en rose with the switch, the detector armed
+   (qa at 2.83 V) while lx jumped, and off followed 13 ns later. The delay cell's feedback nfet empties the ramp once
+   the output rises, through the input switch that the rising input has just closed, so while the input is high the
+   cell has a second consistent state with the ramp empty and the output high, and a step that spans the input edge
+   can land in it. The cell needs an output that cannot rise within one step of its input, or feedback that acts only
+   once the ramp has passed the detector's threshold. Not mended.
 
 Low-side window past the freewheel at fast and 2.5 V
    With the low-side window held near 0.42 us at 3.0 V by a pfet gate on its ramp, the system bench at fast and
