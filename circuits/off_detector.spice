@@ -57,7 +57,7 @@ xpx x en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 
 * clamped trip stage
 xpcl x xb tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ returns the excess of the lx branch to the tail, so x rests at the trip and the excess is not drawn from vdd again
-xpq xb x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpq xb x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ widened with xnq, so it still lifts xb against the clamp sink once x falls
 xnq xb vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=3.78 l=1.3 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ about 0.4 uA at tt, so that the clamp settles before the crossing at slow and with a low tail
 xpxb xb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp starts open, so x settles onto the trip from above
 
