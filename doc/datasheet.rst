@@ -85,7 +85,8 @@ macro is one of them, a kit junction diode or a MIM capacitor.
    * - drain to source or body, every MOS
      - 10.5 V
      - g5v0d10v5 device rating
-     - The passive ceiling stack holds Vs within 7 V if flybacks stop (6.5 V at tt, 6.9 V at slow, 6.7 V at fast).
+     - The passive ceiling stack holds Vs within 7 V if flybacks stop (6.52 V at tt, 6.93 V at slow, 6.71 V at fast,
+       ceiling bench on the schematic, clean-clone CI run of commit e01a5db).
    * - Vres
      - 3.0 V
      - the trip arithmetic above: above 3.06 V a +4 % trip passes 5.0 V
@@ -123,7 +124,8 @@ Blocks
    * - iref
      - self-biased MOS-only picoamp reference with start-up, a tap for the on_detector and the recovery comparator,
        a static gate bias with built-in gain for the burst tail, and ok, held low until the long stack of the
-       reference has drained after the start-up kick (about 1.1 ms at tt)
+       reference has drained after the start-up kick (1.12 ms at tt and 2.5 V, iref bench on the schematic, CI run of
+       commit e01a5db)
    * - sequencer
      - static 5 V gates and delay cells that discharge MIM ramps through long nfets with their gates at vdd, so no
        delay rests on the reference, ordering the eleven steps of a flyback and the recovery path. The flyback
@@ -181,7 +183,8 @@ Capacitive dividers that fit 5 V gates
 
 Event-gated detector bias
    The published design clocked its detectors at 50 Hz from an external clock (section 3.7.3). Here nothing is
-   clocked. The on_detector runs continuously on about 100 pA, and the off_detector's tail runs only for the
+   clocked. The on_detector runs continuously on 92 pA at tt and 3.0 V (ratio bench on the schematic, CI run of commit
+   e01a5db), and the off_detector's tail runs only for the
    2 us of each flyback, from a static gate bias, switched at its drain so that the bias line does not sag when
    the burst starts, and it is cut as soon as the off-event is latched.
 
@@ -191,8 +194,8 @@ Off-event at the current crossing
    the pair's two mirrored branch currents, which lies at zero inductor voltage apart from mismatch.
 
 Freewheel window and level-sensed damping
-   A low-side nfet carries the freewheel from the moment lx has fallen below about 1 V for a window of 0.34 us to
-   0.54 us, which ends before the current can reverse at any corner, and the substrate diode takes the tail. The
+   A low-side nfet carries the freewheel from the moment lx has fallen below about 1 V for a window of 0.36 us to
+   0.47 us (sequencer bench on the schematic, CI run of commit e01a5db), which ends before the current can reverse at any corner, and the substrate diode takes the tail. The
    damping pfet then closes once lx is back above about 1 V, sensed through an nfet whose gate is at vdd, or after
    its own maximum delay, so lx never rings above vs and a flyback that opens at low current still ends. The window
    also needs ok, because at power-up the switch reads as just opened. No delay of the sequencer rests on the

@@ -36,6 +36,12 @@ Ceiling leakage read through the rectifiers
 Benches and simulator
 ---------------------
 
+On-event ratio read past the end of the run
+   Three of 90 ratio runs (slow sample 20, tt samples 20 and 25) gave no on_event_ratio, so the sign-off marked the
+   row not measured at slow and tt. on rose inside the last step before the deck's stop, and Vs was then read at
+   the interpolated crossing time, which rounded past the last point of the run. The bench now reads Vs and Vres
+   where on crosses, and the same three decks read 1.616, 1.601 and 1.592.
+
 Transducer kick at a start with uic
    The charge-based transducer written with ddt() has no starting state under uic, so cv1 and cv2 jumped to tens of
    volts in the first nanoseconds. The transducer now keeps its charge as a voltage on a 1 pF capacitor that starts
