@@ -3,16 +3,24 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := benches/crossings.toml
 
-.PHONY: test unit signoff system crossings layout clean
+.PHONY: test unit signoff system crossings halved layout clean
 
 test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration is run, and the target fails if any verdict does
+# every configuration is run, all at once so that the long benches of one overlap the other's, and the target
+# fails if any verdict does
 signoff: layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 system: layout
 	signoff sim signoff/harvester.toml system --corner tt
@@ -36,6 +44,19 @@ crossings: layout
 	  done; \
 	done
 	$(PYTHON) doc/crossings_table.py build/crossings "$$(git rev-parse --short HEAD)"
+
+# the system bench with its own step cap and with the cap halved, outside CI
+# signoff sim exits non-zero on a missed row too, so every run goes on, and the table refuses a run without values
+halved: layout
+	rm -rf build/halved
+	for case in tt:3.0 slow:3.0 fast:3.0 slow:2.5; do \
+	  corner=$${case%:*}; vdd=$${case#*:}; \
+	  signoff sim signoff/harvester.toml system --corner $$corner --at vdd=$$vdd --samples 0 -j 1 \
+	    --out build/halved/$${corner}_$${vdd}_own > /dev/null 2>&1 & \
+	  signoff sim signoff/harvester.toml system --corner $$corner --at vdd=$$vdd --at step_cap=2.5u --samples 0 -j 1 \
+	    --out build/halved/$${corner}_$${vdd}_halved > /dev/null 2>&1 & \
+	done; wait
+	$(PYTHON) doc/halved_table.py build/halved "$$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build spec

@@ -22,3 +22,16 @@ rfly mid sense 477
 vsense sense cres 0
 cpad lx vss 1p
 .ends
+
+* step hold for whole-circuit benches
+* A 50 MHz sine on a capacitor holds the step near 3 ns through the truncation error from an on-event or a
+* recovery trip until about 0.1 us after the damping switch is seen closed again, so no decision of the sequencer
+* or the detectors is solved across one step.
+.subckt step_hold on high damped vss
+vwave wave vss sin(0 1 50meg)
+bgate gate vss v = max(0, min(1, max(max(v(on, vss), v(high, vss))/{0.1*vdd}, 1 - v(damped, vss)/{vdd})))
+rlag gate lag 100k
+clag lag vss 1p
+bgrid grid vss v = v(wave, vss)*v(lag, vss)
+cgrid grid vss 1p
+.ends

@@ -21,15 +21,7 @@ ccv2 cv2 0 5.39p
 vramp ramp 0 pwl(0 {1.5*vdd} 6m {1.5*vdd+0.6})
 rramp ramp vs 10meg
 
-* step held near 3 ns from the closing until about 0.1 us after the low-side window, so that the opening and its
-* break-before-make pairs are not passed over inside one step; a 50 MHz sine on a capacitor, gated by the switch
-* state and the window through a 0.1 us lag, does it through the truncation error
-vwave wave 0 sin(0 1 50meg)
-bgate gate 0 v = (v(xdut.sw_fb) + v(xdut.ls_on))/{vdd}
-rlag gate lag 100k
-clag lag 0 1p
-bgrid grid 0 v = v(wave)*v(lag)
-cgrid grid 0 1p
+xhold xdut.on xdut.high xdut.dmp_fb 0 step_hold
 
 * lx starts at vres, where the inductor holds it
 .ic v(cres)={vdd} v(lx)={vdd} v(vs)={1.5*vdd} v(cv1)={vdd} v(cv2)={vdd}

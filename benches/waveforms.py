@@ -16,6 +16,7 @@ VIBRATION_PERIOD = 2e-3
 TRIP_RATIO = (1.536, 1.664)
 DIODE_ON = -0.3
 DAMPING_SETTLE = 20e-6
+FLYBACK_LEAD = 5e-6
 COMMAND_LEAD = 20e-9
 RECLOSE_SPAN = 20e-6
 LOST_EVENT_BLIND = 1e-3
@@ -477,9 +478,13 @@ CONSUMERS = ["switch", "off", "on", "rec", "iref", "seq"]
 
 
 def quiescent_figures(time, wave):
-    """Mean current of each block's vdd pin and of the inductor outside the flybacks, over one flyback period.
+    """Current of each block's vdd pin over one flyback period, and its split into charge per flyback and current
+    between flybacks, with the inductor's current outside the flyback.
 
-    The period runs from 1 ms before the first closing to 1 ms before the second, so it holds one flyback.
+    The period runs from 1 ms before the first closing to 1 ms before the second, so it holds one flyback. The
+    flyback's own window runs from FLYBACK_LEAD before its closing to DAMPING_SETTLE after the damping switch is
+    seen closed again; the current between flybacks is the mean outside it, and the charge per flyback is what the
+    window takes above that current.
     """
     pairs = flybacks(time, wave)
     if len(pairs) < 2:
@@ -487,10 +492,25 @@ def quiescent_figures(time, wave):
     start, stop = pairs[0][0] - 1e-3, pairs[1][0] - 1e-3
     if start < time[0]:
         raise WaveformError("the first flyback comes less than 1 ms after the start")
-    figures = {f"q_{name}_pa": [integral(time, wave[f"i_{name}"], start, stop) / (stop - start) * 1e12]
-               for name in CONSUMERS}
+    close, open_ = pairs[0]
+    closed = first_after(edges(time, wave, "rst", True), open_)
+    if closed is None:
+        raise WaveformError(f"the damping switch never closes after the opening at {open_:.4e} s")
+    window = (close - FLYBACK_LEAD, closed + DAMPING_SETTLE)
+    span = window[1] - window[0]
+    figures = {}
+    for name in CONSUMERS:
+        current = wave[f"i_{name}"]
+        whole = integral(time, current, start, stop)
+        inside = integral(time, current, *window)
+        idle = (whole - inside) / (stop - start - span)
+        figures[f"q_{name}_pa"] = [whole / (stop - start) * 1e12]
+        figures[f"q_{name}_idle_pa"] = [idle * 1e12]
+        figures[f"q_{name}_pc"] = [(inside - idle * span) * 1e12]
     figures["q_lx_pa"] = [outside_flybacks(time, wave, pairs[:1], start, stop) * 1e12]
-    figures["q_total_pa"] = [sum(values[0] for values in figures.values())]
+    figures["q_total_pa"] = [sum(figures[f"q_{name}_pa"][0] for name in CONSUMERS) + figures["q_lx_pa"][0]]
+    figures["q_total_pc"] = [sum(figures[f"q_{name}_pc"][0] for name in CONSUMERS)]
+    figures["q_flyback_period_ms"] = [(pairs[1][0] - pairs[0][0]) * 1e3]
     return figures
 
 

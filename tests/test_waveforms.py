@@ -482,15 +482,38 @@ def test_quiescent_breakdown_known_currents():
     wave["rst"] = 3.0 - step(time, [(c - 0.1e-6, c + 3e-6) for c in closes])
     wave["il"] = np.full_like(time, -3.0 / 20e9)
     currents = {"iref": 10, "on": 20, "rec": 30, "off": 40, "seq": 50, "switch": 60}
+    charges = {"off": 1.5, "seq": 4.0}
     for name, current in currents.items():
         wave[f"i_{name}"] = np.full_like(time, current * 1e-12)
+    for name, charge in charges.items():
+        # a 1 us pulse of the given charge, 1 us after the first closing
+        wave[f"i_{name}"] += charge * 1e-6 * ((time > 20.001e-3) & (time < 20.002e-3))
     figures = waveforms.quiescent_figures(time, wave)
+    period = 15e-3
     assert figures["q_iref_pa"][0] == pytest.approx(10, rel=1e-3)
-    assert figures["q_off_pa"][0] == pytest.approx(40, rel=1e-3)
-    assert figures["q_switch_pa"][0] == pytest.approx(60, rel=1e-3)
+    assert figures["q_iref_pc"][0] == pytest.approx(0, abs=1e-3)
+    assert figures["q_off_pa"][0] == pytest.approx(40 + 1.5e-12 / period * 1e12, rel=1e-2)
+    assert figures["q_off_idle_pa"][0] == pytest.approx(40, rel=1e-3)
+    assert figures["q_off_pc"][0] == pytest.approx(1.5, rel=2e-2)
+    assert figures["q_seq_pc"][0] == pytest.approx(4.0, rel=2e-2)
+    assert figures["q_switch_idle_pa"][0] == pytest.approx(60, rel=1e-3)
     assert figures["q_lx_pa"][0] == pytest.approx(150, rel=0.01)
-    assert figures["q_total_pa"][0] == pytest.approx(210 + 150, rel=0.01)
+    assert figures["q_total_pa"][0] == pytest.approx(210 + 5.5e-12 / period * 1e12 + 150, rel=0.01)
+    assert figures["q_total_pc"][0] == pytest.approx(5.5, rel=2e-2)
+    assert figures["q_flyback_period_ms"][0] == pytest.approx(15, rel=1e-3)
     wave["sw_fb"] = step(time, [(20e-3, 20.0016e-3)])
+    with pytest.raises(waveforms.WaveformError):
+        waveforms.quiescent_figures(time, wave)
+
+
+def test_quiescent_fails_without_the_damping_closing():
+    time = np.linspace(0, 40e-3, 400001)
+    closes = [20e-3, 35e-3]
+    wave = {"vres": np.full_like(time, 3.0), "sw_fb": step(time, [(c, c + 1.6e-6) for c in closes])}
+    wave["rst"] = 3.0 - step(time, [(19.9e-3, 41e-3)])
+    wave["il"] = np.zeros_like(time)
+    for name in waveforms.CONSUMERS:
+        wave[f"i_{name}"] = np.full_like(time, 1e-12)
     with pytest.raises(waveforms.WaveformError):
         waveforms.quiescent_figures(time, wave)
 
@@ -519,6 +542,7 @@ def test_metered_top_matches_the_macro():
     metered = instances(os.path.join(root, "benches", "quiescent.sp"), {})
     metered.pop("xl")
     metered.pop("xt")
+    metered.pop("xhold")
     for name, ports in metered.items():
         metered[name] = ["vdd" if port.startswith("vdd_") else port for port in ports]
     assert metered == macro
