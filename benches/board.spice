@@ -24,15 +24,16 @@ cpad lx vss 1p
 .ends
 
 * step hold for whole-circuit benches
-* A 50 MHz sine on a capacitor holds the step near 3 ns through the truncation error from an on-event or a
-* recovery trip until about 0.1 us after the damping switch is seen closed again, so no decision of the sequencer
-* or the detectors that follows the event is solved across one step.
-.subckt step_hold on high damped vss
+* A 50 MHz sine on a capacitor holds the step near 3 ns through the truncation error from the start of the
+* on_detector's regeneration (its set_b leaving vdd), an on-event or a recovery trip until about 0.1 us after the
+* damping switch is seen closed again, so no decision of the sequencer or the detectors is solved across one step.
+* It starts ahead of on, because a single step of 0.2 us could otherwise hold on's rise and the request delay.
+.subckt step_hold set_b on high damped vss
 vwave wave vss sin(0 1 50meg)
 * Each condition is a tanh step that is exactly 0 or 1 away from its threshold, so a residue of a few millivolts on
 * a resting input does not keep the hold on between flybacks.
-bgate gate vss v = max(max(0.5*(1 + tanh(100*(v(on, vss) - {0.1*vdd}))), 0.5*(1 + tanh(100*(v(high, vss) - {0.1*vdd})))),
-+ 0.5*(1 + tanh(100*({0.9*vdd} - v(damped, vss)))))
+bgate gate vss v = max(max(0.5*(1 + tanh(100*({0.8*vdd} - v(set_b, vss)))), 0.5*(1 + tanh(100*(v(on, vss) - {0.1*vdd})))),
++ max(0.5*(1 + tanh(100*(v(high, vss) - {0.1*vdd}))), 0.5*(1 + tanh(100*({0.9*vdd} - v(damped, vss))))))
 rlag gate lag 100k
 clag lag vss 1p
 * the hold starts with its condition and ends about 0.1 us after it, through the lag

@@ -21,7 +21,7 @@ ccv2 cv2 0 5.39p
 vramp ramp 0 pwl(0 {1.5*vdd} 6m {1.5*vdd+0.6})
 rramp ramp vs 10meg
 
-xhold xdut.on xdut.high xdut.dmp_fb 0 step_hold
+xhold xdut.xon.set_b xdut.on xdut.high xdut.dmp_fb 0 step_hold
 
 * lx starts at vres, where the inductor holds it
 .ic v(cres)={vdd} v(lx)={vdd} v(vs)={1.5*vdd} v(cv1)={vdd} v(cv2)={vdd}
@@ -34,7 +34,7 @@ save @m.xdut.xswitch.xsw1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xswitch.xdmp
 save @m.xdut.xswitch.xlow1.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xon.xmps1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xon.xmts3.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xon.xmpr.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xon.xmtr2.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 100n 5.5m uic
+tran 1u 5.5m uic
 wrdata flyback.txt v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) v(xdut.ok) v(xdut.sw_in) v(xdut.damp)
 + v(xdut.ls_on) v(xdut.rst_on) v(xdut.conn_b) v(xdut.xseq.fly) v(xdut.xseq.tmo) v(xdut.off)
 + @m.xdut.xswitch.xsw1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xswitch.xdmp.msky130_fd_pr__pfet_g5v0d10v5[id]

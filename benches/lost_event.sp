@@ -11,7 +11,7 @@ vam_vdd cres vdd 0
 vam_vres cres vres 0
 xdut vdd vres vs lx cv1 cv2 0 harvester
 xt cv1 cv2 0 transducer
-xhold xdut.on xdut.high xdut.dmp_fb 0 step_hold
+xhold xdut.xon.set_b xdut.on xdut.high xdut.dmp_fb 0 step_hold
 
 * the first on-event after power-up is lost: while on is high, the arm latch's output is held low, until the
 * recovery has cleared the on_detector once, so the sequencer sees on high while unarmed. Nothing is held and no

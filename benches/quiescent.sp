@@ -9,7 +9,7 @@ xl lx cres 0 inductor
 vam_vdd cres vdd 0
 vam_vres cres vres 0
 xt cv1 cv2 0 transducer
-xhold on high dmp_fb 0 step_hold
+xhold xon.set_b on high dmp_fb 0 step_hold
 
 * the macro's top level with an ammeter in each block's vdd pin
 * the instance lines must match circuits/harvester.spice apart from the vdd nets, which a unit test checks

@@ -11,7 +11,7 @@ vam_vdd cres vdd 0
 vam_vres cres vres 0
 xdut vdd vres vs lx cv1 cv2 0 harvester
 xt cv1 cv2 0 transducer
-xhold xdut.on xdut.high xdut.dmp_fb 0 step_hold
+xhold xdut.xon.set_b xdut.on xdut.high xdut.dmp_fb 0 step_hold
 
 * lx starts at vres, where the inductor holds it
 .ic v(cres)={vdd} v(lx)={vdd} v(vs)={vdd} v(cv1)={vdd} v(cv2)={vdd}

@@ -13,7 +13,7 @@ vam_vdd cres vdd 0
 vam_vres cres vres 0
 xdut vdd vres vs lx cv1 cv2 0 harvester
 xt cv1 cv2 0 transducer
-xhold xdut.on xdut.high xdut.dmp_fb 0 step_hold
+xhold xdut.xon.set_b xdut.on xdut.high xdut.dmp_fb 0 step_hold
 
 * run end, 2.2 ms after the fifth closing, which covers the phase zero after the fifth flyback
 * count rises by 1 V at each rise of the switch state after power-up, from the lead of the state over a 10 ns lag
