@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
 alone. Each fault below was shown with a failing case. The plan was changed as the fix column states, and no limit
 was eased. A second reading of the plan against the specification added the cases S1 to S5, which were not
 simulated when they were found. The first whole circuit was then reviewed at the corners (D1 to D13), and the
-revised plan was read once more (P1 to P6). Both tables follow the first.
+revised plan was read once more (P1 to P6), and the circuit that first met most rows at the corners was reviewed
+again (C1 to C11). These tables follow the first.
 
 Runs named here are benches of ``signoff/harvester.toml``. Where the covering run needs a part that does not exist
 yet, the row says so, and the part stands in ``signoff/pending``.
@@ -314,3 +315,91 @@ Review of the revised plan
      - minor
      - The vdd current plus the inductor current outside the flybacks, with the vres share stated as a bound.
      - ``quiescent`` and its known-answer unit test.
+
+Review of the circuit at the corners
+------------------------------------
+
+The revision that first closed most rows at the corners was read against its netlists, pending list and failure
+notes, run once on a clean clone, and its system bench rerun at fast and 3.0 V with the step cap halved. Only
+faults shown by a run, a model file or a worked case are kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - System bench at fast and 3.0 V. With a 5 us cap one closing opened after 18 ns and net gain read 91.0 pJ. With
+       the cap halved five full flybacks gave 190.3 pJ. The blanking delay was solved fired inside one 6.6 ns step.
+     - serious
+     - Every whole-circuit bench holds its step near 3 ns from each on-event or recovery trip until the damping
+       switch is seen closed again (``step_hold`` in ``benches/board.spice``). The delay cell's feedback acts only
+       once its ramp has passed the detector's threshold.
+     - ``system`` at every corner and both supplies, and ``make halved`` (the table under Verification outside CI
+       in the datasheet).
+   * - C2
+     - Quiescent current at tt and 3.0 V: 0.96 nA in the system bench and 1.16 nA by block. The sequencer takes
+       5.1 pC a flyback and the burst 4.4 pC against 2.3 pC and 1.5 pC.
+     - serious
+     - Each block's charge per flyback and continuous draw cut toward the budgets of the plan, with no met row given
+       up. Three attempts recorded.
+     - quiescent_current and quiescent_by_block, and the breakdown in pC per flyback and pA between flybacks that
+       the quiescent bench prints.
+   * - C3
+     - The reference's bias settles within 5 % only 27 ms after power-up, while ok rises at 1.1 ms to 1.3 ms with
+       the tail 187 % to 429 % high, and the benches wait for it.
+     - serious
+     - A reference whose bias settles before ok rises, and benches that trip as soon as ok allows.
+     - reference_settling, reference_bias_error and reference_ok at every corner, and the flyback bench's simulated
+       time.
+   * - C4
+     - CI took 75 to 88 minutes, about 10 hours of summed run time, and more parts are to come.
+     - serious
+     - Shorter benches, each planted fault aimed at the shortest bench whose row shows it, the two configurations
+       run at once, and the system bench ended 2.2 ms after its fifth closing.
+     - CI's wall time and the summed run time, given with each CI run.
+   * - C5
+     - The pump's p-well junctions are left out, because the kit's pw2dn stalls the transient, so the pins carry no
+       well capacitance.
+     - moderate
+     - Each p-well junction is an estimated capacitor from the kit's pw2dn coefficients at 1 V reverse, scaled by
+       the process corner.
+     - pump_pin_capacitance and pump_rise at every corner.
+   * - C6
+     - After a power-up that rings lx the lx-side mid node stays 548 mV above the other, and the flybacks end by the
+       timeout.
+     - serious
+     - A reset that sets both mid nodes to one level from either side.
+     - ``mid_reset``, which starts the detector with its mid nodes 0.6 V apart in both orders.
+   * - C7
+     - The failure notes had grown to 55 kB of narrative.
+     - moderate
+     - One short note for each failure.
+     - ``doc/failures.rst``.
+   * - C8
+     - The recovery comparator compares four copies of its vs branch with two copies of its tail, so it has at most
+       a factor of two in hand, and its row runs no mismatch.
+     - serious
+     - The on_detector's comparator structure, with a tail that holds the trip against leakage at 70 C.
+     - recovery_trip with 30 samples at every corner.
+   * - C9
+     - The dividers' mid nodes float from each reset to the next trip. Held at 1.5 Vres for 100 ms, the trip moved
+       by +0.43 % at tt and +0.33 % at fast.
+     - minor
+     - None needed at the specification's conditions. The datasheet states the drift.
+     - ``make float``, outside CI.
+   * - C10
+     - A loss of ok of 0.1 us while the switch is closed forces the damping switch on before the switch is open.
+     - moderate
+     - The forced damping waits for the switch to be seen open.
+     - ``sequencer``.
+   * - C11
+     - At fast and 3.0 V the control draws 1.8 nA to 2.0 nA, and with a weaker transducer five flybacks left Cres
+       83.5 pJ poorer.
+     - serious
+     - Every device that holds off vdd or Cres sized against its leakage at 70 C.
+     - quiescent_fast, at most 1.0 nA at fast and 3.0 V.

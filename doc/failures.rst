@@ -55,6 +55,21 @@ Breakpoint pulses dropped or stopped
    the off latch was solved in a state that no input held. A 50 MHz sine on a bench capacitor, gated by a window,
    now holds the step near 3 ns through the truncation error.
 
+Step hold kept on by a resting input
+   The first step hold of the system bench scaled its sine by the on and damping states, so the few millivolts on a
+   resting input kept a small sine, and the step, held down between flybacks. A run at fast and 3.0 V had not ended
+   after 18 minutes. Each condition is now a tanh step that is exactly 0 or 1 away from its threshold.
+
+Hold that started after the event
+   With the hold started through its 0.1 us lag, the fifth closing of the system bench at tt and 3.0 V came in a
+   10.8 ns step right after a 5 us step, the switch opened 16 ns later, and the low side turned off at -57 uA. The
+   lag had not yet raised the sine. The hold now starts with its condition and only its end is lagged.
+
+Brace expressions in a behavioural source
+   A counter of the switch closings read 9 per closing in place of 1, because a/{10n*vdd} was evaluated as
+   a/10n*vdd. A divisor in braces is written in parentheses. An integral of ddt() of the switch state read 0.035 per
+   closing, and was not used.
+
 Measures at 7 digits
    ngspice keeps a measure to 7 digits, 10 ns at 30 ms, so delays read 100 ns or -10 ns. Each edge is read as the
    inductor voltage at the edge, over the slope.
