@@ -40,3 +40,19 @@ clag lag vss 1p
 bgrid grid vss v = v(wave, vss)*max(v(gate, vss), v(lag, vss))
 cgrid grid vss 1p
 .ends
+
+* run end for whole-circuit benches
+* count rises by 1 V at each rise of the switch state after power-up, from the lead of the state over a 10 ns lag
+* of it, and timer by 1 V over delay once count has passed the closing count less a half. A deck stops when timer
+* passes 1 V.
+.subckt run_end state timer vss closings=5 delay=2.2m
+bcopy copy vss v = v(state, vss)
+rcopy copy lagged 100k
+clagged lagged vss 0.1p
+bcount vss count i = time > 1u ? 1e-12*max(0, v(copy, vss) - v(lagged, vss))/({10n*vdd}) : 0
+ccount count vss 1p
+rcount count vss 1e15
+btimer vss timer i = 1e-12/({delay})*0.5*(1 + tanh(100*(v(count, vss) - ({closings} - 0.5))))
+ctimer timer vss 1p
+rtimer timer vss 1e15
+.ends

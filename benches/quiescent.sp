@@ -11,6 +11,9 @@ vam_vres cres vres 0
 xt cv1 cv2 0 transducer
 xhold xon.set_b on high dmp_fb 0 step_hold
 
+* run end, 0.1 ms after the second closing
+xend sw_fb timer 0 run_end closings=2 delay=0.1m
+
 * the macro's top level with an ammeter in each block's vdd pin
 * the instance lines must match circuits/harvester.spice apart from the vdd nets, which a unit test checks
 vm_switch vdd vdd_switch 0
@@ -56,7 +59,8 @@ cw_cv2 cv2 0 20f
 .ic v(cres)={vdd} v(lx)={vdd} v(vs)={vdd} v(cv1)={vdd} v(cv2)={vdd}
 
 .control
-save v(cres) v(sw_fb) v(rst) i(v.xl.vsense) i(vm_switch) i(vm_off) i(vm_on) i(vm_rec) i(vm_iref) i(vm_seq)
+save v(cres) v(sw_fb) v(rst) i(v.xl.vsense) i(vm_switch) i(vm_off) i(vm_on) i(vm_rec) i(vm_iref) i(vm_seq) v(timer)
+stop when v(timer) > 1
 tran 5u 45m uic
 wrdata quiescent.txt v(cres) v(sw_fb) v(rst) i(v.xl.vsense) i(vm_switch) i(vm_off) i(vm_on) i(vm_rec)
 + i(vm_iref) i(vm_seq)

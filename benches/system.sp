@@ -16,17 +16,7 @@ xt cv1 cv2 0 transducer
 xhold xdut.xon.set_b xdut.on xdut.high xdut.dmp_fb 0 step_hold
 
 * run end, 2.2 ms after the fifth closing, which covers the phase zero after the fifth flyback
-* count rises by 1 V at each rise of the switch state after power-up, from the lead of the state over a 10 ns lag
-* of it, and timer by 1 V/ms once count has passed 4.5 V
-bstate state 0 v = v(xdut.sw_fb)
-rstate state lagged 100k
-clagged lagged 0 0.1p
-bcount 0 count i = time > 1u ? 1e-12*max(0, v(state) - v(lagged))/({10n*vdd}) : 0
-ccount count 0 1p
-rcount count 0 1e15
-btimer 0 timer i = 1e-9*0.5*(1 + tanh(100*(v(count) - 4.5)))
-ctimer timer 0 1p
-rtimer timer 0 1e15
+xend xdut.sw_fb timer 0 run_end closings=5 delay=2.2m
 
 * lx starts at vres, where the inductor holds it
 .ic v(cres)={vdd} v(lx)={vdd} v(vs)={vdd} v(cv1)={vdd} v(cv2)={vdd}
@@ -35,7 +25,7 @@ rtimer timer 0 1e15
 * a plain run, ended 2.2 ms after the fifth closing or at 110 ms
 save v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) i(vam_vdd) v(xdut.xseq.tmo) v(xdut.off) v(xdut.ls_on)
 save v(xdut.rst) v(xdut.xoff.inp) v(xdut.xoff.inn) v(timer)
-stop when v(timer) > 2.2
+stop when v(timer) > 1
 tran $&step_cap 110m uic
 wrdata system.txt v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) i(vam_vdd) v(xdut.xseq.tmo) v(xdut.off)
 + v(xdut.ls_on) v(xdut.rst) v(xdut.xoff.inp) v(xdut.xoff.inn)

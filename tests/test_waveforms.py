@@ -543,6 +543,7 @@ def test_metered_top_matches_the_macro():
     metered.pop("xl")
     metered.pop("xt")
     metered.pop("xhold")
+    metered.pop("xend")
     for name, ports in metered.items():
         metered[name] = ["vdd" if port.startswith("vdd_") else port for port in ports]
     assert metered == macro
