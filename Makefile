@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := benches/crossings.toml
 
-.PHONY: test unit signoff system crossings halved layout clean
+.PHONY: test unit signoff system crossings halved float layout clean
 
 test: unit layout signoff
 
@@ -57,6 +57,17 @@ halved: layout
 	    --out build/halved/$${corner}_$${vdd}_halved > /dev/null 2>&1 & \
 	done; wait
 	$(PYTHON) doc/halved_table.py build/halved "$$(git rev-parse --short HEAD)"
+
+# the ratio bench with Vs held at 1.5 Vres for 100 ms before its ramp, against the plain bench, outside CI
+float: layout
+	rm -rf build/float
+	for corner in tt fast; do \
+	  signoff sim signoff/harvester.toml ratio --corner $$corner --samples 0 -j 1 \
+	    --out build/float/$${corner}_plain > /dev/null 2>&1 & \
+	  signoff sim signoff/harvester.toml ratio --corner $$corner --at t_float=100m --samples 0 -j 1 \
+	    --out build/float/$${corner}_float > /dev/null 2>&1 & \
+	done; wait
+	for run in build/float/*; do echo "$$run: $$(grep -h '^on_ratio' $$run/spec/ratio/*/run.log)"; done
 
 clean:
 	rm -rf build spec

@@ -61,6 +61,8 @@ On a fresh machine of this project's kind, from the project's root:
 | `make test` | the tests: the measurement code's unit tests, the layout, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws the off_detector into `build/layout/off_detector.gds` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI |
+| `make float` | the ratio bench at tt and fast with Vs held at 1.5 Vres for 100 ms before its ramp, against the plain bench, outside CI |
+| `make halved` | the system bench at tt, slow and fast at 3.0 V and at slow at 2.5 V, each with its own step cap and with the cap halved, and the table of their closings and timings (`doc/halved_step.rst`), outside CI |
 
 `make system` prints each figure of the system bench (net gain, switch timing of each flyback, quiescent current,
 timeouts, the inductor current at low-side turn-off, V(lx) - V(vs), the highest Vs, the divider mid-node difference)
