@@ -15,10 +15,14 @@ off detector offset, response and supply current, biased from the reference
 * lx of one burst: jump to 1.6 vdd, hold, fall at the real slope to vstart, then at slope to vstop, back to vdd
 * lx returns to vdd before the reset closes again and without the freewheel's dip below vss, because the followers
 * would recharge the lx-side mid node in the dip and carry a residue into the next burst.
-.param hold=0.4u
-.param e1={t1+hold+(vhi-vdd+0.5)/slope1}
-.param f2={t2+hold+(vhi-vdd-0.1)/1.5e6} e2={f2+0.2/slope2}
-.param f3={t3+hold+(vhi-vdd-0.1)/1.5e6} e3={f3+0.2/slope3}
+* The first burst crosses vdd 1.6 us after its closing at any supply, just before the quarter period of 1.647 us,
+* because the tail starts late in the burst and the crossing must not come later than in the macro. The slow
+* ramps of the other two start at that time too, so the detector has armed as in the macro before they begin.
+.param hold1={1.6u-(vhi-vdd)/slope1}
+.param e1={t1+hold1+(vhi-vdd+0.5)/slope1}
+.param f2={t2+1.6u} e2={f2+0.2/slope2}
+.param f3={t3+1.6u} e3={f3+0.2/slope3}
+.param hold23={1.6u-(vhi-vdd-0.1)/1.5e6}
 .csparam e1={e1} slope1={slope1}
 
 * supply from power-up with its source resistance and the reservoir
@@ -34,9 +38,9 @@ xokn okb ok 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 
 * lx follows vdd until each burst
 vlx lx_src 0 pwl(0 0 10u {vdd}
-+ {t1} {vdd} {t1+30n} {vhi} {t1+hold} {vhi} {e1} {vdd-0.5} {e1+0.3u} {vdd}
-+ {t2} {vdd} {t2+30n} {vhi} {t2+hold} {vhi} {f2} {vdd+0.1} {e2} {vdd-0.1} {e2+0.3u} {vdd}
-+ {t3} {vdd} {t3+30n} {vhi} {t3+hold} {vhi} {f3} {vdd+0.1} {e3} {vdd-0.1} {e3+0.3u} {vdd})
++ {t1} {vdd} {t1+30n} {vhi} {t1+hold1} {vhi} {e1} {vdd-0.5} {e1+0.3u} {vdd}
++ {t2} {vdd} {t2+30n} {vhi} {t2+hold23} {vhi} {f2} {vdd+0.1} {e2} {vdd-0.1} {e2+0.3u} {vdd}
++ {t3} {vdd} {t3+30n} {vhi} {t3+hold23} {vhi} {f3} {vdd+0.1} {e3} {vdd-0.1} {e3+0.3u} {vdd})
 rlx lx_src lx 100
 clx lx 0 1p
 
@@ -113,5 +117,12 @@ let delay_ns = -v_off*1e9/slope1
 let tail_ua = tail_current*1e6
 echo "delay_ns = $&delay_ns"
 echo "tail_ua = $&tail_ua"
+
+* charge of the whole first burst above the idle draw, from the reset release to 1 us after en falls
+let burst_from = t1 - 0.3u
+let burst_to = e1 + 1u
+meas tran burst_charge integ i(vmeas) from=$&burst_from to=$&burst_to
+let burst_pc = (burst_charge - idle_current*(burst_to - burst_from))*1e12
+echo "burst_pc = $&burst_pc"
 .endc
 .end

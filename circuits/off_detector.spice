@@ -26,7 +26,14 @@ xcvd8 inn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * the lx-side node after the freewheel pulls it below vss.
 xcm1 vdd rst inp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower, off with rst low
 xcm2 vdd rst inn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xeq inp rst inn vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about a volt of overdrive at the followers' level
+xeq inp boost inn vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* equalizer gate, bootstrapped by rst
+* With its gate at rst the equalizer stopped once the lower mid node reached the followers' level, so a node above
+* it stayed apart. The rising edge of rst lifts boost about 2 V above that level, so the equalizer pulls the higher
+* node down into the lower one at any common level, and boost falls back to the level when rst falls.
+xbp vdd vdd boost vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds boost at the followers' level, long so that it leaks little back to vdd while boosted
+xbc rst boost rst vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gate capacitor, about 30 fF, so boost rises by about 0.8 rst and stays within the 5 V oxide
 
 * input pair, three matched units a side plus a narrow correlator unit, common centroid
 xm1a a1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 units, sigma 2.4 mV per side of three, weak inversion
@@ -45,28 +52,57 @@ xtla sink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.25 l=1 ad=1.5225 as=1.522
 xtlb sink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.25 l=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
 xtlc sink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.25 l=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
 xtld sink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.25 l=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
-xtsw tail en switched vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, because it holds off most of vdd while idle
+xtsw tail late switched vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, because it holds off most of vdd while idle
 xstop switched qob sink vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the tail once off is latched, which saves about a sixth of the burst
-xten ten en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the small sinks switched at their source
-xpt tail en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail at vdd while idle keeps the pair off, so no subthreshold current settles through it
+xten ten late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the small sinks switched at their source
+xpt tail late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail at vdd while idle keeps the pair off, so no subthreshold current settles through it
+
+* tail start delayed from en
+* The crossing comes a quarter period after the closing, so the burst starts about 0.7 us after en and the clamp
+* still settles and the bump arms before the earliest crossing at slow. The ramp falls from vdd on a sink biased
+* from vbn, and the tail starts once it passes below a copy of vbn. A weak bias then slows the ramp, but the lower
+* vdd of the slow corner shortens its swing, so the delay moves far less over the corners than the bias.
+* hold is pulled up by a copy of the ramp sink's current, and lateb and late are precharged while en is low, so
+* none of the slow nodes drives a gate that can draw crowbar current. late snaps up through xdf once hold has
+* risen, because the tail switch and the precharges below share late, and a slow edge let the tail start while
+* the comparison nodes were still being precharged, which fired off at once. The precharges of the comparison and
+* similarity nodes and of the tail follow late, not en, so the detector starts from the same state as when the
+* tail followed en. Released at en, sim fell during the delay and the bump armed during the start transient of
+* xbb, which fired off at once.
+xdp ramp en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xds ramp en rsink vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, because it holds off vdd while idle
+xdn rsink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1.3 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ about 80 nA
+xdc vss ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ gate capacitor, about 7 fF, sets the delay with the sink and the wiring
+xmp pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr pbias en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the copy fully off while idle
+xms pbias en msink vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmb msink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmu hold pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.36 l=1 ad=0.9744 as=0.9744 pd=6.74 ps=6.74 $ eight copies, so hold rises within about 0.1 us
+xdt hold ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmb, so hold rises once the ramp is a little above vbn
+xlp lateb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdq lateb hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdo late lateb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdf lateb late snap vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, gated by hold so that late has one state until the ramp has passed
+xdg snap hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr late enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * lx branch mirror
 xp10 a1 a1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long gate for matching, 6 um2 against 6 um2
 xp30 x a1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpx x en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ x starts high at every burst
+xpx x late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ x starts high at every burst
 
 * clamped trip stage
 xpcl x xb tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ returns the excess of the lx branch to the tail, so x rests at the trip and the excess is not drawn from vdd again
 xpq xb x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ widened with xnq, so it still lifts xb against the clamp sink once x falls
 xnq xb vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=3.78 l=1.3 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ about 0.4 uA at tt, so that the clamp settles before the crossing at slow and with a low tail
-xpxb xb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp starts open, so x settles onto the trip from above
+xpxb xb late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp starts open, so x settles onto the trip from above
 
 * trip detector on xb
 * The pull-down of xbn has its source on the tail, so it stays off while xb rests at the clamp level and only
 * conducts once xb has risen well above it. xbn is high and xbb low while the clamp holds x.
 xpbi xbn xb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnbi xbn xb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpbr xbn en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbr xbn late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpbb xbb xbn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the long xbb net to both logic rows
 xnbs xbb vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 nA, holds xbb low while xbn is high
 xnbr xbb enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -77,7 +113,7 @@ xps2 s2 s2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3
 xpb1 pm s1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three times the inputs, so the series pair passes about 3 i1 i2/(i1 + i2), near 180 nA at balance
 xpb2 sim s2 pm vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xntha sim vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold about 30 nA, a sixth of the balanced bump current, so sim falls within about 0.5 us of a separated start
-xps sim en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sim starts high (similar) at every burst
+xps sim late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sim starts high (similar) at every burst
 
 * en inverted, for the resets
 xpe enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

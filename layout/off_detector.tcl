@@ -63,7 +63,7 @@ proc place {name type w l x y {flip 0}} {
     select clear
 }
 
-# rows, top to bottom: analog pfets, analog nfets, logic pfets, logic nfets
+# rows, top to bottom: analog pfets, analog nfets, logic pfets, logic nfets, tail delay pfets, tail delay nfets
 # The nfet rows are flipped, so each faces the pfet row above it across one channel, where the drains of a stage
 # meet on short tracks. The nanoamp nodes (sim, pg1, arm, xb) must stay within a few femtofarads, so their stages
 # sit in the analog rows, and no inner net goes out to a trunk at the side.
@@ -74,6 +74,8 @@ set rows {
     {nfet 1 {xcm1 xeq xcm2 xm1a xm1s xm2a xm2b xm1b xm2c xm1c xm2s xnq xnbi xnbs xnbr xtsw xstop xnga xntha xten xtla xtlb xtlc xtld} {xm2b xm1b}}
     {pfet 0 {xpo xpf6 xpf5 xpf4 xpf3 xpf2 xpf1 xpa4 xpa3 xpa2 xpa1 xpi xpe} {xpf2 xpbb}}
     {nfet 1 {xno xnf6 xnf5 xnf4 xnf3 xnf2 xnf1 xna4 xna3 xna2 xna1 xni xne xnar} {xnf2 xpbb}}
+    {pfet 0 {xdp xmp xmr xmu xlp xdo} {}}
+    {nfet 1 {xbc xbp xds xdn xdc xms xmb xdt xdq xdg xdf xdr} {}}
 }
 set gap(pfet) 0.3
 set gap(nfet) 1.0
@@ -518,6 +520,10 @@ dict for {net ys} $trunky {
         box values [um [expr {$tx - 0.2}]] [um [expr {$y2 - 0.2}]] [um [expr {$tx + 0.2}]] [um [expr {$y2 + 0.2}]]
         label $net center metal3
         port make
+    } elseif {$net in {inp inn}} {
+        # mid nodes labelled but not ports, so that benches can set and probe them on the extracted block
+        box values [um [expr {$tx - 0.2}]] [um [expr {$y2 - 0.2}]] [um [expr {$tx + 0.2}]] [um [expr {$y2 + 0.2}]]
+        label $net center metal3
     }
 }
 
