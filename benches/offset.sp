@@ -8,9 +8,8 @@ off detector offset, response and supply current, biased from the reference
 * one's kick, as it does between flybacks.
 .param tsettle=30m
 .param vhi={1.6*vdd}
-.param slope1=1.5e6 slope2=0.1e6 slope3=0.025e6
-.param t1={tsettle} t2={t1+2m} t3={t2+2m} tstop={t3+11u}
-.csparam t1={t1} t2={t2} t3={t3} tstop={tstop}
+.param slope1=1.5e6 slope2=0.2e6 slope3=0.05e6
+.param t1={tsettle} t2={t1+2m} t3={t2+2m}
 
 * lx of one burst: jump to 1.6 vdd, hold, fall at the real slope to vstart, then at slope to vstop, back to vdd
 * lx returns to vdd before the reset closes again and without the freewheel's dip below vss, because the followers
@@ -23,7 +22,9 @@ off detector offset, response and supply current, biased from the reference
 .param f2={t2+1.6u} e2={f2+0.2/slope2}
 .param f3={t3+1.6u} e3={f3+0.2/slope3}
 .param hold23={1.6u-(vhi-vdd-0.1)/1.5e6}
-.csparam e1={e1} slope1={slope1}
+.param tstop={e3+0.7u}
+.csparam t1={t1} t2={t2} t3={t3} tstop={tstop}
+.csparam e1={e1} e2={e2} slope1={slope1}
 
 * supply from power-up with its source resistance and the reservoir
 vsup sup 0 pwl(0 0 10u {vdd})
@@ -69,8 +70,8 @@ einductor vl 0 lx vdd 1
 * breakpoints, holds the step near 3 ns through the truncation error while each burst lasts.
 vwave wave 0 sin(0 1 50meg)
 vwindow window 0 pwl(0 0
-+ {t1-0.3u} 0 {t1-0.29u} 1 {e1+1u} 1 {e1+1.01u} 0
-+ {t2-0.3u} 0 {t2-0.29u} 1 {e2+1u} 1 {e2+1.01u} 0
++ {t1-0.3u} 0 {t1-0.29u} 1 {e1+0.7u} 1 {e1+0.71u} 0
++ {t2-0.3u} 0 {t2-0.29u} 1 {e2+0.7u} 1 {e2+0.71u} 0
 + {t3-0.3u} 0 {t3-0.29u} 1)
 bgrid grid 0 v = v(wave)*v(window)
 cgrid grid 0 1p
@@ -98,9 +99,9 @@ echo "idle_pa = $&idle_pa"
 * offset on two slow ramps through vdd, whose delay term is taken out by linear extrapolation to zero slope
 * Measures print and keep seven digits, 10 ns at 30 ms, so the edges are read as inductor voltages and never as
 * times.
-let burst_end = t2 + 5u
+let burst_end = e2 + 0.7u
 meas tran v_fast find v(vl) when v(off)=1.5 rise=1 from=$&t2 to=$&burst_end
-let burst_end = t3 + 11u
+let burst_end = tstop
 meas tran v_slow find v(vl) when v(off)=1.5 rise=1 from=$&t3 to=$&burst_end
 let offset_mv = (4*v_slow - v_fast)*1e3/3
 let offset_slow_mv = v_slow*1e3
@@ -118,9 +119,9 @@ let tail_ua = tail_current*1e6
 echo "delay_ns = $&delay_ns"
 echo "tail_ua = $&tail_ua"
 
-* charge of the whole first burst above the idle draw, from the reset release to 1 us after en falls
+* charge of the whole first burst above the idle draw, from the reset release until the reset has closed again
 let burst_from = t1 - 0.3u
-let burst_to = e1 + 1u
+let burst_to = e1 + 0.7u
 meas tran burst_charge integ i(vmeas) from=$&burst_from to=$&burst_to
 let burst_pc = (burst_charge - idle_current*(burst_to - burst_from))*1e12
 echo "burst_pc = $&burst_pc"

@@ -71,13 +71,14 @@ xpt tail late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1
 * xbb, which fired off at once.
 xdp ramp en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xds ramp en rsink vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, because it holds off vdd while idle
-xdn rsink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1.3 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ about 80 nA
-xdc vss ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ gate capacitor, about 7 fF, sets the delay with the sink and the wiring
+xdn rsink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.98 l=1.3 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 $ about 65 nA
+xdc vdd ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.8 l=2 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ gate capacitor on vdd, so no bias stands across its oxide while idle, about 11 fF once the ramp is below vdd less a threshold
 xmp pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmr pbias en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the copy fully off while idle
 xms pbias en msink vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmb msink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmu hold pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.36 l=1 ad=0.9744 as=0.9744 pd=6.74 ps=6.74 $ eight copies, so hold rises within about 0.1 us
+xmg upper enb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=6.74 ps=6.74 $ in series with xmu, so two devices hold off vdd while idle
+xmu hold pbias upper vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.36 l=1 ad=0.9744 as=0.9744 pd=6.74 ps=6.74 $ eight copies, so hold rises within about 0.1 us
 xdt hold ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmb, so hold rises once the ramp is a little above vbn
 xlp lateb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdq lateb hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -85,6 +86,14 @@ xdo late lateb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.
 xdf lateb late snap vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, gated by hold so that late has one state until the ramp has passed
 xdg snap hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdr late enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* trip detector released after the start of the tail
+* xb starts at vdd and reaches the clamp level only after the tail has pulled the tail node down, so xbn fell,
+* xbb rose and then fell for 0.2 us on its 30 nA sink, and the bump armed during that fall and fired off at once.
+* xbn is now held high until settled rises, on four copies of the ramp sink's current.
+xqg upper2 lateb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xqp settled pbias upper2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xqn settled enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * lx branch mirror
 xp10 a1 a1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long gate for matching, 6 um2 against 6 um2
@@ -102,7 +111,7 @@ xpxb xb late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.12
 * conducts once xb has risen well above it. xbn is high and xbb low while the clamp holds x.
 xpbi xbn xb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnbi xbn xb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpbr xbn late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpbr xbn settled vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ released about 0.1 us after the tail starts, once xb has reached the clamp level
 xpbb xbb xbn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the long xbb net to both logic rows
 xnbs xbb vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 nA, holds xbb low while xbn is high
 xnbr xbb enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -117,7 +126,7 @@ xps sim late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.12
 
 * en inverted, for the resets
 xpe enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xne enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xne enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long gate, off while idle
 
 * arm once separated while xbb is low, cleared by en low
 * The pull-down is a 10 nA sink rather than a gate on sim, because sim falls slowly and a static gate on it draws

@@ -74,14 +74,15 @@ set rows {
     {nfet 1 {xcm1 xeq xcm2 xm1a xm1s xm2a xm2b xm1b xm2c xm1c xm2s xnq xnbi xnbs xnbr xtsw xstop xnga xntha xten xtla xtlb xtlc xtld} {xm2b xm1b}}
     {pfet 0 {xpo xpf6 xpf5 xpf4 xpf3 xpf2 xpf1 xpa4 xpa3 xpa2 xpa1 xpi xpe} {xpf2 xpbb}}
     {nfet 1 {xno xnf6 xnf5 xnf4 xnf3 xnf2 xnf1 xna4 xna3 xna2 xna1 xni xne xnar} {xnf2 xpbb}}
-    {pfet 0 {xdp xmp xmr xmu xlp xdo} {}}
-    {nfet 1 {xbc xbp xds xdn xdc xms xmb xdt xdq xdg xdf xdr} {}}
+    {pfet 0 {xdp xmr xlp xdc xmp xmg xmu xdo xqg xqp} {}}
+    {nfet 1 {xds xms xbc xbp xdt xdq xdg xdf xdr xqn xdn xmb} {}}
 }
 set gap(pfet) 0.3
 set gap(nfet) 1.0
 set pitch 0.7
 set ports {lx vdd vss rst en vbn off}
-set trunknets [concat inn inp $ports]
+# vss runs between en and vbn, because en steps at every burst and a kick on vbn moves the tail current
+set trunknets {inn inp lx rst en vss vbn off vdd}
 
 # row widths, each row centred on x = 0 or on its anchors
 set rowcount [llength $rows]
