@@ -2,10 +2,11 @@ off detector reset of mid nodes left 0.6 V apart, first off-event after the rele
 
 * two detectors side by side, one with the lx-side mid node above the other and one with it below
 * Both start with rst low and their mid nodes apart, as after a power-up that rings lx, and get one reset of 20 us
-* before the closing. The common level of the pair is the one the dividers give at power-up.
-.param level={0.85*vdd}
+* before the closing. The supply rises from 0 V with the mid nodes set 0.6 V apart about 0 V, so the dividers lift
+* both to their power-up level and the operating point is found with every other node at 0 V. With the supply
+* already up, the operating point failed at slow and the transient started from nodes that were not apart.
 .param apart=0.6
-.param treset=1u trelease=21u
+.param treset=5u trelease=25u
 .param vhi={1.6*vdd}
 .param slope=0.1e6
 .param t1={trelease+0.2u}
@@ -13,9 +14,9 @@ off detector reset of mid nodes left 0.6 V apart, first off-event after the rele
 .param fall={t1+hold+(vhi-vdd-0.1)/1.5e6}
 .param tend={fall+0.2/slope}
 .param tstop={tend+0.5u}
-.csparam t1={t1} tend={tend} tstop={tstop} trelease={trelease}
+.csparam t1={t1} tend={tend} tstop={tstop} trelease={trelease} treset={treset}
 
-vsup vdd 0 {vdd}
+vsup vdd 0 pwl(0 0 2u {vdd})
 vmeas_up vdd vdd_up 0
 vmeas_down vdd vdd_down 0
 
@@ -28,7 +29,7 @@ xbias_down vbn_down vbn_down 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5.25 l=1 ad=1.52
 cvbn_down vbn_down 0 25f
 
 * lx: at vdd through the reset, then one closing and a slow fall through vdd, as the offset bench's second burst
-vlx lx_src 0 pwl(0 {vdd} {t1} {vdd} {t1+30n} {vhi} {t1+hold} {vhi} {fall} {vdd+0.1} {tend} {vdd-0.1} {tend+0.3u} {vdd})
+vlx lx_src 0 pwl(0 0 2u {vdd} {t1} {vdd} {t1+30n} {vhi} {t1+hold} {vhi} {fall} {vdd+0.1} {tend} {vdd-0.1} {tend+0.3u} {vdd})
 rlx lx_src lx 100
 clx lx 0 1p
 
@@ -46,8 +47,8 @@ cload_down off_down 0 10f
 einductor vl 0 lx vdd 1
 
 * mid nodes apart at the start, the higher one on the lx side in xup and on the vdd side in xdown
-.ic v(xup.inp)={level+apart/2} v(xup.inn)={level-apart/2}
-.ic v(xdown.inp)={level-apart/2} v(xdown.inn)={level+apart/2}
+.ic v(xup.inp)={apart/2} v(xup.inn)={-apart/2}
+.ic v(xdown.inp)={-apart/2} v(xdown.inn)={apart/2}
 
 .option reltol=1e-4 abstol=1e-15
 
@@ -56,11 +57,11 @@ set num_threads=1
 save v(vl) v(off_up) v(off_down) v(xup.inp) v(xup.inn) v(xdown.inp) v(xdown.inn)
 tran 2n $&tstop 0 5n
 
-* mid-node difference at the start and at the release
-meas tran start_up find v(xup.inp) at=0
-meas tran start_up_inn find v(xup.inn) at=0
-meas tran start_down find v(xdown.inp) at=0
-meas tran start_down_inn find v(xdown.inn) at=0
+* mid-node difference before the reset and at its release
+meas tran start_up find v(xup.inp) at=$&treset
+meas tran start_up_inn find v(xup.inn) at=$&treset
+meas tran start_down find v(xdown.inp) at=$&treset
+meas tran start_down_inn find v(xdown.inn) at=$&treset
 meas tran left_up find v(xup.inp) at=$&trelease
 meas tran left_up_inn find v(xup.inn) at=$&trelease
 meas tran left_down find v(xdown.inp) at=$&trelease

@@ -30,10 +30,10 @@ xeq inp boost inn vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=
 
 * equalizer gate, bootstrapped by rst
 * With its gate at rst the equalizer stopped once the lower mid node reached the followers' level, so a node above
-* it stayed apart. The rising edge of rst lifts boost about 2 V above that level, so the equalizer pulls the higher
-* node down into the lower one at any common level, and boost falls back to the level when rst falls.
+* it stayed apart. The rising edge of rst lifts boost about 2 V above that level, so the higher node is pulled down
+* into the lower one at any common level. boost falls back to the level when rst falls.
 xbp vdd vdd boost vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds boost at the followers' level, long so that it leaks little back to vdd while boosted
-xbc rst boost rst vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gate capacitor, about 30 fF, so boost rises by about 0.8 rst and stays within the 5 V oxide
+xbc boost rst sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ in a dummy's place, boost rises by about 0.85 rst; a MOS capacitor on rst lost its channel and lifted boost only to rst at slow
 
 * input pair, three matched units a side plus a narrow correlator unit, common centroid
 xm1a a1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 units, sigma 2.4 mV per side of three, weak inversion
@@ -58,20 +58,17 @@ xten ten late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.121
 xpt tail late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail at vdd while idle keeps the pair off, so no subthreshold current settles through it
 
 * tail start delayed from en
-* The crossing comes a quarter period after the closing, so the burst starts about 0.7 us after en and the clamp
-* still settles and the bump arms before the earliest crossing at slow. The ramp falls from vdd on a sink biased
-* from vbn, and the tail starts once it passes below a copy of vbn. A weak bias then slows the ramp, but the lower
-* vdd of the slow corner shortens its swing, so the delay moves far less over the corners than the bias.
-* hold is pulled up by a copy of the ramp sink's current, and lateb and late are precharged while en is low, so
-* none of the slow nodes drives a gate that can draw crowbar current. late snaps up through xdf once hold has
-* risen, because the tail switch and the precharges below share late, and a slow edge let the tail start while
-* the comparison nodes were still being precharged, which fired off at once. The precharges of the comparison and
-* similarity nodes and of the tail follow late, not en, so the detector starts from the same state as when the
-* tail followed en. Released at en, sim fell during the delay and the bump armed during the start transient of
-* xbb, which fired off at once.
+* The crossing comes a quarter period after the closing, so the tail starts 0.6 us to 0.9 us after en, late enough
+* to save charge and early enough for the clamp to settle and the bump to arm before the earliest crossing at slow.
+* The ramp falls from vdd on a sink biased from vbn and starts the tail once it is below a copy of vbn. A weak bias
+* slows the ramp, but the lower vdd of the slow corner shortens its swing, so the delay tracks the corners.
+* hold, lateb and late are precharged or pulled by bias copies, so no slow node drives a gate that can draw crowbar
+* current. late snaps up through xdf, because a slow edge let the tail start while the precharges below, which
+* share late, were still on, and off fired at once. Those precharges follow late rather than en, because sim
+* released at en fell during the delay and the bump armed in the start transient of xbb.
 xdp ramp en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xds ramp en rsink vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, because it holds off vdd while idle
-xdn rsink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.98 l=1.3 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 $ about 65 nA
+xdn rsink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 55 nA
 xdc vdd ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.8 l=2 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ gate capacitor on vdd, so no bias stands across its oxide while idle, about 11 fF once the ramp is below vdd less a threshold
 xmp pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmr pbias en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the copy fully off while idle
@@ -88,11 +85,10 @@ xdg snap hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1
 xdr late enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trip detector released after the start of the tail
-* xb starts at vdd and reaches the clamp level only after the tail has pulled the tail node down, so xbn fell,
-* xbb rose and then fell for 0.2 us on its 30 nA sink, and the bump armed during that fall and fired off at once.
-* xbn is now held high until settled rises, on four copies of the ramp sink's current.
+* xb reaches the clamp level only after the tail node has fallen, so xbn fell, xbb rose and took 0.2 us to fall on
+* its 30 nA sink, and the bump armed during that fall and fired off. xbn is held high until settled rises.
 xqg upper2 lateb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xqp settled pbias upper2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xqp settled pbias upper2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four copies of the bias, so settled rises about 0.1 us after late
 xqn settled enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * lx branch mirror

@@ -75,14 +75,14 @@ set rows {
     {pfet 0 {xpo xpf6 xpf5 xpf4 xpf3 xpf2 xpf1 xpa4 xpa3 xpa2 xpa1 xpi xpe} {xpf2 xpbb}}
     {nfet 1 {xno xnf6 xnf5 xnf4 xnf3 xnf2 xnf1 xna4 xna3 xna2 xna1 xni xne xnar} {xnf2 xpbb}}
     {pfet 0 {xdp xmr xlp xdc xmp xmg xmu xdo xqg xqp} {}}
-    {nfet 1 {xds xms xbc xbp xdt xdq xdg xdf xdr xqn xdn xmb} {}}
+    {nfet 1 {xds xms xbp xdt xdq xdg xdf xdr xqn xdn xmb} {}}
 }
 set gap(pfet) 0.3
 set gap(nfet) 1.0
 set pitch 0.7
 set ports {lx vdd vss rst en vbn off}
 # vss runs between en and vbn, because en steps at every burst and a kick on vbn moves the tail current
-set trunknets {inn inp lx rst en vss vbn off vdd}
+set trunknets {inn inp lx rst boost en vss vbn off vdd}
 
 # row widths, each row centred on x = 0 or on its anchors
 set rowcount [llength $rows]
@@ -224,7 +224,7 @@ set columns 6
 set pitchx 13.0
 set pitchy 12.0
 set arrayhalf [expr {($columns - 1) * $pitchx / 2.0 + 4.93}]
-set side [dict create inp left inn left lx left vss left rst left vbn left en left off left vdd right]
+set side [dict create inp left inn left lx left vss left rst left boost left vbn left en left off left vdd right]
 set right [expr {max($width + 4.0, $arrayhalf + 2.0)}]
 set left [expr {-$right}]
 set trunkx [dict create]
@@ -444,7 +444,7 @@ set inpunits {}
 set innunits {}
 dict for {name device} $devices {
     lassign $device type w l top bottom
-    if {$type ne "mim"} continue
+    if {$type ne "mim" || $top ni {inp inn}} continue
     set key [expr {$bottom eq "vss" ? 0 : 1}]
     if {$top eq "inp"} {lappend inpunits [list $key $name]} else {lappend innunits [list $key $name]}
 }
@@ -452,7 +452,7 @@ set inpunits [lassign [lsort -index 0 -integer $inpunits] inpground]
 set innunits [lassign [lsort -index 0 -integer $innunits] innground]
 lassign [dict get $devices [lindex $inpground 1]] type unitw unitl
 set arrayy [expr {$ringtop + 7.5}]
-set strip [dict create lx -2.5 vdd 0.0 vss 2.5]
+set strip [dict create lx -2.5 vdd 0.0 vss 2.5 rst -1.25]
 set reach [dict create]
 for {set r 0} {$r < $columns} {incr r} {
     set cy [expr {$arrayy + $r * $pitchy}]
@@ -460,7 +460,13 @@ for {set r 0} {$r < $columns} {incr r} {
         set cx [expr {($c - ($columns - 1) / 2.0) * $pitchx}]
         set i [expr {$c - 1}]
         set j [expr {$r - 1}]
-        if {$i < 0 || $j < 0 || $i > 3 || $j > 3} {
+        if {$r == 0 && $c == 0} {
+            # the equalizer's boost capacitor takes the dummy place nearest the trunks
+            place xbc mim $unitw $unitl $cx $cy
+            rect metal4 [expr {$cx - 1.03}] [expr {$cy + 3.5}] [expr {$cx - 0.43}] [expr {$cy + 5.4}]
+            dict lappend reach boost $r [expr {$cx - 0.73}]
+            set bottom rst
+        } elseif {$i < 0 || $j < 0 || $i > 3 || $j > 3} {
             place dummy_${r}_$c mim $unitw $unitl $cx $cy
             rect metal4 [expr {$cx + 3.0}] [expr {$cy - 0.5}] [expr {$cx + 4.5}] [expr {$cy + 0.5}]
             set bottom vss
@@ -485,7 +491,7 @@ for {set r 0} {$r < $columns} {incr r} {
 }
 
 # divider wiring: bottom plates on metal2 strips under each row, top plates on metal4 tracks between rows
-foreach net {lx vdd vss inp inn} {
+foreach net {lx vdd vss inp inn rst boost} {
     set tx [dict get $trunkx $net]
     set far [dict create]
     foreach {r x} [dict get $reach $net] {
@@ -498,8 +504,8 @@ foreach net {lx vdd vss inp inn} {
     }
     dict for {r x} $far {
         set cy [expr {$arrayy + $r * $pitchy}]
-        if {$net in {inp inn}} {
-            set ty [expr {$net eq "inp" ? $cy + 5.1 : $cy - 5.1}]
+        if {$net in {inp inn boost}} {
+            set ty [expr {$net eq "inn" ? $cy - 5.1 : $cy + 5.1}]
             rect metal4 [expr {min($x, $tx) - 0.3}] [expr {$ty - 0.3}] [expr {max($x, $tx) + 0.3}] [expr {$ty + 0.3}]
             via3 $tx $ty
         } else {
