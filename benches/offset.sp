@@ -15,8 +15,8 @@ off detector offset, response and supply current, biased from the reference
 * lx returns to vdd before the reset closes again and without the freewheel's dip below vss, because the followers
 * would recharge the lx-side mid node in the dip and carry a residue into the next burst.
 * The first burst crosses vdd 1.6 us after its closing at any supply, just before the quarter period of 1.647 us,
-* because the tail starts late in the burst and the crossing must not come later than in the macro. The slow
-* ramps of the other two start at that time too, so the detector has armed as in the macro before they begin.
+* as in the macro, where it came at 1.4 us at 2.5 V before. The slow ramps of the other two start at that time
+* too, so the detector has armed as in the macro before they begin.
 .param hold1={1.6u-(vhi-vdd)/slope1}
 .param e1={t1+hold1+(vhi-vdd+0.5)/slope1}
 .param f2={t2+1.6u} e2={f2+0.2/slope2}

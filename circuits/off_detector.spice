@@ -52,62 +52,28 @@ xtla sink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.25 l=1 ad=1.5225 as=1.522
 xtlb sink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.25 l=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
 xtlc sink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.25 l=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
 xtld sink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.25 l=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
-xtsw tail late switched vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, because it holds off most of vdd while idle
+xtsw tail en switched vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, because it holds off most of vdd while idle
 xstop switched qob sink vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the tail once off is latched, which saves about a sixth of the burst
-xten ten late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the small sinks switched at their source
-xpt tail late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail at vdd while idle keeps the pair off, so no subthreshold current settles through it
-
-* tail start delayed from en
-* The crossing comes a quarter period after the closing, so the tail starts 0.6 us to 0.9 us after en, late enough
-* to save charge and early enough for the clamp to settle and the bump to arm before the earliest crossing at slow.
-* The ramp falls from vdd on a sink biased from vbn and starts the tail once it is below a copy of vbn. A weak bias
-* slows the ramp, but the lower vdd of the slow corner shortens its swing, so the delay tracks the corners.
-* hold, lateb and late are precharged or pulled by bias copies, so no slow node drives a gate that can draw crowbar
-* current. late snaps up through xdf, because a slow edge let the tail start while the precharges below, which
-* share late, were still on, and off fired at once. Those precharges follow late rather than en, because sim
-* released at en fell during the delay and the bump armed in the start transient of xbb.
-xdp ramp en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xds ramp en rsink vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, because it holds off vdd while idle
-xdn rsink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 55 nA
-xdc vdd ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.8 l=2 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ gate capacitor on vdd, so no bias stands across its oxide while idle, about 11 fF once the ramp is below vdd less a threshold
-xmp pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmr pbias en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the copy fully off while idle
-xms pbias en msink vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmb msink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmg upper enb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=6.74 ps=6.74 $ in series with xmu, so two devices hold off vdd while idle
-xmu hold pbias upper vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.36 l=1 ad=0.9744 as=0.9744 pd=6.74 ps=6.74 $ eight copies, so hold rises within about 0.1 us
-xdt hold ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmb, so hold rises once the ramp is a little above vbn
-xlp lateb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdq lateb hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdo late lateb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdf lateb late snap vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, gated by hold so that late has one state until the ramp has passed
-xdg snap hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdr late enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* trip detector released after the start of the tail
-* xb reaches the clamp level only after the tail node has fallen, so xbn fell, xbb rose and took 0.2 us to fall on
-* its 30 nA sink, and the bump armed during that fall and fired off. xbn is held high until settled rises.
-xqg upper2 lateb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xqp settled pbias upper2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four copies of the bias, so settled rises about 0.1 us after late
-xqn settled enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xten ten en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the small sinks switched at their source
+xpt tail en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail at vdd while idle keeps the pair off, so no subthreshold current settles through it
 
 * lx branch mirror
 xp10 a1 a1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long gate for matching, 6 um2 against 6 um2
 xp30 x a1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpx x late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ x starts high at every burst
+xpx x en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ x starts high at every burst
 
 * clamped trip stage
 xpcl x xb tail vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ returns the excess of the lx branch to the tail, so x rests at the trip and the excess is not drawn from vdd again
 xpq xb x vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ widened with xnq, so it still lifts xb against the clamp sink once x falls
 xnq xb vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=3.78 l=1.3 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ about 0.4 uA at tt, so that the clamp settles before the crossing at slow and with a low tail
-xpxb xb late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp starts open, so x settles onto the trip from above
+xpxb xb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp starts open, so x settles onto the trip from above
 
 * trip detector on xb
 * The pull-down of xbn has its source on the tail, so it stays off while xb rests at the clamp level and only
 * conducts once xb has risen well above it. xbn is high and xbb low while the clamp holds x.
 xpbi xbn xb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnbi xbn xb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpbr xbn settled vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ released about 0.1 us after the tail starts, once xb has reached the clamp level
+xpbr xbn en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpbb xbb xbn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the long xbb net to both logic rows
 xnbs xbb vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 30 nA, holds xbb low while xbn is high
 xnbr xbb enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -118,11 +84,11 @@ xps2 s2 s2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3
 xpb1 pm s1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three times the inputs, so the series pair passes about 3 i1 i2/(i1 + i2), near 180 nA at balance
 xpb2 sim s2 pm vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xntha sim vbn ten vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold about 30 nA, a sixth of the balanced bump current, so sim falls within about 0.5 us of a separated start
-xps sim late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sim starts high (similar) at every burst
+xps sim en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sim starts high (similar) at every burst
 
 * en inverted, for the resets
 xpe enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xne enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long gate, off while idle
+xne enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long gate, off while idle, about 100 pA at 70 C with l=0.5
 
 * arm once separated while xbb is low, cleared by en low
 * The pull-down is a 10 nA sink rather than a gate on sim, because sim falls slowly and a static gate on it draws

@@ -63,7 +63,7 @@ proc place {name type w l x y {flip 0}} {
     select clear
 }
 
-# rows, top to bottom: analog pfets, analog nfets, logic pfets, logic nfets, tail delay pfets, tail delay nfets
+# rows, top to bottom: analog pfets, analog nfets, logic pfets, logic nfets
 # The nfet rows are flipped, so each faces the pfet row above it across one channel, where the drains of a stage
 # meet on short tracks. The nanoamp nodes (sim, pg1, arm, xb) must stay within a few femtofarads, so their stages
 # sit in the analog rows, and no inner net goes out to a trunk at the side.
@@ -73,9 +73,7 @@ set rows {
     {pfet 0 {xpt xpb1 xps1 xp10 xp30 xpx xpq xpcl xpxb xpbi xpbr xpbb xpg2 xpg1 xps2 xpb2 xps} {xp10 xp30}}
     {nfet 1 {xcm1 xeq xcm2 xm1a xm1s xm2a xm2b xm1b xm2c xm1c xm2s xnq xnbi xnbs xnbr xtsw xstop xnga xntha xten xtla xtlb xtlc xtld} {xm2b xm1b}}
     {pfet 0 {xpo xpf6 xpf5 xpf4 xpf3 xpf2 xpf1 xpa4 xpa3 xpa2 xpa1 xpi xpe} {xpf2 xpbb}}
-    {nfet 1 {xno xnf6 xnf5 xnf4 xnf3 xnf2 xnf1 xna4 xna3 xna2 xna1 xni xne xnar} {xnf2 xpbb}}
-    {pfet 0 {xdp xmr xlp xdc xmp xmg xmu xdo xqg xqp} {}}
-    {nfet 1 {xds xms xbp xdt xdq xdg xdf xdr xqn xdn xmb} {}}
+    {nfet 1 {xno xnf6 xnf5 xnf4 xnf3 xnf2 xnf1 xna4 xna3 xna2 xna1 xni xne xnar xbp} {xnf2 xpbb}}
 }
 set gap(pfet) 0.3
 set gap(nfet) 1.0
