@@ -26,7 +26,14 @@ xcvd8 inn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * the lx-side node after the freewheel pulls it below vss.
 xcm1 vdd rst inp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower, off with rst low
 xcm2 vdd rst inn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xeq inp rst inn vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about a volt of overdrive at the followers' level
+xeq inp boost inn vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* equalizer gate, bootstrapped by rst
+* With its gate at rst the equalizer stopped once the lower mid node reached the followers' level, so a node above
+* it stayed apart. The rising edge of rst lifts boost about 2 V above that level, so the higher node is pulled down
+* into the lower one at any common level. boost falls back to the level when rst falls.
+xbp vdd vdd boost vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds boost at the followers' level, long so that it leaks little back to vdd while boosted
+xbc boost rst sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ in a dummy's place, boost rises by about 0.85 rst; a MOS capacitor on rst lost its channel and lifted boost only to rst at slow
 
 * input pair, three matched units a side plus a narrow correlator unit, common centroid
 xm1a a1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 units, sigma 2.4 mV per side of three, weak inversion
@@ -81,7 +88,7 @@ xps sim en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218
 
 * en inverted, for the resets
 xpe enb en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xne enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xne enb en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long gate, off while idle, about 100 pA at 70 C with l=0.5
 
 * arm once separated while xbb is low, cleared by en low
 * The pull-down is a 10 nA sink rather than a gate on sim, because sim falls slowly and a static gate on it draws

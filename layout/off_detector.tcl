@@ -73,13 +73,14 @@ set rows {
     {pfet 0 {xpt xpb1 xps1 xp10 xp30 xpx xpq xpcl xpxb xpbi xpbr xpbb xpg2 xpg1 xps2 xpb2 xps} {xp10 xp30}}
     {nfet 1 {xcm1 xeq xcm2 xm1a xm1s xm2a xm2b xm1b xm2c xm1c xm2s xnq xnbi xnbs xnbr xtsw xstop xnga xntha xten xtla xtlb xtlc xtld} {xm2b xm1b}}
     {pfet 0 {xpo xpf6 xpf5 xpf4 xpf3 xpf2 xpf1 xpa4 xpa3 xpa2 xpa1 xpi xpe} {xpf2 xpbb}}
-    {nfet 1 {xno xnf6 xnf5 xnf4 xnf3 xnf2 xnf1 xna4 xna3 xna2 xna1 xni xne xnar} {xnf2 xpbb}}
+    {nfet 1 {xno xnf6 xnf5 xnf4 xnf3 xnf2 xnf1 xna4 xna3 xna2 xna1 xni xne xnar xbp} {xnf2 xpbb}}
 }
 set gap(pfet) 0.3
 set gap(nfet) 1.0
 set pitch 0.7
 set ports {lx vdd vss rst en vbn off}
-set trunknets [concat inn inp $ports]
+# vss runs between en and vbn, because en steps at every burst and a kick on vbn moves the tail current
+set trunknets {inn inp lx rst boost en vss vbn off vdd}
 
 # row widths, each row centred on x = 0 or on its anchors
 set rowcount [llength $rows]
@@ -221,7 +222,7 @@ set columns 6
 set pitchx 13.0
 set pitchy 12.0
 set arrayhalf [expr {($columns - 1) * $pitchx / 2.0 + 4.93}]
-set side [dict create inp left inn left lx left vss left rst left vbn left en left off left vdd right]
+set side [dict create inp left inn left lx left vss left rst left boost left vbn left en left off left vdd right]
 set right [expr {max($width + 4.0, $arrayhalf + 2.0)}]
 set left [expr {-$right}]
 set trunkx [dict create]
@@ -441,7 +442,7 @@ set inpunits {}
 set innunits {}
 dict for {name device} $devices {
     lassign $device type w l top bottom
-    if {$type ne "mim"} continue
+    if {$type ne "mim" || $top ni {inp inn}} continue
     set key [expr {$bottom eq "vss" ? 0 : 1}]
     if {$top eq "inp"} {lappend inpunits [list $key $name]} else {lappend innunits [list $key $name]}
 }
@@ -449,7 +450,7 @@ set inpunits [lassign [lsort -index 0 -integer $inpunits] inpground]
 set innunits [lassign [lsort -index 0 -integer $innunits] innground]
 lassign [dict get $devices [lindex $inpground 1]] type unitw unitl
 set arrayy [expr {$ringtop + 7.5}]
-set strip [dict create lx -2.5 vdd 0.0 vss 2.5]
+set strip [dict create lx -2.5 vdd 0.0 vss 2.5 rst -1.25]
 set reach [dict create]
 for {set r 0} {$r < $columns} {incr r} {
     set cy [expr {$arrayy + $r * $pitchy}]
@@ -457,7 +458,13 @@ for {set r 0} {$r < $columns} {incr r} {
         set cx [expr {($c - ($columns - 1) / 2.0) * $pitchx}]
         set i [expr {$c - 1}]
         set j [expr {$r - 1}]
-        if {$i < 0 || $j < 0 || $i > 3 || $j > 3} {
+        if {$r == 0 && $c == 0} {
+            # the equalizer's boost capacitor takes the dummy place nearest the trunks
+            place xbc mim $unitw $unitl $cx $cy
+            rect metal4 [expr {$cx - 1.03}] [expr {$cy + 3.5}] [expr {$cx - 0.43}] [expr {$cy + 5.4}]
+            dict lappend reach boost $r [expr {$cx - 0.73}]
+            set bottom rst
+        } elseif {$i < 0 || $j < 0 || $i > 3 || $j > 3} {
             place dummy_${r}_$c mim $unitw $unitl $cx $cy
             rect metal4 [expr {$cx + 3.0}] [expr {$cy - 0.5}] [expr {$cx + 4.5}] [expr {$cy + 0.5}]
             set bottom vss
@@ -482,7 +489,7 @@ for {set r 0} {$r < $columns} {incr r} {
 }
 
 # divider wiring: bottom plates on metal2 strips under each row, top plates on metal4 tracks between rows
-foreach net {lx vdd vss inp inn} {
+foreach net {lx vdd vss inp inn rst boost} {
     set tx [dict get $trunkx $net]
     set far [dict create]
     foreach {r x} [dict get $reach $net] {
@@ -495,8 +502,8 @@ foreach net {lx vdd vss inp inn} {
     }
     dict for {r x} $far {
         set cy [expr {$arrayy + $r * $pitchy}]
-        if {$net in {inp inn}} {
-            set ty [expr {$net eq "inp" ? $cy + 5.1 : $cy - 5.1}]
+        if {$net in {inp inn boost}} {
+            set ty [expr {$net eq "inn" ? $cy - 5.1 : $cy + 5.1}]
             rect metal4 [expr {min($x, $tx) - 0.3}] [expr {$ty - 0.3}] [expr {max($x, $tx) + 0.3}] [expr {$ty + 0.3}]
             via3 $tx $ty
         } else {
@@ -518,6 +525,10 @@ dict for {net ys} $trunky {
         box values [um [expr {$tx - 0.2}]] [um [expr {$y2 - 0.2}]] [um [expr {$tx + 0.2}]] [um [expr {$y2 + 0.2}]]
         label $net center metal3
         port make
+    } elseif {$net in {inp inn}} {
+        # mid nodes labelled but not ports, so that benches can set and probe them on the extracted block
+        box values [um [expr {$tx - 0.2}]] [um [expr {$y2 - 0.2}]] [um [expr {$tx + 0.2}]] [um [expr {$y2 + 0.2}]]
+        label $net center metal3
     }
 }
 
