@@ -44,9 +44,10 @@ stop when v(stop) > 0.9
 tran 1u 17m 0 2u uic
 meas tran vres find v(vdd) at=5m
 let half = vres/2
+* read at the crossing itself, because the stop can end the run inside the step in which high rises
 meas tran t_high when v(high)=$&half rise=1 from=6.003m
-meas tran vs_high find v(vs) at=t_high
-meas tran vdd_high find v(vdd) at=t_high
+meas tran vs_high find v(vs) when v(high)=$&half rise=1 from=6.003m
+meas tran vdd_high find v(vdd) when v(high)=$&half rise=1 from=6.003m
 meas tran ok_at_fly find v(ok) at=6m
 meas tran i_det avg i(vmeter) from=6.2m to=7m
 let recovery_ratio = vs_high/vdd_high

@@ -1,8 +1,10 @@
 .subckt recovery vs vdd vss sw_b conn_b rst_on clr vbp high
 
 * vs divider, 10 of 27 units above the mid node
-xcs1 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ unit of about 20 fF
-xcs2 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* one top unit is drawn 3.35 um square, which puts the trip at 1.675 by area and leaves room for the
+* comparator's delay at slow
+xcs1 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+xcs2 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ unit of about 20 fF
 xcs3 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs4 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs5 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -29,7 +31,7 @@ xcs25 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs26 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcs27 vs_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* vdd divider, 17 of 27 units above the mid node, so the trip is Vs = 1.7 Vres before the comparator's delay
+* vdd divider, 17 of 27 units above the mid node
 xcr1 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr2 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr3 vdd_top vdd_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -84,9 +86,9 @@ xmsl sw_b vdd sw_low vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.
 * the vs path also needs sw_b high, so it never conducts while the series pfet is closed
 xmts1 vs_top vdd vs_cascode vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmts2 vs_cascode sw_low vs_gated vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, its gate reaches only vdd - Vtn
-xmts3 vs_gated rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmts3 vs_gated rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, an l=0.5 leaks 0.1 nA at 70 C
 xmtr1 vdd_top vdd vdd_cascode vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtr2 vdd_cascode rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtr2 vdd_cascode rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * mid node resets
 xmms vs_mid rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for femtoamp leakage on the floating node
@@ -102,28 +104,23 @@ xmnb bias bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2
 xmtail1 common bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmin1 left vs_mid common vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmin2 right vdd_mid common vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmld1 left left vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as each mirror copy
+xmld1 left right vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmld2 right right vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* while cleared, a wide diode joins the vs branch load
-* it absorbs the surge when the mid nodes return from reset, and on release the mirror starts below its final current
-xmlsw wide_source clear_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlwide left left wide_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 40 times the load
-
-* current comparison, 4 times the vs branch against 2 times the tail
-xmup1 decide left vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmup2 decide left vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmup3 decide left vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmup4 decide left vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdn1 decide bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdn2 decide bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second stage
+* left falls once the vs branch carries more than the vdd branch, so the comparison keeps its gain whatever the
+* mirrors' mismatch, and the pull-up on decide grows far past the tail and the clear nfet's leakage at 70 C
+* left is held at vdd while cleared, because the mid node reset kicks it low
+xmlup left clear_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmup decide left vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small gate on the slow output node
+xmdn decide bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one copy of the bias branch
 xmdclr decide clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * clear is clr or rst_on
 xmnor1 nor_mid clr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmnor2 clear_b rst_on nor_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmnor3 clear_b clr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmnor4 clear_b rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnor3 clear_b clr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnor4 clear_b rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmclp clear clear_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmcln clear clear_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -131,14 +128,14 @@ xmcln clear clear_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as
 * set_b is held high by a conducting pfet, and only decide rising above the nfet threshold pulls it down
 xmlim set_supply vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, a limit of tens of times the reference branch
 xmsetp set_b decide set_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsetn set_b decide set_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsetn set_b decide set_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=2 against leakage at 70 C with no more gate on decide
 xmen set_enable clear_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmclr set_b clear_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmclr set_b clear_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold, once state rises it keeps set_b low until the clear
 * the latch sits on set_b, which the limiter holds with nanoamps, and not on decide, whose low level rests on
 * picoamps at almost zero drain voltage and flipped within one large time step
-xmhold set_b state set_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmhold set_b state set_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffer
 * the first two stages draw through limiters, because set_b crosses its threshold as slowly as decide rises
@@ -148,13 +145,13 @@ xmstn state set_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0
 xmlim3 buffer_supply vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbufp on_b state buffer_supply vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmbufc on_b clear_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ full-strength return to low during the clear
-xmbufn on_b state vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbufn on_b state vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * state and on_b regenerate once state passes the nfet threshold, so the output edge is fast
 xmsfb1 state_feedback clear vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsfb2 state on_b state_feedback vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xmoutp high on_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoutp high on_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmoutn high on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends
