@@ -86,9 +86,9 @@ xmsl sw_b vdd sw_low vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.
 * the vs path also needs sw_b high, so it never conducts while the series pfet is closed
 xmts1 vs_top vdd vs_cascode vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmts2 vs_cascode sw_low vs_gated vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, its gate reaches only vdd - Vtn
-xmts3 vs_gated rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, an l=0.5 leaks 0.1 nA at 70 C
+xmts3 vs_gated rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an l=0.5 leaks 0.1 nA at 70 C, and an l=4 leaves charge on the plate after the pulse
 xmtr1 vdd_top vdd vdd_cascode vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtr2 vdd_cascode rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtr2 vdd_cascode rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mid node resets
 xmms vs_mid rst_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for femtoamp leakage on the floating node
