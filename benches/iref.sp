@@ -1,6 +1,8 @@
 reference power-up, settling, ok and bursts on vbn
 
-.param t_end=40m t_burst=30m
+* the settled values are read 290 ms after power-up, because the reference's slowest mode has a time
+* constant of about 56 ms at tt and its tail current is still 65 % above the settled value at 30 ms
+.param t_end=300m t_burst=290m
 
 * supply step from 0 with a 10 us edge
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -27,20 +29,20 @@ xloadn okb ok 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 .control
 set num_threads=1
 save v(supply) v(ok) v(vbn) v(vbp) i(vsupply) i(vprobe)
-tran 5u 40m 0 5u uic
-meas tran vend find v(supply) at=39m
+tran 20u 300m 0 20u uic
+meas tran vend find v(supply) at=299m
 let half = vend/2
 meas tran t_ok when v(ok)=$&half rise=1
-meas tran i_settled find i(vprobe) at=29.9m
+meas tran i_settled find i(vprobe) at=289.9m
 meas tran i_at_ok find i(vprobe) at=t_ok
-let before = time lt 29.9e-3
+let before = time lt 289.9e-3
 let error = before*(abs(i(vprobe)/i_settled - 1) - 0.05) - (1 - before)*0.05
 meas tran t_settle when error=0 fall=last
-meas tran i_late avg i(vsupply) from=25m to=29.9m
-meas tran vbn_before find v(vbn) at=29.999m
-meas tran vbn_low min v(vbn) from=30m to=30.0021m
-meas tran vbn_high max v(vbn) from=30m to=30.0021m
-meas tran vbn_after find v(vbn) at=30.1m
+meas tran i_late avg i(vsupply) from=250m to=289.9m
+meas tran vbn_before find v(vbn) at=289.999m
+meas tran vbn_low min v(vbn) from=290m to=290.0021m
+meas tran vbn_high max v(vbn) from=290m to=290.0021m
+meas tran vbn_after find v(vbn) at=290.1m
 let iref_start_ms = t_ok*1e3
 let iref_settle_ms = t_settle*1e3
 let bias_error_pct = 100*(i_at_ok - i_settled)/i_settled
