@@ -1,7 +1,7 @@
 .subckt recovery vs vdd vss sw_b conn_b rst_on clr vbp high
 
 * vs divider, 10 of 27 units above the mid node
-* one top unit is drawn 3.35 um square, which puts the trip at 1.675 by area and leaves room for the
+* one top unit is drawn 3.35 um square, which puts the trip near 1.675 by area and leaves room for the
 * comparator's delay at slow
 xcs1 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
 xcs2 vs_top vs_mid sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ unit of about 20 fF
