@@ -41,16 +41,15 @@ xnc y c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 
 * delay ramp detector
 * the nfet-heavy detector trips near its threshold, so the swing grows with vdd and offsets most of the sink's
-* rise with vdd. Once the output rises, the feedback nfet empties the ramp through the cell's input switch, which
-* ends the crowbar current, and lets go as soon as the input falls, so the precharge never fights it.
-.subckt seq_detect ramp tail y vdd vss wcap=5 lcap=5
+* rise with vdd. Only the sink empties the ramp. A feedback nfet that could drain a full ramp gave the cell a
+* second, fired state while its input is high, and one step across the input edge could land in it.
+.subckt seq_detect ramp y vdd vss wcap=5 lcap=5
 xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap}
 xtp yb ramp tp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, so the pull-up draws little while the ramp passes through
 xtq tp ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtn yb ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo1 yb yc vdd vss seq_inv_slow
 xo2 yc y vdd vss seq_inv
-xfb tail y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfy yb yc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hysteresis, so the slow pull-up crosses once
 .ends
 
@@ -78,7 +77,7 @@ xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd
 xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xs1 tail vdd s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2 s1 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdet ramp tail y vdd vss seq_detect wcap={wcap} lcap={lcap}
+xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
 .ends
 
 * a five times weaker sink for the microsecond delays, so their capacitors stay small
@@ -87,7 +86,7 @@ xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd
 xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsink1 tail t1 vdd vss seq_sink
 xsink2 t1 vss vdd vss seq_sink
-xdet ramp tail y vdd vss seq_detect wcap={wcap} lcap={lcap}
+xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
 .ends
 
 * low-side window delay
@@ -99,7 +98,7 @@ xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2
 xs1 tail vdd s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2 s1 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmos vdd ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={wmos} l={lmos} ad=0.24 as=0.24 pd=2.26 ps=2.26 $ gate capacitor only, its junctions sit at vdd on both sides
-xdet ramp tail y vdd vss seq_detect wcap={wcap} lcap={lcap}
+xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
 .ends
 
 * sr latch, reset dominant
@@ -193,6 +192,7 @@ xlxb lx_fb lxb vdd vss seq_inv
 xdmxb dmx dmxb vdd vss seq_inv
 xdm1 lxb dmxb back vdd vss seq_nand2
 xdm2 open lsd back dmb vdd vss seq_nand3
+
 xdm3 dmb okl_b damp vdd vss seq_nand2
 xdm4 damp damp_b vdd vss seq_inv
 
