@@ -136,7 +136,6 @@ xo yb y vdd vss seq_inv
 * its current from vdd cannot end the flyback
 xok ok okb vdd vss seq_inv
 xokd okb okl vdd vss seq_delay wcap=3.5 lcap=3.5
-xokl okl okl_b vdd vss seq_inv
 
 * flyback latch
 * set by an armed on-event or by the coarse trip, reset by off, timeout or loss of ok. Each input holds until
@@ -193,7 +192,10 @@ xdmxb dmx dmxb vdd vss seq_inv
 xdm1 lxb dmxb back vdd vss seq_nand2
 xdm2 open lsd back dmb vdd vss seq_nand3
 
-xdm3 dmb okl_b damp vdd vss seq_nand2
+* a loss of ok forces the damping switch on only once the switch is seen open, as the window path does, so the
+* two never conduct together. The switch reads open at power-up, which keeps damping on until ok rises.
+xdm5 okl open forceb vdd vss seq_nand2
+xdm3 dmb forceb damp vdd vss seq_nand2
 xdm4 damp damp_b vdd vss seq_inv
 
 * switch command, after the off_detector reset is seen released at its own net (it follows the damping switch
