@@ -166,9 +166,8 @@ xst1 onb arm fly stuck vdd vss seq_nor3
 xdst stuck recover vdd vss seq_timer wcap=13.5 lcap=13.5
 
 * delays from the switch state
-* 0.2 us reset pulse, 0.3 us blanking, 2.5 us timeout (window 1.85 us to 3.29 us after the closing)
+* 0.3 us blanking, which also ends the reset pulse, 2.5 us timeout (window 1.85 us to 3.29 us after the closing)
 * The timeout ramp starts at the end of the blanking, so it has run for less time when the off-event ends a flyback.
-xd200 sw_fb d200 vdd vss seq_delay wcap=6 lcap=6
 xd300 sw_fb d300 vdd vss seq_delay wcap=7.75 lcap=7.75
 xdto d300 tmo vdd vss seq_timer wcap=11.8 lcap=11.8
 
@@ -186,8 +185,11 @@ xls2 lsw lswb vdd vss seq_inv
 xls3 lswb okb ls_on vdd vss seq_nor2
 
 * damping after the window, once lx is back above about 1 V or at most about 0.55 us after the window ends
-xdmx lsd dmx vdd vss seq_timer wcap=6.2 lcap=6.2
+* the backstop ramp runs only while lx is still low after the window, so a normal flyback drains only part of it
 xlxb lx_fb lxb vdd vss seq_inv
+xdmi1 lsd lxb dmib vdd vss seq_nand2
+xdmi2 dmib dmi vdd vss seq_inv
+xdmx dmi dmx vdd vss seq_timer wcap=6.2 lcap=6.2
 xdmxb dmx dmxb vdd vss seq_inv
 xdm1 lxb dmxb back vdd vss seq_nand2
 xdm2 open lsd back dmb vdd vss seq_nand3
@@ -209,15 +211,14 @@ xsc2 swnb swc vdd vss seq_inv
 xsc3 swc sw_in_b vdd vss seq_inv
 xsc4 sw_in_b sw_in vdd vss seq_inv
 
-* reset pulse
-xrp1 d200 d200b vdd vss seq_inv
-xrp2 sw_fb d200b rpb vdd vss seq_nand2
+* reset pulse, from the closing to the end of the blanking
+xen1 d300 enb vdd vss seq_inv
+xrp2 sw_fb enb rpb vdd vss seq_nand2
 xrp3 rpb rst_on vdd vss seq_inv
 
-* tail enable
+* tail enable, once the reset pulse is seen ended
 * en falls only once the switch is seen open, so off holds until the flyback latch has been answered
-xen1 d300 enb vdd vss seq_inv
-xen2 enb en vdd vss seq_inv
+xen2 enb rst_on en vdd vss seq_nor2
 
 * off_detector reset follows the damping switch
 xrs1 dmp_fb rsb vdd vss seq_inv
