@@ -21,9 +21,9 @@ xfp sn gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd
 xfc gate vdd sc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfn sn sc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfi1 sx sn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xfi2 sx sn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfi2 sx sn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l = 2 for leakage at 70 c
 xfi3 fb sx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xfi4 fb sx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfi4 fb sx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 .subckt flyback_switch vs lx vres vdd vss sw_in sw_in_b damp damp_b ls_on sw_b sw_fb dmp_fb lx_fb
@@ -43,13 +43,14 @@ xdg2 gate sw_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 xsws gate sw_fb vdd vss gate_sense
 
 * low-side freewheel nfet
-* l = 1 keeps its leakage from Cres near 10 pa with Vres across it; 250 ohm at vgs = 2.5 v in ss
+* 490 ohm at vgs = 2.5 v in ss at 0 c, which costs about 1 pj a flyback, and 30 pa off at ff and 70 c. Its leakage
+* with Vres across it sets the width. A longer channel at the same on-resistance leaks less but needs more gate
+* charge each flyback than it saves.
 xlow1 lx lgate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xlow2 lx lgate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xlb1 lgate_b ls_on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xlb2 lgate_b ls_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlb3 lgate lgate_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlb4 lgate lgate_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb2 lgate_b ls_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off between flybacks, l = 2 for leakage
+xlb3 lgate lgate_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb4 lgate lgate_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * freewheel diode, n+ on the substrate inside a guard ring
 * 10 um by 10 um carries the tail of up to 100 uA after the low-side window at about 0.7 v
@@ -62,7 +63,7 @@ xlxk lxs lxs_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 p
 xlxi1 lxs_b lxs vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ strong nfet puts the trip near 1 v
 xlxi2 lxs_b lxs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlxi3 lx_fb lxs_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xlxi4 lx_fb lxs_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlxi4 lx_fb lxs_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off between flybacks, l = 2 for leakage
 
 * damping switch lx to vres, well at vs so that lx up to vs never forward-biases it
 xdmp lx dgate vres vs sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

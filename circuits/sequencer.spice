@@ -1,42 +1,44 @@
 * flyback sequencer, static 5 v cmos and self-timed delays
 
 * gates
-* nfet l = 1 everywhere: at l = 0.5 an off nfet leaks 3.7 pa at 3 v, at l = 1 about 0.2 pa
+* nfets at l = 2 and single or parallel pfets at l = 0.6, because at ff and 70 c an off 0.42/1 nfet leaks 5.2 pa
+* and an off 0.84/0.5 pfet 1.5 pa, against 1.4 pa and 0.3 pa. A stacked nfet holds off the whole supply whenever
+* its partner conducts, so it is drawn long as well.
 .subckt seq_inv a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 .subckt seq_nand2 a b y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpb y b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xna y a m vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnb m b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna y a m vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb m b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 .subckt seq_nand3 a b c y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpb y b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpc y c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xna y a m1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xnb m1 b m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xnc m2 c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xpa y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpc y c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna y a m1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb m1 b m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnc m2 c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 .subckt seq_nor2 a b y vdd vss
 xpa m a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpb y b m vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xna y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb y b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb y b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 .subckt seq_nor3 a b c y vdd vss
 xpa m1 a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xpb m2 b m1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xpc y c m2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xna y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb y b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnc y c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb y b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnc y c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 * delay ramp detector
@@ -74,7 +76,7 @@ xs5 s4 vdd s vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4
 * subthreshold bias
 .subckt seq_delay a y vdd vss wcap=5 lcap=5
 xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xs1 tail vdd s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2 s1 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
@@ -83,7 +85,7 @@ xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
 * a five times weaker sink for the microsecond delays, so their capacitors stay small
 .subckt seq_timer a y vdd vss wcap=5 lcap=5
 xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsink1 tail t1 vdd vss seq_sink
 xsink2 t1 vss vdd vss seq_sink
 xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
@@ -94,7 +96,7 @@ xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
 * 3.0 V than at 2.5 V and the window no longer shrinks with vdd
 .subckt seq_window a y vdd vss wcap=5 lcap=5 wmos=4 lmos=4
 xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xs1 tail vdd s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2 s1 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmos vdd ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={wmos} l={lmos} ad=0.24 as=0.24 pd=2.26 ps=2.26 $ gate capacitor only, its junctions sit at vdd on both sides
@@ -122,8 +124,8 @@ xn2 srb q qb vdd vss seq_nor2
 xqi qb qn vdd vss seq_inv
 xcp1 m1 q vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ the gates' pfet
 xcp2 yb qn m1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcn1 yb q m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the gates' nfet, two in series
-xcn2 m2 qn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcn1 yb q m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the gates' nfet, two in series
+xcn2 m2 qn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xkp yb y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, a quarter of the stacks at most
 xkn yb y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xo yb y vdd vss seq_inv
