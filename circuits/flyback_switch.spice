@@ -43,9 +43,9 @@ xdg2 gate sw_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 xsws gate sw_fb vdd vss gate_sense
 
 * low-side freewheel nfet
-* 490 ohm at vgs = 2.5 v in ss at 0 c, which costs about 1 pj a flyback, and 30 pa off at ff and 70 c. Its leakage
-* with Vres across it sets the width. A longer channel at the same on-resistance leaks less but needs more gate
-* charge each flyback than it saves.
+* 490 ohm at vgs = 2.5 v in ss at 0 c, which dissipates about 2.5 pj of the freewheel at 2.5 v, and 30 pa off at ff
+* and 70 c with Vres across it. A longer channel at the same on-resistance leaks less but needs more gate charge
+* each flyback than it saves.
 xlow1 lx lgate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xlb1 lgate_b ls_on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xlb2 lgate_b ls_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off between flybacks, l = 2 for leakage

@@ -122,7 +122,7 @@ xsn sr srb vdd vss seq_inv
 xn1 r qb q vdd vss seq_nor2
 xn2 srb q qb vdd vss seq_nor2
 xqi qb qn vdd vss seq_inv
-xcp1 m1 q vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ the gates' pfet
+xcp1 m1 q vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as wide as the gates' pfet
 xcp2 yb qn m1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xcn1 yb q m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the gates' nfet, two in series
 xcn2 m2 qn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
