@@ -1,56 +1,57 @@
 * flyback sequencer, static 5 v cmos and self-timed delays
 
 * gates
-* nfet l = 1 everywhere: at l = 0.5 an off nfet leaks 3.7 pa at 3 v, at l = 1 about 0.2 pa
+* nfets at l = 2 and single or parallel pfets at l = 0.6, because at ff and 70 c an off 0.42/1 nfet leaks 5.2 pa
+* and an off 0.84/0.5 pfet 1.5 pa, against 1.4 pa and 0.3 pa. A stacked nfet holds off the whole supply whenever
+* its partner conducts, so it is drawn long as well.
 .subckt seq_inv a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 .subckt seq_nand2 a b y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpb y b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xna y a m vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnb m b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna y a m vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb m b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 .subckt seq_nand3 a b c y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpb y b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpc y c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xna y a m1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xnb m1 b m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xnc m2 c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.26 l=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xpa y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpc y c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna y a m1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb m1 b m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnc m2 c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 .subckt seq_nor2 a b y vdd vss
 xpa m a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpb y b m vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xna y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb y b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb y b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 .subckt seq_nor3 a b c y vdd vss
 xpa m1 a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xpb m2 b m1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xpc y c m2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xna y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb y b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnc y c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb y b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnc y c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 * delay ramp detector
 * the nfet-heavy detector trips near its threshold, so the swing grows with vdd and offsets most of the sink's
-* rise with vdd. Once the output rises, the feedback nfet empties the ramp through the cell's input switch, which
-* ends the crowbar current, and lets go as soon as the input falls, so the precharge never fights it.
-.subckt seq_detect ramp tail y vdd vss wcap=5 lcap=5
+* rise with vdd. Only the sink empties the ramp. A feedback nfet that could drain a full ramp gave the cell a
+* second, fired state while its input is high, and one step across the input edge could land in it.
+.subckt seq_detect ramp y vdd vss wcap=5 lcap=5
 xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap}
 xtp yb ramp tp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, so the pull-up draws little while the ramp passes through
 xtq tp ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtn yb ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo1 yb yc vdd vss seq_inv_slow
 xo2 yc y vdd vss seq_inv
-xfb tail y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfy yb yc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hysteresis, so the slow pull-up crosses once
 .ends
 
@@ -75,19 +76,19 @@ xs5 s4 vdd s vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4
 * subthreshold bias
 .subckt seq_delay a y vdd vss wcap=5 lcap=5
 xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xs1 tail vdd s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2 s1 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdet ramp tail y vdd vss seq_detect wcap={wcap} lcap={lcap}
+xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
 .ends
 
 * a five times weaker sink for the microsecond delays, so their capacitors stay small
 .subckt seq_timer a y vdd vss wcap=5 lcap=5
 xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsink1 tail t1 vdd vss seq_sink
 xsink2 t1 vss vdd vss seq_sink
-xdet ramp tail y vdd vss seq_detect wcap={wcap} lcap={lcap}
+xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
 .ends
 
 * low-side window delay
@@ -95,11 +96,11 @@ xdet ramp tail y vdd vss seq_detect wcap={wcap} lcap={lcap}
 * 3.0 V than at 2.5 V and the window no longer shrinks with vdd
 .subckt seq_window a y vdd vss wcap=5 lcap=5 wmos=4 lmos=4
 xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xs1 tail vdd s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2 s1 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmos vdd ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={wmos} l={lmos} ad=0.24 as=0.24 pd=2.26 ps=2.26 $ gate capacitor only, its junctions sit at vdd on both sides
-xdet ramp tail y vdd vss seq_detect wcap={wcap} lcap={lcap}
+xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
 .ends
 
 * sr latch, reset dominant
@@ -121,10 +122,10 @@ xsn sr srb vdd vss seq_inv
 xn1 r qb q vdd vss seq_nor2
 xn2 srb q qb vdd vss seq_nor2
 xqi qb qn vdd vss seq_inv
-xcp1 m1 q vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ the gates' pfet
+xcp1 m1 q vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as wide as the gates' pfet
 xcp2 yb qn m1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcn1 yb q m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the gates' nfet, two in series
-xcn2 m2 qn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcn1 yb q m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the gates' nfet, two in series
+xcn2 m2 qn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xkp yb y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, a quarter of the stacks at most
 xkn yb y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xo yb y vdd vss seq_inv
@@ -137,7 +138,6 @@ xo yb y vdd vss seq_inv
 * its current from vdd cannot end the flyback
 xok ok okb vdd vss seq_inv
 xokd okb okl vdd vss seq_delay wcap=3.5 lcap=3.5
-xokl okl okl_b vdd vss seq_inv
 
 * flyback latch
 * set by an armed on-event or by the coarse trip, reset by off, timeout or loss of ok. Each input holds until
@@ -168,9 +168,8 @@ xst1 onb arm fly stuck vdd vss seq_nor3
 xdst stuck recover vdd vss seq_timer wcap=13.5 lcap=13.5
 
 * delays from the switch state
-* 0.2 us reset pulse, 0.3 us blanking, 2.5 us timeout (window 1.85 us to 3.29 us after the closing)
+* 0.3 us blanking, which also ends the reset pulse, 2.5 us timeout (window 1.85 us to 3.29 us after the closing)
 * The timeout ramp starts at the end of the blanking, so it has run for less time when the off-event ends a flyback.
-xd200 sw_fb d200 vdd vss seq_delay wcap=6 lcap=6
 xd300 sw_fb d300 vdd vss seq_delay wcap=7.75 lcap=7.75
 xdto d300 tmo vdd vss seq_timer wcap=11.8 lcap=11.8
 
@@ -188,12 +187,19 @@ xls2 lsw lswb vdd vss seq_inv
 xls3 lswb okb ls_on vdd vss seq_nor2
 
 * damping after the window, once lx is back above about 1 V or at most about 0.55 us after the window ends
-xdmx lsd dmx vdd vss seq_timer wcap=6.2 lcap=6.2
+* the backstop ramp runs only while lx is still low after the window, so a normal flyback drains only part of it
 xlxb lx_fb lxb vdd vss seq_inv
+xdmi1 lsd lxb dmib vdd vss seq_nand2
+xdmi2 dmib dmi vdd vss seq_inv
+xdmx dmi dmx vdd vss seq_timer wcap=6.2 lcap=6.2
 xdmxb dmx dmxb vdd vss seq_inv
 xdm1 lxb dmxb back vdd vss seq_nand2
 xdm2 open lsd back dmb vdd vss seq_nand3
-xdm3 dmb okl_b damp vdd vss seq_nand2
+
+* a loss of ok forces the damping switch on only once the switch is seen open, as the window path does, so the
+* two never conduct together. The switch reads open at power-up, which keeps damping on until ok rises.
+xdm5 okl open forceb vdd vss seq_nand2
+xdm3 dmb forceb damp vdd vss seq_nand2
 xdm4 damp damp_b vdd vss seq_inv
 
 * switch command, after the off_detector reset is seen released at its own net (it follows the damping switch
@@ -207,15 +213,14 @@ xsc2 swnb swc vdd vss seq_inv
 xsc3 swc sw_in_b vdd vss seq_inv
 xsc4 sw_in_b sw_in vdd vss seq_inv
 
-* reset pulse
-xrp1 d200 d200b vdd vss seq_inv
-xrp2 sw_fb d200b rpb vdd vss seq_nand2
+* reset pulse, from the closing to the end of the blanking
+xen1 d300 enb vdd vss seq_inv
+xrp2 sw_fb enb rpb vdd vss seq_nand2
 xrp3 rpb rst_on vdd vss seq_inv
 
-* tail enable
+* tail enable, once the reset pulse is seen ended
 * en falls only once the switch is seen open, so off holds until the flyback latch has been answered
-xen1 d300 enb vdd vss seq_inv
-xen2 enb en vdd vss seq_inv
+xen2 enb rst_on en vdd vss seq_nor2
 
 * off_detector reset follows the damping switch
 xrs1 dmp_fb rsb vdd vss seq_inv
