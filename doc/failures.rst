@@ -178,8 +178,32 @@ Smaller reference with a settled ok
    the self-cascode leaves weak inversion, about 270 long units at 20 pA a branch. Attempt 4, a core set by an off
    nfet's leakage, moved the tail by a factor of 340 over the corners.
 
+Reference bench read a settling current as settled
+   The iref bench read its settled tail and supply current at 25 ms to 29.9 ms, but the reference's slowest mode
+   has a time constant of about 56 ms to 60 ms. At 30 ms the tail is 65 % above its settled value at tt and 3.0 V,
+   and the supply current 101.6 pA against 66.6 pA settled. The bench now reads them at 250 ms to 290 ms. Every block
+   bench that trips 6 ms after power-up therefore runs with the bias about 2.4 times its settled value, and the
+   offset bench at 30 ms about 1.65 times. Not mended (next note).
+
+Reference settling (attempt 5)
+   The slow mode of the bare core after a 1 % current step is 60 ms at 66 pA and 21.9 ms with a self-cascode 1.5
+   times shorter at 126 pA, about tau ~ I^-1.6. In weak inversion tau ~ W^2 Ispec Cox n Ut / I^2 whatever the
+   inversion level, so fewer, larger devices at the same current buy no speed. A slow mode of 1.5 ms, which 5 ms of
+   settling needs, takes about 0.7 nA, nine times the reference's 80 pA. A precharge from a replica of 7 units at ten
+   times the current matches the 70-unit stack only within 2.5 mV, about 5 % of tail current. The circuit was not
+   changed, and reference_settling and reference_bias_error stay open with five attempts.
+
+Strong supply dependence of the settled reference
+   The settled tail is 0.373 uA at 2.5 V and 0.628 uA at 3.0 V at tt. Not mended.
+
 On-event detector
 -----------------
+
+Long reset nfets leave charge on the plates
+   Reset nfets lengthened to l = 4 against leakage moved the trip at slow and 2.5 V from 1.615 to 1.650, and 6 of 30
+   samples passed 1.664, because the vs-side middle device's gate reaches only vdd less a threshold and an l = 4
+   device cannot empty the plate within the 0.2 us pulse. Both reset devices are w = 2, l = 1 (trip 1.616, vdd-side
+   leakage at 70 C about 8 pA in place of 100 pA).
 
 False set after the clear
    2 of 30 samples set 48 us after the clear, because decide, held by picoamps, flipped within one 1 us step. The
@@ -243,6 +267,17 @@ Off-event never armed at slow
    Every system flyback at slow and 2.5 V ended by the timeout, because sim fell at 0.8 V/us on its 10 nA threshold
    and arm never set before the crossing. The threshold sink and the series pair have 1.3 um gates.
 
+Recovery comparator with a factor of two in hand
+   The recovery comparator compared four copies of its vs branch with two copies of its tail, the comparison that
+   left the on_detector unset in one mismatch sample (design review C8). It now has the on_detector's mirrored load
+   and gain stage. With l = 4 resets and a 1/4 set device the trip read 1.7425 to 1.7699 over 30 samples at slow,
+   above 1.767. The resets are l = 1, the set device 0.42/2 and one vs-top unit is drawn 3.35 um square, which gives
+   1.708 to 1.735 at slow.
+
+Recovery bench reading after the stop
+   A find of Vs at the time of high failed when the stop ended the run inside the step where high rose. The bench
+   reads Vs and Vres at the crossing.
+
 Drawn off_detector
 ------------------
 
@@ -274,6 +309,35 @@ Response of the drawn block
 First burst void at low tail current
    At slow 4 of 30 first bursts never fired. Their tails were 0.4 uA to 0.6 uA, and the clamp's sink passed a few
    nanoamps after the dip of vbn. With the tail switch at the drains every first burst fires.
+
+Delayed tail under mismatch
+   A tail started by a vbn-biased ramp cut the burst to 3.4 pC to 3.8 pC at tt and 2.0 pC to 2.6 pC at slow (three
+   attempts), but 3 of 4 samples at slow gave no off-event. The ramp sink and the pfet copies that hold and settle
+   sit in subthreshold, so their mismatch scales the delay exponentially, and larger sinks still left 1 of 4 failing.
+   The tail follows en again. A later tail needs a delay that does not rest on small copies of vbn.
+
+False fire at a late tail start
+   With the precharges released at en, sim fell during the delay and the bump armed on the start transient of xbb.
+   The precharges moved to the delayed enable, with hold-gated feedback. Gone with the delayed tail.
+
+Couplings of the drawn boost capacitor and en
+   The boost capacitor drawn beside the mid-node tracks put 3.6 fF from rst onto inp and moved the offset +12 mV at
+   fast, and extra en tracks raised the en to vbn coupling from 2.0 fF to 7.2 fF, which lifted vbn 27 mV at en. The
+   capacitor is a MIM unit in a dummy's place, and a vss trunk runs between the en and vbn trunks (about 4.7 fF).
+
+Mid nodes set from either side
+   The followers only raise a mid node. The equalizer's gate is now bootstrapped above vdd by a MIM unit while rst is
+   high, so it conducts at any common mode and a node above the other is pulled down to their mean. A MOS boost
+   capacitor lost its channel as rst rose and reached only rst at slow, leaving 597 mV. The mid_reset bench starts
+   both orders 0.6 V apart and reads 0 mV left at the release and the first off-event within 6.4 mV at every corner.
+
+Mid-reset bench operating point
+   Started at full supply, the bench's operating point failed at slow and the transient began from nodes that were
+   not apart. It ramps the supply from 0 V with the mid nodes set 0.3 V either side of 0 V.
+
+Idle leakage at 70 C
+   The en inverter's nfet, off with the full supply across it, leaked about 100 pA at fast. At l = 2 the idle draw
+   falls from 141 pA to 37 pA.
 
 Draw per burst
    The first burst drew 37.2 pJ, most of it after en fell while arm and xc decayed through static gates. enb clears
