@@ -16,8 +16,8 @@ xdut vdd vres vs lx cv1 cv2 0 harvester
 ccv1 cv1 0 5.39p
 ccv2 cv2 0 5.39p
 
-* vs rises at 100 v/s from a source behind 10 megohm and reaches the trip about 4 ms after power-up.
-* The trip waits for the reference's bias to settle, because ok rises well before it does.
+* vs rises at 100 v/s from a source behind 10 megohm and reaches the trip about 3.8 ms after power-up, when the
+* reference's bias has come down from its start-up kick but is still more than twice its settled value.
 vramp ramp 0 pwl(0 {1.5*vdd} 6m {1.5*vdd+0.6})
 rramp ramp vs 10meg
 

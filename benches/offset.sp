@@ -2,10 +2,10 @@ off detector offset, response and supply current, biased from the reference
 
 .include ../circuits/iref.spice
 
-* three bursts after the bias has settled: the response at the real slope, then two slow ramps for the offset
-* The reference raises ok within 20 us but its vbn overshoots from the start-up kick and settles within 5 % only
-* after about 27 ms, so the bursts start at 30 ms. The bursts are 2 ms apart so that the bias recovers from each
-* one's kick, as it does between flybacks.
+* three bursts 30 ms after power-up: the response at the real slope, then two slow ramps for the offset
+* The reference's slowest mode has a time constant of about 60 ms, so at 30 ms the tail that vbn sets is still
+* about 1.65 times its settled value. The bursts are 2 ms apart so that the bias recovers from each one's kick, as
+* it does between flybacks.
 .param tsettle=30m
 .param vhi={1.6*vdd}
 .param slope1=1.5e6 slope2=0.2e6 slope3=0.05e6

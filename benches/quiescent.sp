@@ -58,6 +58,9 @@ cw_cv2 cv2 0 20f
 
 .ic v(cres)={vdd} v(lx)={vdd} v(vs)={vdd} v(cv1)={vdd} v(cv2)={vdd}
 
+* gear integration, because the trapezoidal rule rang on the block ammeters after each flyback, and the split
+* of that ringing between the flyback window and the rest of the period moved a block's share by up to 100 pA
+.options method=gear
 .control
 save v(cres) v(sw_fb) v(rst) i(v.xl.vsense) i(vm_switch) i(vm_off) i(vm_on) i(vm_rec) i(vm_iref) i(vm_seq) v(timer)
 stop when v(timer) > 1

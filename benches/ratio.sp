@@ -1,10 +1,12 @@
 on-event ratio after a flyback clear, vs ramped at 100 V/s
 
-* the clear comes once the reference has settled, in the sequencer's order: switch closed (sw_b, conn_b high),
+* the clear comes 6 ms after power-up, in the sequencer's order: switch closed (sw_b, conn_b high),
 * rst_on pulse, switch open, sw_b and conn_b low 0.45 us later, clr low after that
 .param t_fly=6m
 .param vs_before={1.65*vdd} vs_after={vdd} vs_start={1.5*vdd} vs_end={1.7*vdd}
-.param t_start={t_fly+3u+(vs_start-vs_after)/1000} t_end={t_start+(vs_end-vs_start)/100}
+.param t_float=1u
+.param t_start={t_fly+3u+(vs_start-vs_after)/1000} t_end={t_start+t_float+(vs_end-vs_start)/100}
+.csparam t_stop={t_end+1m}
 
 * reservoir supply and the reference
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -12,9 +14,9 @@ rsupply supply vdd 10
 xref vdd 0 vbp vbn ok iref
 
 * vs rises past the trip at power-up, so that on is set before the clear, falls to vres in the flyback, then the pump raises it,
-* at 1000 V/s up to 1.5 vres and at 100 V/s through the trip
+* at 1000 V/s up to 1.5 vres, where it rests for t_float, and at 100 V/s through the trip
 vstore store 0 pwl(0 0 10u {vdd} 1m {vs_before} {t_fly+0.1u} {vs_before} {t_fly+1.75u} {vs_after}
-+ {t_fly+3u} {vs_after} {t_start} {vs_start} {t_end} {vs_end})
++ {t_fly+3u} {vs_after} {t_start} {vs_start} {t_start+t_float} {vs_start} {t_end} {vs_end})
 rstore store vs 1k
 
 vmeter vdd vdd_det 0
@@ -41,7 +43,7 @@ xloadn on_b on 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 p
 set num_threads=1
 save v(vs) v(vdd) v(on) v(ok) i(vmeter) v(vbn) v(stop)
 stop when v(stop) > 0.9
-tran 1u 17m 0 5u uic
+tran 1u $&t_stop 0 5u uic
 meas tran vres find v(vdd) at=5m
 let half = vres/2
 * read at the crossing itself, because the stop can end the run inside the step in which on rises

@@ -1,6 +1,6 @@
 recovery trip ratio after a flyback clear, vs ramped at 100 V/s
 
-* the clear comes once the reference has settled, in the sequencer's order: switch closed (sw_b, conn_b high),
+* the clear comes 6 ms after power-up, in the sequencer's order: switch closed (sw_b, conn_b high),
 * rst_on pulse, switch open, sw_b and conn_b low 0.45 us later, clr low after that
 .param t_fly=6m
 .param vs_before={1.8*vdd} vs_after={vdd} vs_start={1.62*vdd} vs_end={1.85*vdd}

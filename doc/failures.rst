@@ -65,6 +65,12 @@ Hold that started after the event
    10.8 ns step right after a 5 us step, the switch opened 16 ns later, and the low side turned off at -57 uA. The
    lag had not yet raised the sine. The hold now starts with its condition and only its end is lagged.
 
+Trapezoidal ringing on the block ammeters
+   After each flyback the block ammeters of the quiescent bench alternated sign from step to step by 0.1 uA to 3 uA,
+   and the share of that ringing that fell inside the flyback window depended on the steps. The sequencer's current
+   between flybacks read -37 pA and the switch block's share moved between 25 pA and 365 pA with no change to it. The
+   quiescent bench integrates with gear, which at tt and 3.0 V gives 7.0 pA and 0.5 pA between flybacks for the two.
+
 Brace expressions in a behavioural source
    A counter of the switch closings read 9 per closing in place of 1, because a/{10n*vdd} was evaluated as
    a/10n*vdd. A divisor in braces is written in parentheses. An integral of ddt() of the switch state read 0.035 per
@@ -145,7 +151,32 @@ Blanking delay solved fired in one step
    At fast and 3.0 V one closing opened after 18 ns, the low side turned off at -21.6 uA and lx rose 0.65 V above vs.
    In the first 6.6 ns step after the closing the blanking delay's output was solved high. The cell's feedback nfet
    emptied the ramp through the input switch, so while its input was high the cell had a second consistent state.
-   The same deck with the step cap halved gave five full flybacks.
+   The feedback is removed, so only the sink empties the ramp, and a lone cell draws no more without it (0.692 pC
+   against 0.699 pC a cycle). The flyback bench at fast and 3.0 V gives 6.55 % and 6.54 % of T/4 with the step cap
+   halved. The request, ok and recovery delays use the same cell and were mended with it.
+
+Damping forced while the switch conducted
+   With ok lost for 0.3 us while the switch was closed, the switch and the damping pfet both carried more than 1 % of
+   their on current for 6.0 ns at tt and 8.4 ns at slow and 2.5 V, because the forced damping took okl two gates
+   away while the switch opens through the latch, the level shifter and a 20 ns edge. The forced damping waits for
+   the switch to be commanded and seen open, and starts 6.6 ns and 14.3 ns after the switch has stopped.
+
+Short devices leaking at 70 C
+   At ff and 70 C the sequencer leaked about 297 pA between flybacks and the 2 x 10/1 low-side nfet about 61 pA
+   through lx. An off 0.42/1 nfet leaks 5.2 pA there, not the 0.2 pA of tt. Gate nfets are l = 2, gate pfets
+   0.84/0.6, the cells' input switches 0.84/2, the sense pull-downs 0.42/2 and the low side one 10/1 (490 ohm at ss
+   and 0 C). The sequencer then leaks 81 pA and the switch block 12 pA, and lx 34 pA.
+
+Leakage read from a short transient
+   A single device's off current read from a transient of 0.1 us to 200 us after uic was off by 3 to 60 times and
+   drifted. Single-device leakage is read from an operating point.
+
+Fewer ramps a flyback
+   The reset pulse had its own 0.2 us delay cell (0.49 pC a flyback) and the damping backstop ran fully every flyback
+   (0.57 pC). The reset pulse now ends with the blanking, and en waits for rst_on to be seen low, and the backstop runs
+   only while lx is still low after the window (0.23 pC). The sequencer then draws 4.87 pC to 5.0 pC a flyback at tt
+   and 3.0 V against 5.68 pC. About 50 fF of detector gate sits on every ramp, so a further cut needs weaker sinks, a
+   smaller detector gate and retuned capacitors.
 
 Reference
 ---------
