@@ -1,6 +1,5 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := benches/crossings.toml
 
 .PHONY: test unit signoff system crossings halved float layout clean
@@ -10,16 +9,19 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration is run, all at once so that the long benches of one overlap the other's, and the target
-# fails if any verdict does
+# both configurations at once, the cores split between them, so that the long benches of one overlap the other's
+# and no run waits for a core; the target fails if either verdict does
+CORES := $(shell nproc)
+HARVESTER_CORES := $(shell echo $$(( ($(CORES) * 3 + 3) / 4 )))
+DETECTOR_CORES := $(shell echo $$(( $(CORES) - ($(CORES) * 3 + 3) / 4 > 0 ? $(CORES) - ($(CORES) * 3 + 3) / 4 : 1 )))
+
 signoff: layout
 	mkdir -p build/logs
-	status=0; pids=""; \
-	for config in $(CONFIGS); do \
-	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	status=0; \
+	signoff run signoff/harvester.toml -j $(HARVESTER_CORES) > build/logs/harvester.log 2>&1 & harvester=$$!; \
+	signoff run signoff/off_detector.toml -j $(DETECTOR_CORES) > build/logs/off_detector.log 2>&1 & detector=$$!; \
+	wait $$harvester || status=1; wait $$detector || status=1; \
+	cat build/logs/harvester.log build/logs/off_detector.log; \
 	exit $$status
 
 system: layout
@@ -45,28 +47,22 @@ crossings: layout
 	done
 	$(PYTHON) doc/crossings_table.py build/crossings "$$(git rev-parse --short HEAD)"
 
-# the system bench with its own step cap and with the cap halved, outside CI
+# the system bench with its own step cap and with the cap halved, outside CI, one run a core
 # signoff sim exits non-zero on a missed row too, so every run goes on, and the table refuses a run without values
 halved: layout
 	rm -rf build/halved
 	for case in tt:3.0 slow:3.0 fast:3.0 slow:2.5; do \
-	  corner=$${case%:*}; vdd=$${case#*:}; \
-	  signoff sim signoff/harvester.toml system --corner $$corner --at vdd=$$vdd --samples 0 -j 1 \
-	    --out build/halved/$${corner}_$${vdd}_own > /dev/null 2>&1 & \
-	  signoff sim signoff/harvester.toml system --corner $$corner --at vdd=$$vdd --at step_cap=2.5u --samples 0 -j 1 \
-	    --out build/halved/$${corner}_$${vdd}_halved > /dev/null 2>&1 & \
-	done; wait
+	  for cap in own:5u halved:2.5u; do echo "$${case%:*} $${case#*:} $${cap%:*} $${cap#*:}"; done; \
+	done | xargs -P $(CORES) -L 1 sh -c 'signoff sim signoff/harvester.toml system --corner $$0 --at vdd=$$1 \
+	  --at step_cap=$$3 --samples 0 -j 1 --out build/halved/$$0_$$1_$$2 > /dev/null 2>&1; true'
 	$(PYTHON) doc/halved_table.py build/halved "$$(git rev-parse --short HEAD)"
 
 # the ratio bench with Vs held at 1.5 Vres for 100 ms before its ramp, against the plain bench, outside CI
 float: layout
 	rm -rf build/float
-	for corner in tt fast; do \
-	  signoff sim signoff/harvester.toml ratio --corner $$corner --samples 0 -j 1 \
-	    --out build/float/$${corner}_plain > /dev/null 2>&1 & \
-	  signoff sim signoff/harvester.toml ratio --corner $$corner --at t_float=100m --samples 0 -j 1 \
-	    --out build/float/$${corner}_float > /dev/null 2>&1 & \
-	done; wait
+	for run in tt:plain:1u tt:float:100m fast:plain:1u fast:float:100m; do echo "$$run" | tr : ' '; done | \
+	  xargs -P $(CORES) -L 1 sh -c 'signoff sim signoff/harvester.toml ratio --corner $$0 --at t_float=$$2 \
+	  --samples 0 -j 1 --out build/float/$$0_$$1 > /dev/null 2>&1; true'
 	for run in build/float/*; do echo "$$run: $$(grep -h '^on_ratio' $$run/spec/ratio/*/run.log)"; done
 
 clean:

@@ -109,28 +109,30 @@ Blocks
        ceiling stack
    * - flyback_switch
      - 40 um high-side pfet, one cross-coupled level shifter subcircuit for both the switch and the damping pfet,
-       a low-side nfet of two 10/1 devices, a 100 um2 freewheel diode, the switch and damping states fed back to the
+       a low-side nfet of one 10/1 device (490 ohm at ss and 0 C), a 100 um2 freewheel diode, the switch and damping states fed back to the
        vdd domain, and the lx level sensed through an nfet whose gate is at vdd
    * - off_detector
-     - matched MIM dividers (k = 0.85) on lx and vdd, a bump circuit whose tail runs only during the flyback and
-       is cut once the off-event is latched, and the crossing of its two branch currents as the off-event. Drawn in
-       Magic (see Layout)
+     - matched MIM dividers (k = 0.85) on lx and vdd, whose mid nodes are set to one level from either side by
+       followers and an equalizer bootstrapped above vdd while rst is high, a bump circuit whose tail runs only
+       during the flyback and is cut once the off-event is latched, and the crossing of its two branch currents as
+       the off-event. Drawn in Magic (see Layout)
    * - on_detector
      - MIM dividers of 5/16 on vs and 8/16 on vdd, reset during each flyback, and a subthreshold comparator that
        mirrors the vdd branch onto the vs branch and drives a pfet second stage, with a starved regenerative output
    * - recovery
-     - MIM dividers of 10/27 on vs and 17/27 on vdd and a comparator like the on_detector's, which forces a flyback
-       once Vs passes about 1.72 Vres
+     - MIM dividers of 10/27 on vs and 17/27 on vdd and the on_detector's comparator (the vdd branch mirrored onto
+       the vs branch and a pfet gain stage), which forces a flyback once Vs passes about 1.71 Vres
    * - iref
      - self-biased MOS-only picoamp reference with start-up, a tap for the on_detector and the recovery comparator,
        a static gate bias with built-in gain for the burst tail, and ok, held low until the long stack of the
-       reference has drained after the start-up kick (1.12 ms at tt and 2.5 V, iref bench on the schematic, CI run of
-       commit e01a5db)
+       reference has drained after the start-up kick. Its slowest mode has a time constant of about 60 ms, so the
+       bias settles within 5 % only 128 ms to 228 ms after power-up (see Known limitations)
    * - sequencer
      - static 5 V gates and delay cells that discharge MIM ramps through long nfets with their gates at vdd, so no
-       delay rests on the reference, ordering the eleven steps of a flyback and the recovery path. The flyback
-       latch drives the switch command through a Muller element, which moves only once both sides of the latch
-       have crossed
+       delay rests on the reference, ordering the eleven steps of a flyback and the recovery path. A delay cell has
+       no feedback onto its ramp, so it has one consistent state for each input. The flyback latch drives the
+       switch command through a Muller element, which moves only once both sides of the latch have crossed, and a
+       loss of ok forces the damping switch only once the switch is seen open
 
 Layout
 ------
@@ -233,48 +235,31 @@ its reason.
 Verification outside CI
 -----------------------
 
-The start-up bench at tt and 2.5 V was run with its step cap halved (2.5 us in place of 5 us) on the revision
-that holds ok until the reference's stack has drained, outside CI. Both runs give no false flyback and the first
-flyback at 15.39 ms. On the revision that added the flyback latch's Muller element, before the new detectors were
-merged, the system bench was also run with its step cap halved. At tt and 3.0 V both runs gave the same five closings
-within 0.014 ms. At fast and 2.5 V both gave five full flybacks, but with the cap halved the first closing came
-0.20 ms earlier at the same trip ratio (1.571), a difference that arises before any flyback and was not traced.
+Every whole-circuit bench holds its step near 3 ns from the start of the on_detector's regeneration (its set_b
+leaving vdd), an on-event or a recovery trip until about 0.1 us after the damping switch is seen closed again, with
+a 50 MHz sine on a bench capacitor (``step_hold`` in ``benches/board.spice``). In the system bench at slow and
+2.5 V the hold starts 1.7 us to 20.7 us before each closing, and no step inside it exceeds 2.8 ns. ``make halved``
+runs the system bench with its own 5 us cap and with the cap halved, and ``doc/halved_table.py`` compares the two
+closing by closing. The table below comes from ``make halved`` on commit 0cf4408, on the schematic with the drawn
+off_detector extracted. The aim is the same closings within 0.05 ms and the same switch timings within 0.5 % of T/4.
 
-The flyback bench holds its step near 3 ns from the closing through the low-side window. Copies of its deck at tt and
-3.0 V on commit e01a5db with a 50 ns, 100 ns and 200 ns cap on the rest of the run give switch timings of 6.43 %,
-6.39 % and 6.40 % of T/4 and efficiencies within 0.003 %.
+.. include:: halved_step.rst
 
-The lost-event bench (the arm latch held low at the first on-event after power-up) gives the next flyback 592 us,
-460 us and 182 us after the lost event at tt, slow and fast and 2.5 V, with Vs at most 4.00 V, in the CI run above.
-The on_detector is cleared and re-armed within about 3 us, but it sets again only once the pump has raised Vs a
-little further.
+The flyback bench uses the same hold and a 1 us cap outside it. At tt and 3.0 V its figures with a 1 us cap and
+with the former 100 ns cap differ by 0.17 % in efficiency and 0.04 % of T/4 in switch timing (signoff sim, before
+the sequencer's changes of this revision). At fast and 3.0 V its opening with the cap halved moves by 0.016 % of
+T/4.
 
-The quiescent bench feeds each block's vdd pin through its own ammeter and reads one flyback period from
-1 ms before the first closing. At tt and 3.0 V in the clean-clone CI run of commit e01a5db it reads 1158.3 pA in all
-against the 600 pA of the specification:
+The on_detector's divider mid nodes float from each reset to the next trip. With Vs held at 1.5 Vres for 100 ms
+before its 100 V/s ramp (``make float`` on commit 0cf4408, schematic, no mismatch), the ratio bench trips at
+1.6070 in place of 1.5999 at tt (+0.44 %) and at 1.6005 in place of 1.5952 at fast (+0.33 %). The drift is larger
+at 27 C than at 70 C, so it is not junction leakage alone. Added to the widest mismatch sample it stays below the
+1.664 limit.
 
-.. list-table::
-   :header-rows: 1
-
-   * - consumer
-     - mean (pA)
-   * - off_detector
-     - 392.7
-   * - sequencer
-     - 390.7
-   * - on_detector
-     - 135.3
-   * - reference
-     - 113.6
-   * - flyback_switch
-     - 79.7
-   * - recovery
-     - 45.4
-   * - inductor outside the flyback
-     - 0.9
-
-The system bench's own figure over five flybacks at the same corner is 0.96 nA. Nearly all of the sequencer's and
-the off_detector's shares are charge taken in each flyback, by the delay cells and by the detector's burst.
+The lost-event bench (the arm latch held low at the first on-event after power-up) gives the next flyback 298.6 us
+after the lost event at tt and 476.3 us at slow, both at 2.5 V, with Vs at most 3.99 V (signoff sim of the
+recovery comparator of this revision). The on_detector is cleared and re-armed within about 3 us, but it sets again
+only once the pump has raised Vs a little further.
 
 Crossings
 ~~~~~~~~~

@@ -241,10 +241,10 @@ by a waveform, a device model or a worked case are kept.
      - After the freewheel pulls lx below vss, the lx-side mid node of the off_detector gains charge that the
        followers cannot remove.
      - minor
-     - A shown bound on the residue. The system bench reads at most 2.2 mV at its closings at every corner, but in
-       the quiescent bench at tt and 3.0 V (CI run of commit 6ba8e77) an excursion of lx at power-up left the mid
-       nodes 548 mV apart at the first closing, so the bound does not hold for every start and the row is open.
-     - ``system`` prints mid_difference_mv at each closing.
+     - A reset that sets both mid nodes from either side (C6): the equalizer's gate is bootstrapped above vdd
+       while rst is high, so a node above the other is pulled down to their mean at any common level.
+     - ``system`` prints mid_difference_mv at each closing, and ``mid_reset`` in ``signoff/off_detector.toml``
+       starts the drawn block with its mid nodes 0.6 V apart in both orders.
    * - D10
      - CI took 40.8 minutes against the 30-minute aim, mostly 90 ratio runs each carrying the reference.
      - serious
