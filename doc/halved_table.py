@@ -13,9 +13,9 @@ TIMING_SPAN_PCT = 0.5
 
 def printed(folder, name):
     """Every value that the system run in folder printed as 'name = value', in order."""
-    logs = glob.glob(os.path.join(folder, "spec", "system", "*", "run.log"))
+    logs = glob.glob(os.path.join(folder, "spec", "system", "*", "post.log"))
     if len(logs) != 1:
-        raise SystemExit(f"{folder}: expected one run.log of the system bench, found {len(logs)}")
+        raise SystemExit(f"{folder}: expected one post.log of the system bench, found {len(logs)}")
     with open(logs[0]) as log:
         found = re.findall(rf"^{name}\s*=\s*(\S+)", log.read(), re.MULTILINE)
     if not found:

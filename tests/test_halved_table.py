@@ -11,7 +11,7 @@ def write_run(folder, closings, timings):
     run = folder / "spec" / "system" / "tt_vdd_3.0"
     run.mkdir(parents=True)
     lines = [f"closings_ms = {value}" for value in closings] + [f"switch_timing_pct = {value}" for value in timings]
-    (run / "run.log").write_text("\n".join(lines) + "\n")
+    (run / "post.log").write_text("\n".join(lines) + "\n")
 
 
 def test_compare_takes_the_largest_difference_in_either_order():
@@ -44,6 +44,6 @@ def test_table_fails_on_a_missing_or_garbled_run(tmp_path):
         halved_table.main(str(tmp_path), "", str(tmp_path / "table.rst"))
     folder = tmp_path / "tt_3.0_own" / "spec" / "system" / "tt_vdd_3.0"
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text("the run stopped\n")
+    (folder / "post.log").write_text("the run stopped\n")
     with pytest.raises(SystemExit):
         halved_table.printed(str(tmp_path / "tt_3.0_own"), "closings_ms")
