@@ -71,6 +71,12 @@ Trapezoidal ringing on the block ammeters
    between flybacks read -37 pA and the switch block's share moved between 25 pA and 365 pA with no change to it. The
    quiescent bench integrates with gear, which at tt and 3.0 V gives 7.0 pA and 0.5 pA between flybacks for the two.
 
+Step hold held by an unanswered on-event
+   In the clean-clone CI run of commit 7cf2c42 the planted fault on_event_held_low (the sequencer's on input tied to
+   vss) ran out of the sign-off's 60-minute limit, because the on_detector stayed set with nothing to clear it and
+   the step hold kept 3 ns steps for the rest of the start-up run. The hold now lets go of an on_detector left set
+   for over about 10 us. This change was checked on a small deck only, not rerun in CI.
+
 Brace expressions in a behavioural source
    A counter of the switch closings read 9 per closing in place of 1, because a/{10n*vdd} was evaluated as
    a/10n*vdd. A divisor in braces is written in parentheses. An integral of ddt() of the switch state read 0.035 per
