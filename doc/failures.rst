@@ -74,8 +74,9 @@ Trapezoidal ringing on the block ammeters
 Step hold held by an unanswered on-event
    In the clean-clone CI run of commit 7cf2c42 the planted fault on_event_held_low (the sequencer's on input tied to
    vss) ran out of the sign-off's 60-minute limit, because the on_detector stayed set with nothing to clear it and
-   the step hold kept 3 ns steps for the rest of the start-up run. The hold now lets go of an on_detector left set
-   for over about 10 us. This change was checked on a small deck only, not rerun in CI.
+   the step hold kept 3 ns steps for the rest of the start-up run. The hold now lets go of an on_detector left deciding
+   for over about 70 us or set for over about 7 us, well past the 20 us by which a decision leads its closing. This
+   change was checked on a small deck only, not rerun in CI.
 
 Brace expressions in a behavioural source
    A counter of the switch closings read 9 per closing in place of 1, because a/{10n*vdd} was evaluated as
