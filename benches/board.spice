@@ -67,14 +67,17 @@ ctimer timer vss 1p
 rtimer timer vss 1e15
 .ends
 
-* bias held at a tail current: vbn from the current into a diode-connected copy of the iref bench's probe, vbp from
-* that current over 28500, the reference's tail to branch ratio, into a diode-connected pfet of the mirror's w/l
+* bias held at a tail current: vbn is servoed until a copy of the iref bench's probe, drain at vdd, carries the
+* current, and vbp is set by that current over 43000, the reference's tail to branch ratio, in a diode-connected pfet
+* of the mirror's w/l
 .subckt held_bias vdd vbp vbn ok vss tail=0.4u
-itail vdd vbn {tail}
-xtail vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-ibranch vbp vss {tail/28500}
+vprobe vdd probe 0
+xprobe probe vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+itail vss vbn {tail}
+fservo vbn vss vprobe 1
+cservo vbn vss 1p
+ibranch vbp vss {tail/43000}
 xbranch vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_vbn vbn vss 25f
 cw_vbp vbp vss 20f
 rok vdd ok 1meg
 .ends

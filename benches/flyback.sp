@@ -3,6 +3,8 @@ flyback of the whole macro from a slow rise of vs to the trip
 .include board.spice
 .include ../circuits/harvester.spice
 .param v_start={vdd}
+.param step_cap=5u
+.csparam step_cap={step_cap}
 
 * node and reservoir
 ccres cres 0 10n
@@ -16,9 +18,9 @@ xdut vdd vres vs lx cv1 cv2 0 harvester
 ccv1 cv1 0 5.39p
 ccv2 cv2 0 5.39p
 
-* vs rises at 100 v/s from a source behind 10 megohm and reaches the trip about 3.8 ms after power-up, when the
-* reference's bias has come down from its start-up kick but is still more than twice its settled value.
-vramp ramp 0 pwl(0 {1.5*vdd} 6m {1.5*vdd+0.6})
+* vs rests at 1.5 vres for 2.5 ms while ok rises and the reference's bias comes down from its start-up kick, then
+* rises at 100 v/s from a source behind 10 megohm and reaches the trip about 6.5 ms after power-up
+vramp ramp 0 pwl(0 {1.5*vdd} 2.5m {1.5*vdd} 8.5m {1.5*vdd+0.6})
 rramp ramp vs 10meg
 
 xhold xdut.xon.set_b xdut.on xdut.high xdut.dmp_fb 0 step_hold
@@ -34,7 +36,7 @@ save @m.xdut.xswitch.xsw1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xswitch.xdmp
 save @m.xdut.xswitch.xlow1.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xon.xmps1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xon.xmts3.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xon.xmpr.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xon.xmtr2.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 1u 5.5m uic
+tran $&step_cap 9m uic
 wrdata flyback.txt v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) v(xdut.ok) v(xdut.sw_in) v(xdut.damp)
 + v(xdut.ls_on) v(xdut.rst_on) v(xdut.conn_b) v(xdut.xseq.fly) v(xdut.xseq.tmo) v(xdut.off)
 + @m.xdut.xswitch.xsw1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xswitch.xdmp.msky130_fd_pr__pfet_g5v0d10v5[id]

@@ -1,9 +1,8 @@
 * off detector bursts and measurements, shared by the offset decks
-* three bursts 30 ms after power-up: the response at the real slope, then two slow ramps for the offset
-* The reference's slowest mode has a time constant of about 60 ms, so at 30 ms the tail that vbn sets is still
-* about 1.65 times its settled value. The bursts are 2 ms apart so that the bias recovers from each one's kick, as
-* it does between flybacks.
-.param tsettle=30m
+* three bursts from the operating point with the supply up, so the detector works at the settled bias of its
+* sample: the response at the real slope, then two slow ramps for the offset
+* The bursts are 2 ms apart so that the bias recovers from each one's kick, as it does between flybacks.
+.param tsettle=1m
 .param vhi={1.6*vdd}
 .param slope1=1.5e6 slope2=0.2e6 slope3=0.05e6
 .param t1={tsettle} t2={t1+2m} t3={t2+2m}
@@ -23,15 +22,15 @@
 .csparam t1={t1} t2={t2} t3={t3} tstop={tstop}
 .csparam e1={e1} e2={e2} slope1={slope1}
 
-* supply from power-up with its source resistance and the reservoir
-vsup sup 0 pwl(0 0 10u {vdd})
+* supply with its source resistance and the reservoir
+vsup sup 0 {vdd}
 rsup sup vdd 10
 cres vdd 0 10n
 vmeas vdd vdd_block 0
 
 
 * lx follows vdd until each burst
-vlx lx_src 0 pwl(0 0 10u {vdd}
+vlx lx_src 0 pwl(0 {vdd}
 + {t1} {vdd} {t1+30n} {vhi} {t1+hold1} {vhi} {e1} {vdd-0.5} {e1+0.3u} {vdd}
 + {t2} {vdd} {t2+30n} {vhi} {t2+hold23} {vhi} {f2} {vdd+0.1} {e2} {vdd-0.1} {e2+0.3u} {vdd}
 + {t3} {vdd} {t3+30n} {vhi} {t3+hold23} {vhi} {f3} {vdd+0.1} {e3} {vdd-0.1} {e3+0.3u} {vdd})
@@ -39,7 +38,7 @@ rlx lx_src lx 100
 clx lx 0 1p
 
 * reset released 0.2 us before the switch closes, tail enabled 0.3 us after
-vrst rst_src 0 pwl(0 0 10u {vdd}
+vrst rst_src 0 pwl(0 {vdd}
 + {t1-0.2u} {vdd} {t1-0.19u} 0 {e1+0.6u} 0 {e1+0.61u} {vdd}
 + {t2-0.2u} {vdd} {t2-0.19u} 0 {e2+0.6u} 0 {e2+0.61u} {vdd}
 + {t3-0.2u} {vdd} {t3-0.19u} 0 {e3+0.6u} 0 {e3+0.61u} {vdd})

@@ -1,19 +1,21 @@
 recovery trip ratio after a flyback clear, vs ramped at 100 V/s
 
-* the clear comes 6 ms after power-up, in the sequencer's order: switch closed (sw_b, conn_b high),
-* rst_on pulse, switch open, sw_b and conn_b low 0.45 us later, clr low after that
-.param t_fly=6m
+* the run starts from the operating point with the supply up, so the comparator works at the settled bias of its
+* sample; the clear comes 20 us in, in the sequencer's order: switch closed (sw_b, conn_b high), rst_on pulse,
+* switch open, sw_b and conn_b low 0.45 us later, clr low after that
+.param t_fly=20u
 .param vs_before={1.8*vdd} vs_after={vdd} vs_start={1.62*vdd} vs_end={1.85*vdd}
 .param t_start={t_fly+3u+(vs_start-vs_after)/1000} t_end={t_start+(vs_end-vs_start)/100}
+.csparam t_stop={t_end+1m} t_fly={t_fly} t_read={t_fly+3u} t_quiet={t_fly+0.2m} t_ramp={t_fly+1m}
 
 * reservoir supply and the reference
-vsupply supply 0 pwl(0 0 10u {vdd})
+vsupply supply 0 {vdd}
 rsupply supply vdd 10
 xref vdd 0 vbp vbn ok iref
 
-* vs rises past the trip at power-up, so that high is set before the clear, falls to vres in the flyback, then the
-* pump raises it, at 1000 V/s up to 1.62 vres and at 100 V/s through the trip
-vstore store 0 pwl(0 0 10u {vdd} 1m {vs_before} {t_fly+0.1u} {vs_before} {t_fly+1.75u} {vs_after}
+* vs starts above the trip, so that high is set before the clear, falls to vres in the flyback, then the pump
+* raises it, at 1000 V/s up to 1.62 vres and at 100 V/s through the trip
+vstore store 0 pwl(0 {vs_before} {t_fly+0.1u} {vs_before} {t_fly+1.75u} {vs_after}
 + {t_fly+3u} {vs_after} {t_start} {vs_start} {t_end} {vs_end})
 rstore store vs 1k
 
@@ -27,7 +29,7 @@ vconn conn_src 0 pwl(0 0 {t_fly+0.1u} 0 {t_fly+0.12u} {vdd} {t_fly+2.2u} {vdd} {
 rconn conn_src conn_b 1k
 vrst rst_src 0 pwl(0 0 {t_fly+0.2u} 0 {t_fly+0.22u} {vdd} {t_fly+0.4u} {vdd} {t_fly+0.42u} 0)
 rrst rst_src rst_on 1k
-vclr clr_src 0 pwl(0 0 10u {vdd} {t_fly+2.5u} {vdd} {t_fly+2.52u} 0)
+vclr clr_src 0 pwl(0 {vdd} {t_fly+2.5u} {vdd} {t_fly+2.52u} 0)
 rclr clr_src clr 1k
 
 * stops the run once high has risen after the clear
@@ -41,15 +43,15 @@ xloadn high_b high 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.12
 set num_threads=1
 save v(vs) v(vdd) v(high) v(ok) i(vmeter) v(vbn) v(stop)
 stop when v(stop) > 0.9
-tran 1u 17m 0 2u uic
-meas tran vres find v(vdd) at=5m
+tran 1u $&t_stop 0 2u
+meas tran vres find v(vdd) at=$&t_fly
 let half = vres/2
 * read at the crossing itself, because the stop can end the run inside the step in which high rises
-meas tran t_high when v(high)=$&half rise=1 from=6.003m
-meas tran vs_high find v(vs) when v(high)=$&half rise=1 from=6.003m
-meas tran vdd_high find v(vdd) when v(high)=$&half rise=1 from=6.003m
-meas tran ok_at_fly find v(ok) at=6m
-meas tran i_det avg i(vmeter) from=6.2m to=7m
+meas tran t_high when v(high)=$&half rise=1 from=$&t_read
+meas tran vs_high find v(vs) when v(high)=$&half rise=1 from=$&t_read
+meas tran vdd_high find v(vdd) when v(high)=$&half rise=1 from=$&t_read
+meas tran ok_at_fly find v(ok) at=$&t_fly
+meas tran i_det avg i(vmeter) from=$&t_quiet to=$&t_ramp
 let recovery_ratio = vs_high/vdd_high
 let recovery_pa = i_det*1e12
 echo "recovery_ratio = $&recovery_ratio"

@@ -125,8 +125,12 @@ Blocks
    * - iref
      - self-biased MOS-only picoamp reference with start-up, a tap for the on_detector and the recovery comparator,
        a static gate bias with built-in gain for the burst tail, and ok, held low until the long stack of the
-       reference has drained after the start-up kick. Its slowest mode has a time constant of about 60 ms, so the
-       bias settles within 5 % only 128 ms to 228 ms after power-up (see Known limitations)
+       reference has drained after the start-up kick. The pair's weak-inversion ratio of 8.9 stands well above the
+       self-cascode's 5.7, so every mismatch sample holds one operating point, near 22 pA a branch at tt. 3 s after
+       power-up the tail current that vbn sets in a w=10 l=1 nfet is 0.97 uA at tt (0.68 uA to 1.30 uA over 30
+       samples), 0.79 uA at slow (0.54 uA to 1.09 uA) and 1.24 uA at fast (0.94 uA to 1.58 uA), and it moves by at most 0.09 %
+       from 2 s to 3 s (iref bench, signoff sim of this revision). The bias still settles within 5 % only 130 ms to
+       210 ms after power-up (see Known limitations)
    * - sequencer
      - static 5 V gates and delay cells that discharge MIM ramps through long nfets with their gates at vdd, so no
        delay rests on the reference, ordering the eleven steps of a flyback and the recovery path. A delay cell has
@@ -245,10 +249,9 @@ off_detector extracted. The aim is the same closings within 0.05 ms and the same
 
 .. include:: halved_step.rst
 
-The flyback bench uses the same hold and a 1 us cap outside it. At tt and 3.0 V its figures with a 1 us cap and
-with the former 100 ns cap differ by 0.17 % in efficiency and 0.04 % of T/4 in switch timing (signoff sim, before
-the sequencer's changes of this revision). At fast and 3.0 V its opening with the cap halved moves by 0.016 % of
-T/4.
+The flyback bench uses the same hold and a 5 us cap outside it. At fast and 3.0 V its figures with the cap halved
+to 2.5 us differ by 0.01 % in efficiency and 0.01 % of T/4 in switch timing (90.47 % against 90.46 %, 6.85 % against
+6.86 % of T/4, signoff sim of this revision).
 
 The on_detector's divider mid nodes float from each reset to the next trip. With Vs held at 1.5 Vres for 100 ms
 before its 100 V/s ramp (``make float`` on commit 0cf4408, schematic, no mismatch), the ratio bench trips at
@@ -298,9 +301,9 @@ macro should know are these.
   removes it, and the flybacks meanwhile end by the timeout.
 * An on-event lost while unarmed is cleared within 3 us, but the on_detector sets again only once Vs has risen
   further, up to 0.6 ms later.
-* The reference takes 102 pA against its own 80 pA, and the bias that it sets reaches 5 % of its final value only
-  about 27 ms after power-up, while ok rises at about 1.1 ms. The flyback bench trips about 4 ms after power-up for
-  that reason.
+* The bias that the reference sets reaches 5 % of its final value only 130 ms to 210 ms after power-up, while ok
+  rises at 2.6 ms to 4.3 ms. The block benches therefore start from the operating point, with the bias settled,
+  and the whole-circuit benches run the first flybacks on a bias that is still moving.
 * The junctions of the pump's isolated p-wells to their deep n-wells are not in the schematic, because the kit's
   model stops the transient.
 * Vs reaches 4.83 V in operation at Vres = 3.0 V (system bench at slow). After a lost on-event at 3.0 V it is

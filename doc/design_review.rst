@@ -403,3 +403,9 @@ faults shown by a run, a model file or a worked case are kept.
      - serious
      - Every device that holds off vdd or Cres sized against its leakage at 70 C.
      - quiescent_fast, at most 1.0 nA at fast and 3.0 V.
+   * - C12
+     - A third of the reference's mismatch samples at tt and slow drained for seconds with ok high, leaving the
+       detectors unbiased.
+     - serious
+     - A pair ratio well above the self-cascode's, and a long, well matched mirror.
+     - reference_settled_tail and reference_settled_drift over 30 samples a corner, and the held-bias band rows.

@@ -231,8 +231,15 @@ Reference settling (attempt 5)
    times the current matches the 70-unit stack only within 2.5 mV, about 5 % of tail current. The circuit was not
    changed, and reference_settling and reference_bias_error stay open with five attempts.
 
-Strong supply dependence of the settled reference
-   The settled tail is 0.373 uA at 2.5 V and 0.628 uA at 3.0 V at tt. Not mended.
+Reference drained under mismatch with ok high
+   Read 3 s after power-up, 9 of 30 samples at tt and 12 at slow drained toward a few nanoamps of tail while ok
+   stayed high, and the samples that held settled anywhere from 0.07 uA to 3.0 uA. The pair's weak-inversion ratio
+   of 7.8 stood 0.1 above the self-cascode's 7, and the mirror's l=10 pfets alone moved that margin by 0.11 at one
+   sigma, so many samples had no operating point above leakage. The mirror is now 160 um2 a branch, the pair ratio
+   8.9 against 5.7, and the self-cascode 450 units long to hold the current near 22 pA a branch; every sample holds.
+   The short mirror also made the settled tail depend on the supply (0.373 uA at 2.5 V, 0.628 uA at 3.0 V at tt);
+   with the long mirror it is 0.83 uA and 0.97 uA. The benches that carry the reference took about three times
+   longer, so the ratio, recovery and offset benches now start from the operating point.
 
 On-event detector
 -----------------

@@ -29,7 +29,9 @@ From one `bash .ci/run` on a clean clone of commit e01a5db (its `signoff run` of
 `signoff/off_detector.toml`). The whole-circuit benches simulate the schematic of every block except the
 off_detector, whose drawn layout is extracted (capacitance only) and put in its place. The corners are those of the
 locked limits: tt (tt, 3.0 V, 27 C), slow (ss, 2.5 V, 0 C) and fast (ff, 3.0 V, 70 C). Every row with its worst
-corner is in `doc/results.rst`, included by the datasheet.
+corner is in `doc/results.rst`, included by the datasheet. The last four rows of the table come instead from
+`signoff sim` runs of the current revision, whose reference holds its operating point in every mismatch sample;
+the detector response there is measured from the operating point, at the settled bias.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -45,9 +47,10 @@ corner is in `doc/results.rst`, included by the datasheet.
 | V(lx) - V(vs) after each system opening (V) | at most 0.3 | 0.65 (the same flyback) | fast, 3.0 V | missed |
 | whole flyback over mismatch, 10 samples (% of T/4) | -12 to 12, no timeout, re-armed | 6.49 to 7.59, 0, every sample | slow, 2.5 V | met |
 | detector offset on the drawn block, 30 samples (mV) | -80 to 80 | -17.4 to 20.5 (mean and 3 sigma) | tt, slow, fast | met |
-| detector response on the drawn block (ns) | at most 40 | 37.7 (28.1 at tt) | slow | met |
-| reference current (pA) | at most 80 | 101.6 | tt | missed |
-| reference settling to 5 % (ms) | at most 5 | 27.1 | tt | missed |
+| detector response on the drawn block (ns) | at most 40 | 37.96 | slow | met |
+| reference current (pA) | at most 80 | 70.6 | tt | met |
+| reference settling to 5 % (ms) | at most 5 | 206.1 | tt, 2.5 V | missed |
+| settled tail current, 30 samples a corner (uA) | 0.35 to 2.0 | 0.54 to 1.58 | slow, fast | met |
 
 The model and the sequencer's logic rows are not built yet. `signoff/pending` lists every open row with its reason.
 
