@@ -3,10 +3,11 @@ reference power-up, settling, ok and bursts on vbn
 * the settled values are read 3 s after power-up, once every mismatch sample has stopped moving
 .param t_read=3 t_burst=3.1 t_end=3.2
 .param step_cap=5m
+.param rise=10u
 .csparam t_read={t_read} t_burst={t_burst} t_end={t_end} step_cap={step_cap}
 
-* supply step from 0 with a 10 us edge
-vsupply supply 0 pwl(0 0 10u {vdd})
+* supply step from 0, its edge 10 us unless a run sets rise
+vsupply supply 0 pwl(0 0 {rise} {vdd})
 rsupply supply vdd 100
 
 xref vdd 0 vbp vbn ok iref

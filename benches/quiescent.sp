@@ -58,13 +58,19 @@ cw_cv2 cv2 0 20f
 
 .ic v(cres)={vdd} v(lx)={vdd} v(vs)={vdd} v(cv1)={vdd} v(cv2)={vdd}
 
+* The run starts from the operating point with the supply up, so each block draws at the settled bias of the
+* reference; the reference's settle node is held low through the operating point, so ok is low and the sequencer
+* holds its power-up state there, and ok rises about 0.1 ms into the run. The divider top plates of the on_detector
+* and the recovery start discharged, as at power-up, so that their mid nodes divide from 0 V.
+.ic v(xiref.settle)=0 v(xon.vs_top)=0 v(xon.vdd_top)=0 v(xrec.vs_top)=0 v(xrec.vdd_top)=0
+
 * gear integration, because the trapezoidal rule rang on the block ammeters after each flyback, and the split
 * of that ringing between the flyback window and the rest of the period moved a block's share by up to 100 pA
 .options method=gear
 .control
 save v(cres) v(sw_fb) v(rst) i(v.xl.vsense) i(vm_switch) i(vm_off) i(vm_on) i(vm_rec) i(vm_iref) i(vm_seq) v(timer)
 stop when v(timer) > 1
-tran 5u 45m uic
+tran 5u 45m
 wrdata quiescent.txt v(cres) v(sw_fb) v(rst) i(v.xl.vsense) i(vm_switch) i(vm_off) i(vm_on) i(vm_rec)
 + i(vm_iref) i(vm_seq)
 .endc

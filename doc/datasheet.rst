@@ -250,8 +250,9 @@ off_detector extracted. The aim is the same closings within 0.05 ms and the same
 .. include:: halved_step.rst
 
 The flyback bench uses the same hold and a 5 us cap outside it. At fast and 3.0 V its figures with the cap halved
-to 2.5 us differ by 0.01 % in efficiency and 0.01 % of T/4 in switch timing (90.47 % against 90.46 %, 6.85 % against
-6.86 % of T/4, signoff sim of this revision).
+to 2.5 us agree within 0.001 % in efficiency and 0.04 % of T/4 in switch timing (90.009 % against 90.009 %, 6.76 %
+against 6.73 % of T/4), and its least sequencer slack reads 2.08 ns against 3.10 ns (signoff sim of this revision,
+schematic with the drawn off_detector extracted, no mismatch).
 
 The on_detector's divider mid nodes float from each reset to the next trip. With Vs held at 1.5 Vres for 100 ms
 before its 100 V/s ramp (``make float`` on commit 0cf4408, schematic, no mismatch), the ratio bench trips at
@@ -297,13 +298,14 @@ macro should know are these.
   blanking delay cell was solved in its fired state in the first step after the closing, because its feedback
   makes it bistable while its input is high. It has not been mended.
 * The off_detector's reset sets its mid nodes only from below. A disturbance of lx that lifts the lx-side node above
-  about vdd less a threshold, seen once after a power-up in the quiescent bench, leaves the two apart until leakage
-  removes it, and the flybacks meanwhile end by the timeout.
+  about vdd less a threshold, seen once in the quiescent bench while it still started from power-up, leaves the two
+  apart until leakage removes it, and the flybacks meanwhile end by the timeout.
 * An on-event lost while unarmed is cleared within 3 us, but the on_detector sets again only once Vs has risen
   further, up to 0.6 ms later.
 * The bias that the reference sets reaches 5 % of its final value only 130 ms to 210 ms after power-up, while ok
-  rises at 2.6 ms to 4.3 ms. The block benches therefore start from the operating point, with the bias settled,
-  and the whole-circuit benches run the first flybacks on a bias that is still moving.
+  rises at 2.6 ms to 4.3 ms. The block benches and the flyback and quiescent benches of the whole circuit
+  therefore start from the operating point, with the bias settled; the system, startup and lost_event benches run
+  from power-up, on a bias that is still moving.
 * The junctions of the pump's isolated p-wells to their deep n-wells are not in the schematic, because the kit's
   model stops the transient.
 * Vs reaches 4.83 V in operation at Vres = 3.0 V (system bench at slow). After a lost on-event at 3.0 V it is

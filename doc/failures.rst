@@ -427,3 +427,13 @@ Quiescent draw at 3.0 V
    is charge per flyback. Attempt 1, the delay cells' precharge and crowbar (sequencer 575 pA to 340 pA). Attempt 2,
    the detector's arm and trip nodes cleared by en low (37.2 pJ to 8.2 pJ a burst). Attempt 3, the sequencer's
    leakage, only 6.5 pA between flybacks. The wider tail that meets the response then doubled the detector's share.
+
+CI past its time limit with the mended reference
+   The first CI run with the 587-device reference did not finish within its 120 minutes: the harvester's spec took
+   7754 s on 6 cores and 835 minutes of summed run time. The reference's start-up drains its stacks over about 7000
+   steps and 80000 iterations, once in each iref run and in each whole-circuit run from power-up, and the step hold
+   of each on-event lasts 60 us to 100 us at slow. The flyback and quiescent benches now start from the operating
+   point with ok held low through it (2.4 times fewer CPU seconds for a flyback at tt and 3.0 V), and its run ends
+   1.5 ms after its closing, before the feed brings vs to a second trip. The system bench stays a power-up run,
+   because its operating point did not converge at slow and 2.5 V. A smaller kick capacitor (0.1 pF to 0.4 pF),
+   looser trtol or chgtol, bypass, rshunt and vntol gave no saving that kept the start-up or its figures.
