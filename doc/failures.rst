@@ -437,3 +437,8 @@ CI past its time limit with the mended reference
    1.5 ms after its closing, before the feed brings vs to a second trip. The system bench stays a power-up run,
    because its operating point did not converge at slow and 2.5 V. A smaller kick capacitor (0.1 pF to 0.4 pF),
    looser trtol or chgtol, bypass, rshunt and vntol gave no saving that kept the start-up or its figures.
+
+Reference dead after a slow supply rise
+   With the supply raised over 10 ms or 100 ms, the iref deck at tt and 3.0 V read a tail of 0.005 uA and 0.002 uA
+   3 s later, against 0.97 uA, with ok high. The start-up kick acts only while its capacitor is low, and ok does
+   not watch the current. Not mended; pending as ok_slow_supply.

@@ -74,9 +74,10 @@ Its exit status is 0 when every row that it prints is met, and 1 (make's Error 1
 value. In the clean-clone CI run of commit e01a5db the tt system run at 3.0 V missed the quiescent current (see
 Results), so it exits with 1.
 
-`bash .ci/run` installs what the tests need and runs `make test`, as CI does. The clean-clone run of commit e01a5db
-took 5012 s (83.5 minutes) on 8 cores, over the 30-minute aim: the harvester's spec check took 2548 s, its planted
-faults 1287 s and the off_detector's spec check 1147 s.
+`bash .ci/run` installs what the tests need and runs `make test`, as CI does. The clean-clone run of commit 02bc172
+took 8889 s (148 minutes) on 8 cores, over the 30-minute aim and over CI's 120-minute limit: the harvester's spec
+check took 5606 s on 7 cores, its planted faults 3267 s, and the off_detector's spec check 4818 s on 2 cores
+alongside (`ci_time` in `signoff/pending`).
 
 ## Sign-off
 
