@@ -33,15 +33,17 @@ vwave wave vss sin(0 1 50meg)
 * Each condition is a tanh step that is exactly 0 or 1 away from its threshold, so a residue of a few millivolts on
 * a resting input does not keep the hold on between flybacks.
 * An on_detector left deciding for over about 70 us, or set for over about 7 us, which no running sequencer
-* allows, no longer holds the step, so a run whose on-event is never answered still ends. The decision starts at
-* most about 20 us ahead of the closing.
+* allows (an on-event lost while unarmed is cleared after about 3 us), no longer holds the step through either
+* condition, so a run whose on-event is never answered still ends. The decision starts at most about 20 us ahead
+* of the closing.
 bdecide deciding vss v = 0.5*(1 + tanh(100*({0.8*vdd} - v(set_b, vss))))
 rdecide deciding decided 100meg
 cdecided decided vss 1p
 bset set vss v = 0.5*(1 + tanh(100*(v(on, vss) - {0.1*vdd})))
 rset set held 10meg
 cheld held vss 1p
-bgate gate vss v = max(max(v(deciding, vss)*0.5*(1 + tanh(100*(0.5 - v(decided, vss)))),
+bgate gate vss v = max(max(v(deciding, vss)*0.5*(1 + tanh(100*(0.5 - v(decided, vss))))
++ *0.5*(1 + tanh(100*(0.5 - v(held, vss)))),
 + v(set, vss)*0.5*(1 + tanh(100*(0.5 - v(held, vss))))),
 + max(0.5*(1 + tanh(100*(v(high, vss) - {0.1*vdd}))), 0.5*(1 + tanh(100*({0.9*vdd} - v(damped, vss))))))
 rlag gate lag 100k

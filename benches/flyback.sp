@@ -19,8 +19,9 @@ ccv1 cv1 0 5.39p
 ccv2 cv2 0 5.39p
 
 * vs rests at 1.5 vres for 2.5 ms, then rises at 100 v/s from a source behind 10 megohm and reaches the trip about
-* 6.5 ms after the start
-vramp ramp 0 pwl(0 {1.5*vdd} 2.5m {1.5*vdd} 8.5m {1.5*vdd+0.6})
+* 6.5 ms after the start; it rises on past the recovery trip (1.72 vres at 3.0 v by 9.1 ms), so that a macro deaf to
+* its on-event still closes within the run
+vramp ramp 0 pwl(0 {1.5*vdd} 2.5m {1.5*vdd} 11.5m {1.5*vdd+0.9})
 rramp ramp vs 10meg
 
 xhold xdut.xon.set_b xdut.on xdut.high xdut.dmp_fb 0 step_hold
@@ -48,7 +49,7 @@ save @m.xdut.xswitch.xlow1.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xon.xmps1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xon.xmts3.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xon.xmpr.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xon.xmtr2.msky130_fd_pr__nfet_g5v0d10v5[id]
 stop when v(timer) > 1
-tran $&step_cap 9m
+tran $&step_cap 12m
 wrdata flyback.txt v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) v(xdut.ok) v(xdut.sw_in) v(xdut.damp)
 + v(xdut.ls_on) v(xdut.rst_on) v(xdut.conn_b) v(xdut.xseq.fly) v(xdut.xseq.tmo) v(xdut.off)
 + @m.xdut.xswitch.xsw1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xswitch.xdmp.msky130_fd_pr__pfet_g5v0d10v5[id]

@@ -296,7 +296,8 @@ Review of the revised plan
      - serious
      - on high while unarmed clears and re-arms, and Vs above about 1.72 Vres forces a flyback. The datasheet states
        the highest Vs in operation and after a lost event against the device rating.
-     - The planted fault on_event_held_low, ``lost_event`` and ``recovery``.
+     - The planted fault on_event_held_low, which closing_ratio sees close at the recovery trip, ``lost_event`` and
+       ``recovery``.
    * - P4
      - logic_slack as first worded passed any positive gap, and sensed states flip before the pfets stop.
      - serious

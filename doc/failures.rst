@@ -438,6 +438,31 @@ CI past its time limit with the mended reference
    because its operating point did not converge at slow and 2.5 V. A smaller kick capacitor (0.1 pF to 0.4 pF),
    looser trtol or chgtol, bypass, rshunt and vntol gave no saving that kept the start-up or its figures.
 
+CI past its time limit with a planted fault on the start-up bench
+   The clean-clone CI run of commit 02bc172 took 8889 s: the harvester's spec 5606 s, then its planted faults
+   3267 s, of which on_event_held_low alone took 3266 s, because it reran startup_time, three power-up runs of the
+   start-up bench one after another (1153 s to 2086 s each). That fault is now aimed at closing_ratio, the Vs/Vres
+   of the flyback bench's closing, whose ramp rises on past the recovery trip so that a macro deaf to its on-event
+   still closes within the run. The step hold held an on_detector left set and unanswered at 3 ns for 70 us, which
+   made that fault's flyback run take about 18 minutes at tt and 2.5 V; an on-event left set for over about 7 us now
+   ends the hold of the decision too, as it ended the hold of the set state (339 s for the same run, closing at
+   1.7035 against 1.664). An answered on-event is cleared within 0.3 us, and one lost while unarmed within 3.5 us,
+   so neither is touched: the flyback bench at tt and 3.0 V reads 7.05 % of T/4 against 7.09 %, and the lost_event
+   bench at slow its next flyback 0.07 us earlier. At
+   slow and 2.5 V the flyback bench closed at 6160.4 us against 6141.8 us (efficiency 91.26 % against 91.53 %,
+   timing 7.98 % against 7.99 % of T/4); the earlier bench with the step cap halved also closes at 6160.3 us with
+   91.26 %, so the earlier figure was the one that moved with the step: its on-event came inside steps of several
+   microseconds, with no hold before the closing.
+   Under the faults the flybacks at 3.0 V took twice the CPU time of those at 2.5 V
+   (510 s against 250 s for off_event_cut), so each flyback row that a fault reruns has a row for each supply, and
+   the faults rerun the one at 2.5 V. The harvester now takes every core, so that the cores of the off_detector's
+   configuration, which ends first, do not stand idle. Tried and dropped on the way: a coarser step hold (12 ns)
+   through the on_detector's regeneration, with the 3 ns hold from the on-event on, let the flyback's own steps run
+   past the 50 MHz sine (up to 85 ns) and moved the opening by 130 ns at tt and 3.0 V; the same hold started
+   only once set_b is below 0.2 vdd gave the same figures but saved 6 % at tt and nothing at slow. In direct ngspice
+   runs of the iref deck at tt and 3.0 V, gear (152 s against 108 s), KLU (113 s) and itl4 of 30 and 100 (the same
+   iterations) gave the reference's start-up no saving, and trtol 3 moved its drift figure from 0.001 % to -0.127 %.
+
 Reference dead after a slow supply rise
    With the supply raised over 10 ms or 100 ms, the iref deck at tt and 3.0 V read a tail of 0.005 uA and 0.002 uA
    3 s later, against 0.97 uA, with ok high. The start-up kick acts only while its capacitor is low, and ok does
