@@ -9,11 +9,11 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations at once, so that the long benches of one overlap the other's; the harvester takes every core
-# and the off_detector two, two more runs than cores, because the off_detector's runs end long before the
-# harvester's and its cores would otherwise stand idle; the target fails if either verdict does
+# both configurations at once, so that the long benches of one overlap the other's; the harvester takes all cores
+# but one and the off_detector two, one more run than cores (with every core to the harvester, ten runs on eight
+# cores slowed both configurations); the target fails if either verdict does
 CORES := $(shell nproc)
-HARVESTER_CORES := $(CORES)
+HARVESTER_CORES := $(shell echo $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )))
 DETECTOR_CORES := $(shell echo $$(( $(CORES) > 1 ? 2 : 1 )))
 
 signoff: layout

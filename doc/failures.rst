@@ -456,7 +456,12 @@ CI past its time limit with a planted fault on the start-up bench
    Under the faults the flybacks at 3.0 V took twice the CPU time of those at 2.5 V
    (510 s against 250 s for off_event_cut), so each flyback row that a fault reruns has a row for each supply, and
    the faults rerun the one at 2.5 V. The harvester now takes every core, so that the cores of the off_detector's
-   configuration, which ends first, do not stand idle. Tried and dropped on the way: a coarser step hold (12 ns)
+   configuration, which ends first, do not stand idle. The clean-clone CI run of that commit (2b1a8d7) ended in
+   6824 s with its faults in 509 s, but all six system runs passed signoff's 30-minute run limit with ten runs on
+   eight cores (they had taken 23 to 27 minutes with nine), so their rows had no value. The harvester again takes all
+   cores but one, the system bench may run for 60 minutes, and the rows of the longest whole-macro runs (lost_event,
+   quiescent, the mismatch flybacks) come first, because signoff starts its runs in row order and those had started
+   72 to 95 minutes into the spec check. Tried and dropped on the way: a coarser step hold (12 ns)
    through the on_detector's regeneration, with the 3 ns hold from the on-event on, let the flyback's own steps run
    past the 50 MHz sine (up to 85 ns) and moved the opening by 130 ns at tt and 3.0 V; the same hold started
    only once set_b is below 0.2 vdd gave the same figures but saved 6 % at tt and nothing at slow. In direct ngspice

@@ -74,10 +74,13 @@ Its exit status is 0 when every row that it prints is met, and 1 (make's Error 1
 value. In the clean-clone CI run of commit e01a5db the tt system run at 3.0 V missed the quiescent current (see
 Results), so it exits with 1.
 
-`bash .ci/run` installs what the tests need and runs `make test`, as CI does. The clean-clone run of commit 02bc172
-took 8889 s (148 minutes) on 8 cores, over the 30-minute aim and over CI's 120-minute limit: the harvester's spec
-check took 5606 s on 7 cores, its planted faults 3267 s, and the off_detector's spec check 4818 s on 2 cores
-alongside (`ci_time` in `signoff/pending`).
+`bash .ci/run` installs what the tests need and runs `make test`, as CI does. The clean-clone run of commit 2b1a8d7
+took 6824 s (114 minutes) on 8 cores and failed: the off_detector's spec check passed in 6018 s on 2 cores and the
+harvester's planted faults in 509 s, but its six system runs passed signoff's 30-minute run limit with ten runs on
+eight cores, so the harvester's spec check (6299 s) had no value for the system rows. The system bench now may run
+for 60 minutes, the harvester takes all cores but one again, and the longest whole-macro runs are started first;
+that revision has not been through a whole clean-clone CI run. CI stays over its 30-minute aim and its 3 hours of
+summed run time (`ci_time` in `signoff/pending`).
 
 ## Sign-off
 
