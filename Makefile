@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CROSSINGS := benches/crossings.toml
 
-.PHONY: test unit signoff system crossings halved float layout clean
+.PHONY: test unit signoff system crossings halved timeouts float layout clean
 
 test: unit layout signoff
 
@@ -57,6 +57,16 @@ halved: layout
 	done | xargs -P $(CORES) -L 1 sh -c 'signoff sim signoff/harvester.toml system --corner $$0 --at vdd=$$1 \
 	  --at step_cap=$$3 --samples 0 -j 1 --out build/halved/$$0_$$1_$$2 > /dev/null 2>&1; true'
 	$(PYTHON) doc/halved_table.py build/halved "$$(git rev-parse --short HEAD)"
+
+# the sequencer bench over the temperature range at each corner's process and passives and both supplies, outside
+# CI, one run a core; the timeout's spread in the datasheet comes from this table
+timeouts:
+	rm -rf build/timeouts
+	for corner in tt slow fast; do for temp in 0 27 70; do for vdd in 2.5 3.0; do \
+	  echo "$$corner $$temp $$vdd"; done; done; done | \
+	  xargs -P $(CORES) -L 1 sh -c 'signoff sim signoff/harvester.toml sequencer --corner $$0 --at temp=$$1 --at vdd=$$2 \
+	  --samples 0 -j 1 --out build/timeouts/$$0_$$1_$$2 > /dev/null 2>&1; true'
+	for run in build/timeouts/*; do echo "$$run: $$(grep -h '^timeout_us' $$run/spec/sequencer/*/post.log || echo no value)"; done
 
 # the ratio bench with Vs held at 1.5 Vres for 100 ms before its ramp, against the plain bench, outside CI
 float: layout

@@ -410,3 +410,8 @@ faults shown by a run, a model file or a worked case are kept.
      - serious
      - A pair ratio well above the self-cascode's, and a long, well matched mirror.
      - reference_settled_tail and reference_settled_drift over 30 samples a corner, and the held-bias band rows.
+   * - C13
+     - At ff, 0 C and 3.0 V the timeout (1.42 us) ended each flyback before its off-event.
+     - moderate
+     - The timeout's ramp empties through a poly resistor: 1.90 us to 3.44 us over the ranges.
+     - flyback_timeouts_cold and flyback_switch_timing_cold; ``make timeouts``.

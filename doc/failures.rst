@@ -472,3 +472,16 @@ Reference dead after a slow supply rise
    With the supply raised over 10 ms or 100 ms, the iref deck at tt and 3.0 V read a tail of 0.005 uA and 0.002 uA
    3 s later, against 0.97 uA, with ok high. The start-up kick acts only while its capacitor is low, and ok does
    not watch the current. Not mended; pending as ok_slow_supply.
+
+Timeout before the off-event at ff, 0 C and 3.0 V
+   The timeout's ramp was emptied by long nfets with their gates at vdd, in strong inversion, whose current follows
+   mobility and supply: the timeout read 1.42 us at ff, 0 C and 3.0 V and 4.07 us at ss, 70 C and 2.5 V, nearly
+   three to one, against a window of 1.85 us to 3.29 us and a quarter period of 1.65 us. The corners run ff only at
+   70 C, so the cold fast case was never run; there the flyback bench saw its flyback ended by the timeout
+   (timeouts 1, flyback 1.436 us). The timeout's ramp now empties through a 4.4 Mohm xhigh poly resistor, whose
+   exponential fall depends on vdd only through ln(vdd / trip) and whose negative temperature coefficient offsets
+   most of the detector trip's fall with temperature. The timeout lies between 1.90 us and 3.44 us over tt, ss and
+   ff, 0 C to 70 C and 2.5 V to 3.0 V (``make timeouts``), and the flyback bench at ff, 0 C and 3.0 V opens on its
+   off-event at 6.48 % of T/4, now a row of the sign-off. It still passes half the period at ss and 70 C. The same
+   runs found the low-side window, another long-nfet delay, outside its limits at ss, 70 C, 2.5 V and at ff, 0 C,
+   3.0 V; it is listed as lowside_window_range, not mended here.

@@ -5,7 +5,7 @@ battery-free condition-monitoring node. A double charge pump moves charge from t
 capacitor Cs through two antiphase transducer capacitors. When Vs reaches 1.6 Vres, a high-side switch returns the
 energy of Cs to Cres through an external 10 mH flyback inductor, and a bump circuit opens the switch again at the
 inductor-current peak. All control runs from Cres, and every device is a 5 V g5v0d10v5 transistor, a kit junction
-diode or a MIM capacitor.
+diode, a MIM capacitor or, in the sequencer's timeout, a kit poly resistor.
 
 ```
             cv1   cv2                          lx
@@ -64,6 +64,7 @@ On a fresh machine of this project's kind, from the project's root:
 | `make test` | the tests: the measurement code's unit tests, the layout, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws the off_detector into `build/layout/off_detector.gds` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI |
+| `make timeouts` | the sequencer bench at each corner's process and passives, at 0 C, 27 C and 70 C and at 2.5 V and 3.0 V, printing the timeout of each run, outside CI |
 | `make float` | the ratio bench at tt and fast with Vs held at 1.5 Vres for 100 ms before its ramp, against the plain bench, outside CI |
 | `make halved` | the system bench at tt, slow and fast at 3.0 V and at slow at 2.5 V, each with its own step cap and with the cap halved, and the table of their closings and timings (`doc/halved_step.rst`), outside CI |
 
@@ -74,13 +75,9 @@ Its exit status is 0 when every row that it prints is met, and 1 (make's Error 1
 value. In the clean-clone CI run of commit e01a5db the tt system run at 3.0 V missed the quiescent current (see
 Results), so it exits with 1.
 
-`bash .ci/run` installs what the tests need and runs `make test`, as CI does. The clean-clone run of commit 2b1a8d7
-took 6824 s (114 minutes) on 8 cores and failed: the off_detector's spec check passed in 6018 s on 2 cores and the
-harvester's planted faults in 509 s, but its six system runs passed signoff's 30-minute run limit with ten runs on
-eight cores, so the harvester's spec check (6299 s) had no value for the system rows. The system bench now may run
-for 60 minutes, the harvester takes all cores but one again, and the longest whole-macro runs are started first;
-that revision has not been through a whole clean-clone CI run. CI stays over its 30-minute aim and its 3 hours of
-summed run time (`ci_time` in `signoff/pending`).
+`bash .ci/run` installs what the tests need and runs `make test`, as CI does. The CI run of commit 87fe55a when it
+landed passed in 6832 s (114 minutes, against the 120-minute limit). CI stays over its 30-minute aim and its 3
+hours of summed run time (`ci_time` in `signoff/pending`).
 
 ## Sign-off
 
