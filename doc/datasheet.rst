@@ -4,7 +4,7 @@ libflyback datasheet
 libflyback is the interface macro of a battery-free vibration-harvesting node on SKY130. It takes energy from a
 MEMS comb-drive electrostatic transducer, whose two antiphase capacitors swing between 2.156 pF and 8.624 pF, and
 stores it in the node's reservoir capacitor Cres. It needs no supply other than Cres, and it reaches its own
-operating point from Vres = Vs = 2.5 V.
+operating point from Vres = Vs = 2.5 V when the supply rises within about 1 ms (see Known limitations).
 
 A double charge pump moves charge from Cres onto the storage capacitor Cs through the transducer. When Vs reaches
 1.6 Vres, a high-side switch connects Cs to an external inductor whose other end is Cres. The current rises for a
@@ -60,6 +60,8 @@ Operating conditions
      - 10 mH, 477 ohm series (Q = 20 at 1/sqrt(L Cs)), with 1 pF from lx to vss
    * - transducer
      - 2.156 pF to 8.624 pF at 500 Hz, two antiphase capacitors to vss
+   * - supply rise
+     - within about 1 ms: after a rise of 10 ms or more the reference stays dead (see Known limitations)
 
 Absolute limits
 ---------------
@@ -127,10 +129,10 @@ Blocks
      - self-biased MOS-only picoamp reference with start-up, a tap for the on_detector and the recovery comparator,
        a static gate bias with built-in gain for the burst tail, and ok, held low until the long stack of the
        reference has drained after the start-up kick. The pair's weak-inversion ratio of 8.9 stands well above the
-       self-cascode's 5.7, so every mismatch sample holds one operating point, near 22 pA a branch at tt. 3 s after
-       power-up the tail current that vbn sets in a w=10 l=1 nfet is 0.97 uA at tt (0.68 uA to 1.30 uA over 30
-       samples), 0.79 uA at slow (0.54 uA to 1.09 uA) and 1.24 uA at fast (0.94 uA to 1.58 uA), and it moves by at most 0.09 %
-       from 2 s to 3 s (iref bench, signoff sim of this revision). The bias still settles within 5 % only 130 ms to
+       self-cascode's 5.7, so every mismatch sample that starts holds one operating point, near 22 pA a branch at
+       tt. 3 s after power-up the tail current that vbn sets in a w=10 l=1 nfet is 0.97 uA at tt (0.68 uA to
+       1.30 uA over 30 samples), 0.79 uA at slow (0.54 uA to 1.09 uA) and 1.24 uA at fast (0.94 uA to 1.58 uA), and
+       it moves by at most 0.09 % from 2 s to 3 s (iref bench, signoff sim of this revision). The bias still settles within 5 % only 130 ms to
        210 ms after power-up (see Known limitations)
    * - sequencer
      - static 5 V gates and delay cells that discharge MIM ramps through long nfets with their gates at vdd, and
@@ -259,7 +261,8 @@ The on_detector's divider mid nodes float from each reset to the next trip. With
 before its 100 V/s ramp (``make float`` on commit 0cf4408, schematic, no mismatch), the ratio bench trips at
 1.6070 in place of 1.5999 at tt (+0.44 %) and at 1.6005 in place of 1.5952 at fast (+0.33 %). The drift is larger
 at 27 C than at 70 C, so it is not junction leakage alone. Added to the widest mismatch sample it stays below the
-1.664 limit.
+1.664 limit. The float was measured over 100 ms; after a pause of the vibration of seconds the first on-event can
+come far below 1.6 Vres (see Known limitations).
 
 The lost-event bench (the arm latch held low at the first on-event after power-up) gives the next flyback 298.6 us
 after the lost event at tt and 476.3 us at slow, both at 2.5 V, with Vs at most 3.99 V (signoff sim of the
@@ -330,4 +333,11 @@ macro should know are these.
 * The low-side window, a delay of long nfets, lasts 0.64 us at ss, 70 C and 2.5 V, and the freewheel current has
   reversed to -21.3 uA when the low side opens; at ff, 0 C and 3.0 V it lasts 0.28 us (``make timeouts``, see
   Verification outside CI). Neither is a corner of the sign-off.
+* The on_detector's divider float was measured over 100 ms. After a pause of the vibration of seconds, leakage
+  moves the floating mid nodes, so the first on-event after the pause can come far below 1.6 Vres, near Vres when
+  hot. The flyback that it starts resets the dividers, and the trips that follow are normal.
+* The reference starts only when the supply rises within about 1 ms. After a rise of 10 ms or more it stays dead
+  while ok is high, and the detectors are then unbiased (pending ok_slow_supply; the iref deck with its supply
+  raised over 1 ms, 10 ms and 100 ms at tt and 3.0 V, no mismatch, run outside the sign-off: after 1 ms it
+  starts, after 10 ms and 100 ms its tail is 0.005 uA and 0.002 uA 3 s later against 0.97 uA).
 * The Python model and the sequencer's SystemVerilog are not built yet.

@@ -415,3 +415,8 @@ faults shown by a run, a model file or a worked case are kept.
      - moderate
      - The timeout's ramp empties through a poly resistor: 1.90 us to 3.44 us over the ranges.
      - flyback_timeouts_cold and flyback_switch_timing_cold; ``make timeouts``.
+   * - C14
+     - A supply rise of 10 ms or more leaves the reference dead with ok high.
+     - serious
+     - Not mended: the datasheet states the rise within which it starts.
+     - The iref deck with slow rises, outside the sign-off; ok_slow_supply.
