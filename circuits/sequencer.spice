@@ -91,20 +91,6 @@ xsink2 t1 vss vdd vss seq_sink
 xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
 .ends
 
-* timeout delay, its ramp emptied through a poly resistor
-* The long-nfet sink of the other delays follows mobility and supply, nearly three to one over the ranges, more
-* than the timeout's window allows. The ramp's exponential fall through a resistor to the detector's trip depends
-* on vdd only through ln(vdd / trip), and the resistor's fall with temperature offsets most of the trip's.
-.subckt seq_timeout a y vdd vss wcap=5 lcap=5
-xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ its on-resistance is under 1 % of the resistor's
-xr1 tail r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=150 $ 2 kohm/sq, 4.4 Mohm in all at tt: about 1.5 us of rc with the ramp
-xr2 r1 r2 vss sky130_fd_pr__res_xhigh_po_0p35 l=150 $ four segments, for a folded drawing
-xr3 r2 r3 vss sky130_fd_pr__res_xhigh_po_0p35 l=150
-xr4 r3 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=150
-xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
-.ends
-
 * low-side window delay
 * a pfet gate on the ramp adds capacitance only below vdd less its threshold, so more of the swing is slowed at
 * 3.0 V than at 2.5 V and the window no longer shrinks with vdd
@@ -182,12 +168,12 @@ xst1 onb arm fly stuck vdd vss seq_nor3
 xdst stuck recover vdd vss seq_timer wcap=13.5 lcap=13.5
 
 * delays from the switch state
-* 0.3 us blanking, which also ends the reset pulse, and the timeout, 2.5 us after the closing at tt and 27 C. Over
-* 0 C to 70 C and 2.5 V to 3.0 V it lies between 1.90 us (ff, 0 C, 3.0 V) and 3.44 us (ss, 70 C, 2.5 V), and between
-* 2.09 us and 3.20 us at the three corners, against the window of 1.85 us to 3.29 us (make timeouts)
+* 0.3 us blanking, which also ends the reset pulse, and the timeout, 2.08 us to 2.63 us after the closing at tt
+* (window 1.85 us to 3.29 us). Over 0 C to 70 C and 2.5 V to 3.0 V the timeout lies between 1.42 us (ff, 0 C, 3.0 V) and 4.07 us (ss, 70 C,
+* 2.5 V), outside the window at both ends, and between 2.03 us and 3.02 us at the three corners (make timeouts).
 * The timeout ramp starts at the end of the blanking, so it has run for less time when the off-event ends a flyback.
 xd300 sw_fb d300 vdd vss seq_delay wcap=7.75 lcap=7.75
-xdto d300 tmo vdd vss seq_timeout wcap=11.8 lcap=11.8
+xdto d300 tmo vdd vss seq_timer wcap=11.8 lcap=11.8
 
 * open state, switch commanded and seen open
 xop1 fly sw_fb open vdd vss seq_nor2

@@ -68,8 +68,7 @@ Absolute limits
 
 The ratings are those of the kit's devices. The g5v0d10v5 transistors are named for a 5.0 V gate oxide and a
 10.5 V drain (SKY130 process design kit documentation, device naming of the MOS devices), and every device of the
-macro is one of them, a kit junction diode, a MIM capacitor or, in the sequencer's timeout, an xhigh poly resistor
-that holds at most vdd.
+macro is one of them, a kit junction diode or a MIM capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -132,11 +131,12 @@ Blocks
        self-cascode's 5.7, so every mismatch sample that starts holds one operating point, near 22 pA a branch at
        tt. 3 s after power-up the tail current that vbn sets in a w=10 l=1 nfet is 0.97 uA at tt (0.68 uA to
        1.30 uA over 30 samples), 0.79 uA at slow (0.54 uA to 1.09 uA) and 1.24 uA at fast (0.94 uA to 1.58 uA), and
-       it moves by at most 0.09 % from 2 s to 3 s (iref bench, signoff sim of this revision). The bias still settles within 5 % only 130 ms to
+       it moves by at most 0.09 % from 2 s to 3 s (iref bench, signoff sim of this revision). The bias still
+       settles within 5 % only 130 ms to
        210 ms after power-up (see Known limitations)
    * - sequencer
-     - static 5 V gates and delay cells that discharge MIM ramps through long nfets with their gates at vdd, and
-       the timeout's ramp through a 4.4 Mohm poly resistor, so no delay rests on the reference, ordering the eleven steps of a flyback and the recovery path. A delay cell has
+     - static 5 V gates and delay cells that discharge MIM ramps through long nfets with their gates at vdd, so no
+       delay rests on the reference, ordering the eleven steps of a flyback and the recovery path. A delay cell has
        no feedback onto its ramp, so it has one consistent state for each input. The flyback latch drives the
        switch command through a Muller element, which moves only once both sides of the latch have crossed, and a
        loss of ok forces the damping switch only once the switch is seen open
@@ -273,15 +273,14 @@ Timeout and low-side window over the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make timeouts`` runs the sequencer bench at the process and passives of each corner, at 0 C, 27 C and 70 C and
-at 2.5 V and 3.0 V (schematic, no mismatch, on this revision). The timeout lies between 1.90 us (ff, 0 C, 3.0 V)
-and 3.44 us (ss, 70 C, 2.5 V), and between 2.09 us and 3.20 us at the three corners, against its window of 1.85 us
-to 3.29 us after the closing. It passes 3.29 us, half the resonance period, only at ss and 70 C (3.35 us at 3.0 V
-and 3.44 us at 2.5 V), where a lost off-event would open the switch on a current that has just reversed. The flyback
-bench at ff, 0 C and 3.0 V, a row of the sign-off, opens on its off-event at 6.48 % of T/4 with no timeout (signoff
-sim of this revision).
+at 2.5 V and 3.0 V (schematic, no mismatch, on this revision). The timeout, a ramp emptied by long nfets in strong
+inversion, follows mobility and supply: it lies between 1.42 us (ff, 0 C, 3.0 V) and 4.07 us (ss, 70 C, 2.5 V),
+and between 2.03 us and 3.02 us at the three corners, against its window of 1.85 us to 3.29 us after the closing.
+Below the window it comes before the off-event: the flyback bench at ff, 0 C and 3.0 V, a row of the sign-off,
+ends its flyback by the timeout after 1.44 us (signoff sim of this revision; see Known limitations).
 
-The same runs show the low-side window outside its 0.30 us to 0.55 us at two crossings: 0.28 us at ff, 0 C and
-3.0 V, with 87.5 uA still flowing when the low side opens, and 0.64 us at ss, 70 C and 2.5 V, where the current has
+The same runs show the low-side window outside its 0.30 us to 0.55 us at two crossings: 0.27 us at ff, 0 C and
+3.0 V, with 85.8 uA still flowing when the low side opens, and 0.64 us at ss, 70 C and 2.5 V, where the current has
 reversed to -21.3 uA when it opens (see Known limitations).
 
 Crossings
@@ -330,8 +329,12 @@ macro should know are these.
 * Vs reaches 4.83 V in operation at Vres = 3.0 V (system bench at slow). After a lost on-event at 3.0 V it is
   estimated at about 5.3 V, above the 5.0 V gate rating (see Absolute limits); the lost-event run is made at 2.5 V
   only.
+* At ff, 0 C and 3.0 V the timeout (1.42 us) ends each flyback before its off-event, near the current peak, so
+  the switch timing rests on the timeout there (pending flyback_timeouts_cold). Above 3.29 us, at ss and 2.5 V from
+  27 C up (3.40 us at 27 C, 4.07 us at 70 C), a lost off-event would open the switch on a current that has already
+  reversed.
 * The low-side window, a delay of long nfets, lasts 0.64 us at ss, 70 C and 2.5 V, and the freewheel current has
-  reversed to -21.3 uA when the low side opens; at ff, 0 C and 3.0 V it lasts 0.28 us (``make timeouts``, see
+  reversed to -21.3 uA when the low side opens; at ff, 0 C and 3.0 V it lasts 0.27 us (``make timeouts``, see
   Verification outside CI). Neither is a corner of the sign-off.
 * The on_detector's divider float was measured over 100 ms. After a pause of the vibration of seconds, leakage
   moves the floating mid nodes, so the first on-event after the pause can come far below 1.6 Vres, near Vres when

@@ -474,14 +474,19 @@ Reference dead after a slow supply rise
    not watch the current. Not mended; pending as ok_slow_supply.
 
 Timeout before the off-event at ff, 0 C and 3.0 V
-   The timeout's ramp was emptied by long nfets with their gates at vdd, in strong inversion, whose current follows
-   mobility and supply: the timeout read 1.42 us at ff, 0 C and 3.0 V and 4.07 us at ss, 70 C and 2.5 V, nearly
-   three to one, against a window of 1.85 us to 3.29 us and a quarter period of 1.65 us. The corners run ff only at
-   70 C, so the cold fast case was never run; there the flyback bench saw its flyback ended by the timeout
-   (timeouts 1, flyback 1.436 us). The timeout's ramp now empties through a 4.4 Mohm xhigh poly resistor, whose
-   exponential fall depends on vdd only through ln(vdd / trip) and whose negative temperature coefficient offsets
-   most of the detector trip's fall with temperature. The timeout lies between 1.90 us and 3.44 us over tt, ss and
-   ff, 0 C to 70 C and 2.5 V to 3.0 V (``make timeouts``), and the flyback bench at ff, 0 C and 3.0 V opens on its
-   off-event at 6.48 % of T/4, now a row of the sign-off. It still passes half the period at ss and 70 C. The same
-   runs found the low-side window, another long-nfet delay, outside its limits at ss, 70 C, 2.5 V and at ff, 0 C,
-   3.0 V; it is listed as lowside_window_range, not mended here.
+   The timeout's ramp is emptied by long nfets with their gates at vdd, in strong inversion, whose current follows
+   mobility and supply: the timeout reads 1.42 us at ff, 0 C and 3.0 V and 4.07 us at ss, 70 C and 2.5 V, nearly
+   three to one, against a window of 1.85 us to 3.29 us and a quarter period of 1.65 us (``make timeouts``). The
+   corners run ff only at 70 C, so the cold fast case was never run; there the flyback bench, now with a row at the
+   fast corner's process and passives at 0 C and 3.0 V, sees its flyback ended by the timeout (timeouts 1, flyback
+   1.436 us). Attempt 1: the timeout's ramp emptied through a 4.4 Mohm xhigh poly resistor (four 150 um segments
+   of res_xhigh_po_0p35) below the same switch. Its exponential fall depends on vdd only through ln(vdd / trip) and
+   the resistor's negative temperature coefficient offsets most of the trip's fall, so the timeout lay between
+   1.90 us and 3.44 us over the ranges (2.09 us to 3.20 us at the corners), and the flyback bench at ff, 0 C and
+   3.0 V opened on its off-event at 6.48 % of T/4. In its clean-clone CI run one mismatch sample of the flyback
+   bench at slow and 2.5 V (sample 7) did not finish in 30 minutes: its operating point put the resistor's inner
+   node at -869 V and the switch's source at -1.1 V, so the ramp drained between flybacks. The kit's model scales
+   the body by 1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2), which falls through zero above about 1.3 kV a segment, so
+   a chain held only by resistors has spurious solutions with negative resistance. With the switch moved below the
+   chain, so that the idle chain has one end, a direct operating point at ff, 0 C and 2.5 V still put a node at
+   -1.4e15 V. The attempt is withdrawn; the row stays pending as flyback_timeouts_cold.

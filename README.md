@@ -5,7 +5,7 @@ battery-free condition-monitoring node. A double charge pump moves charge from t
 capacitor Cs through two antiphase transducer capacitors. When Vs reaches 1.6 Vres, a high-side switch returns the
 energy of Cs to Cres through an external 10 mH flyback inductor, and a bump circuit opens the switch again at the
 inductor-current peak. All control runs from Cres, and every device is a 5 V g5v0d10v5 transistor, a kit junction
-diode, a MIM capacitor or, in the sequencer's timeout, a kit poly resistor.
+diode or a MIM capacitor.
 
 ```
             cv1   cv2                          lx
