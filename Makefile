@@ -66,7 +66,9 @@ timeouts:
 	  echo "$$corner $$temp $$vdd"; done; done; done | \
 	  xargs -P $(CORES) -L 1 sh -c 'signoff sim signoff/harvester.toml sequencer --corner $$0 --at temp=$$1 --at vdd=$$2 \
 	  --samples 0 -j 1 --out build/timeouts/$$0_$$1_$$2 > /dev/null 2>&1; true'
-	for run in build/timeouts/*; do echo "$$run: $$(grep -h '^timeout_us' $$run/spec/sequencer/*/post.log || echo no value)"; done
+	status=0; for run in build/timeouts/*; do \
+	  value=$$(grep -h '^timeout_us' $$run/spec/sequencer/*/post.log) || { value="no value"; status=1; }; \
+	  echo "$$run: $$value"; done; exit $$status
 
 # the ratio bench with Vs held at 1.5 Vres for 100 ms before its ramp, against the plain bench, outside CI
 float: layout

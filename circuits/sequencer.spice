@@ -169,7 +169,8 @@ xdst stuck recover vdd vss seq_timer wcap=13.5 lcap=13.5
 
 * delays from the switch state
 * 0.3 us blanking, which also ends the reset pulse, and the timeout, 2.08 us to 2.63 us after the closing at tt
-* (window 1.85 us to 3.29 us). Over 0 C to 70 C and 2.5 V to 3.0 V the timeout lies between 1.42 us (ff, 0 C, 3.0 V) and 4.07 us (ss, 70 C,
+* (window 1.85 us to 3.29 us). Over 0 C to 70 C and 2.5 V to 3.0 V the timeout lies between 1.42 us
+* (ff, 0 C, 3.0 V) and 4.07 us (ss, 70 C,
 * 2.5 V), outside the window at both ends, and between 2.03 us and 3.02 us at the three corners (make timeouts).
 * The timeout ramp starts at the end of the blanking, so it has run for less time when the off-event ends a flyback.
 xd300 sw_fb d300 vdd vss seq_delay wcap=7.75 lcap=7.75

@@ -483,8 +483,9 @@ Timeout before the off-event at ff, 0 C and 3.0 V
    of res_xhigh_po_0p35) below the same switch. Its exponential fall depends on vdd only through ln(vdd / trip) and
    the resistor's negative temperature coefficient offsets most of the trip's fall, so the timeout lay between
    1.90 us and 3.44 us over the ranges (2.09 us to 3.20 us at the corners), and the flyback bench at ff, 0 C and
-   3.0 V opened on its off-event at 6.48 % of T/4. In its clean-clone CI run one mismatch sample of the flyback
-   bench at slow and 2.5 V (sample 7) did not finish in 30 minutes: its operating point put the resistor's inner
+   3.0 V opened on its off-event at 6.48 % of T/4. In the clean-clone CI run of that revision (commit e74b9d4,
+   7923 s, exit 2) one mismatch sample of the flyback bench at slow and 2.5 V (sample 7) did not finish in 30
+   minutes: its operating point put the resistor's inner
    node at -869 V and the switch's source at -1.1 V, so the ramp drained between flybacks. The kit's model scales
    the body by 1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2), which falls through zero above about 1.3 kV a segment, so
    a chain held only by resistors has spurious solutions with negative resistance. With the switch moved below the
