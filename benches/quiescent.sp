@@ -28,7 +28,7 @@ xoff lx vdd_off 0 rst en vbn off off_detector
 xon vs vdd_on 0 sw_b conn_b rst_on clr vbp on on_detector
 xrec vs vdd_rec 0 sw_b conn_b rst_on clr vbp high recovery
 xiref vdd_iref 0 vbp vbn ok iref
-xseq vdd_seq 0 on off ok high sw_fb dmp_fb lx_fb sw_in sw_in_b damp damp_b ls_on rst en rst_on clr conn_b sequencer
+xseq vdd_seq 0 on off ok high sw_fb dmp_fb lx_fb sw_in sw_in_b damp damp_b ls_on rst en rst_on clr conn_b vbn sequencer
 
 * estimated wire loads, as in the macro
 cw_on on 0 10f

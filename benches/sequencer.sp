@@ -1,4 +1,4 @@
-sequencer timing alone, loaded by the flyback switch and the inductor, one flyback ended by off and one by the timeout
+sequencer timing, loaded by the flyback switch and the inductor, one flyback ended by off and one by the timeout
 
 .include board.spice
 .param v_start={vdd}
@@ -26,7 +26,13 @@ vhigh high_source 0 0
 rhigh high_source high 10k
 chigh high 0 10f
 
-xseq cres 0 on off ok high sw_fb dmp_fb lx_fb sw_in sw_in_b damp damp_b ls_on rst en rst_on clr conn_b sequencer
+xseq cres 0 on off ok high sw_fb dmp_fb lx_fb sw_in sw_in_b damp damp_b ls_on rst en rst_on clr conn_b vbn sequencer
+
+* the reference that sets the timeout's current, at its operating point, with the wires of its two bias lines
+xref cres 0 vbp vbn ref_ok iref
+cw_vbp vbp 0 20f
+cw_vbn vbn 0 25f
+
 xsw vs lx cres cres 0 sw_in sw_in_b damp damp_b ls_on sw_b sw_fb dmp_fb lx_fb flyback_switch
 
 * gates of the off_detector, the on_detector and the recovery comparator, with their wires
@@ -37,11 +43,12 @@ cclr clr 0 30f
 cconn_b conn_b 0 20f
 csw_b sw_b 0 25f
 
+* the run starts from the operating point with these held, so the reference starts at its working point
 .ic v(cres)={vdd} v(lx)={vdd} v(vs)={1.6*vdd}
 
 .control
 save v(cres) v(lx) i(v.xl.vsense) v(sw_fb) v(xseq.tmo) v(ls_on) v(en) v(rst_on)
-tran 2n 80u uic
+tran 2n 80u
 wrdata sequencer.txt v(cres) v(lx) i(v.xl.vsense) v(sw_fb) v(xseq.tmo) v(ls_on) v(en) v(rst_on)
 .endc
 .end

@@ -8,7 +8,7 @@ xoff lx vdd vss rst en vbn off off_detector
 xon vs vdd vss sw_b conn_b rst_on clr vbp on on_detector
 xrec vs vdd vss sw_b conn_b rst_on clr vbp high recovery
 xiref vdd vss vbp vbn ok iref
-xseq vdd vss on off ok high sw_fb dmp_fb lx_fb sw_in sw_in_b damp damp_b ls_on rst en rst_on clr conn_b sequencer
+xseq vdd vss on off ok high sw_fb dmp_fb lx_fb sw_in sw_in_b damp damp_b ls_on rst en rst_on clr conn_b vbn sequencer
 
 * estimated wire loads
 * about 0.1 ff/um of metal 1 to 2 and the route lengths of a 300 um by 300 um floorplan

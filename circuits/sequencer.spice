@@ -47,6 +47,11 @@ xnc y c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 
 * second, fired state while its input is high, and one step across the input edge could land in it.
 .subckt seq_detect ramp y vdd vss wcap=5 lcap=5
 xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={wcap} l={lcap}
+xtrip ramp y vdd vss seq_trip
+.ends
+
+* the detector's trip stage without its capacitor
+.subckt seq_trip ramp y vdd vss
 xtp yb ramp tp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, so the pull-up draws little while the ramp passes through
 xtq tp ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtn yb ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,6 +96,19 @@ xsink2 t1 vss vdd vss seq_sink
 xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
 .ends
 
+* flyback timeout, its ramp emptied by a tap of the reference
+* The tap copies the reference's current, which moves less over process, temperature and supply than that of
+* nfets with their gates at vdd, and a gate-oxide capacitor varies less over the corners than the mim capacitor
+* (1.78 to 2.23 fF/um2), so the delay spreads 1.4 to 1 over the ranges against 2.9 to 1 for the long-nfet cell.
+* The tap's drain is switched, so it idles at vss and draws nothing between flybacks.
+.subckt seq_timeout a y vdd vss vbn wcap=5 lcap=5
+xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtap tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 0.12 uA; l=2 tracks the reference's long devices over the corners better than l=1, and its area lifts vbn by only about 2.5 mV through a flyback
+xcap vss ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w={wcap} l={lcap} ad={0.29*wcap} as={0.29*wcap} pd={2*wcap+0.58} ps={2*wcap+0.58} $ gate oxide, inverted over the whole swing down to the trip point
+xtrip ramp y vdd vss seq_trip
+.ends
+
 * low-side window delay
 * a pfet gate on the ramp adds capacitance only below vdd less its threshold, so more of the swing is slowed at
 * 3.0 V than at 2.5 V and the window no longer shrinks with vdd
@@ -131,7 +149,7 @@ xkn yb y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42
 xo yb y vdd vss seq_inv
 .ends
 
-.subckt sequencer vdd vss on off ok high sw_fb dmp_fb lx_fb sw_in sw_in_b damp damp_b ls_on rst en rst_on clr conn_b
+.subckt sequencer vdd vss on off ok high sw_fb dmp_fb lx_fb sw_in sw_in_b damp damp_b ls_on rst en rst_on clr conn_b vbn
 
 * power-up hold
 * a loss of ok resets the flyback only once it has lasted about 0.1 us, so a dip of ok while the closing draws
@@ -168,13 +186,13 @@ xst1 onb arm fly stuck vdd vss seq_nor3
 xdst stuck recover vdd vss seq_timer wcap=13.5 lcap=13.5
 
 * delays from the switch state
-* 0.3 us blanking, which also ends the reset pulse, and the timeout, 2.08 us to 2.63 us after the closing at tt
-* (window 1.85 us to 3.29 us). Over 0 C to 70 C and 2.5 V to 3.0 V the timeout lies between 1.42 us
-* (ff, 0 C, 3.0 V) and 4.07 us (ss, 70 C,
-* 2.5 V), outside the window at both ends, and between 2.03 us and 3.02 us at the three corners (make timeouts).
+* 0.3 us blanking, which also ends the reset pulse, and the timeout, 2.64 us to 2.75 us after the closing at tt
+* (window 1.85 us to 3.29 us). Over 0 C to 70 C and 2.5 V to 3.0 V at tt, ss and ff it lies between 2.17 us
+* (ff, 0 C, 2.5 V) and 2.98 us (ss, 27 C, 3.0 V), and between 2.37 us and 2.75 us at the three corners
+* (make timeouts). It follows the reference's current, so it is long while the reference is not running.
 * The timeout ramp starts at the end of the blanking, so it has run for less time when the off-event ends a flyback.
 xd300 sw_fb d300 vdd vss seq_delay wcap=7.75 lcap=7.75
-xdto d300 tmo vdd vss seq_timer wcap=11.8 lcap=11.8
+xdto d300 tmo vdd vss vbn seq_timeout wcap=6.6 lcap=6.6
 
 * open state, switch commanded and seen open
 xop1 fly sw_fb open vdd vss seq_nor2

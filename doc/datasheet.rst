@@ -135,8 +135,10 @@ Blocks
        settles within 5 % only 130 ms to
        210 ms after power-up (see Known limitations)
    * - sequencer
-     - static 5 V gates and delay cells that discharge MIM ramps through long nfets with their gates at vdd, so no
-       delay rests on the reference, ordering the eleven steps of a flyback and the recovery path. A delay cell has
+     - static 5 V gates and delay cells that discharge MIM ramps through long nfets with their gates at vdd,
+       ordering the eleven steps of a flyback and the recovery path. Only the timeout rests on the reference: a tap
+       of vbn empties its gate-oxide ramp, so it stays between 1.85 us and 3.29 us over the ranges (``make timeouts``,
+       no mismatch). A delay cell has
        no feedback onto its ramp, so it has one consistent state for each input. The flyback latch drives the
        switch command through a Muller element, which moves only once both sides of the latch have crossed, and a
        loss of ok forces the damping switch only once the switch is seen open
@@ -207,8 +209,8 @@ Freewheel window and level-sensed damping
    0.47 us (sequencer bench on the schematic, CI run of commit e01a5db), which ends before the current can reverse at any corner, and the substrate diode takes the tail. The
    damping pfet then closes once lx is back above about 1 V, sensed through an nfet whose gate is at vdd, or after
    its own maximum delay, so lx never rings above vs and a flyback that opens at low current still ends. The window
-   also needs ok, because at power-up the switch reads as just opened. No delay of the sequencer rests on the
-   picoamp reference.
+   also needs ok, because at power-up the switch reads as just opened. Of the sequencer's delays only the timeout
+   rests on the picoamp reference.
 
 Recovery path
    The published design had no answer to a lost event. Here on high for about 3 us while the sequencer is not
@@ -273,15 +275,15 @@ Timeout and low-side window over the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make timeouts`` runs the sequencer bench at the process and passives of each corner, at 0 C, 27 C and 70 C and
-at 2.5 V and 3.0 V (schematic, no mismatch, on this revision). The timeout, a ramp emptied by long nfets in strong
-inversion, follows mobility and supply: it lies between 1.42 us (ff, 0 C, 3.0 V) and 4.07 us (ss, 70 C, 2.5 V),
-and between 2.03 us and 3.02 us at the three corners, against its window of 1.85 us to 3.29 us after the closing.
-Below the window it comes before the off-event: the flyback bench at ff, 0 C and 3.0 V, a row of the sign-off,
-ends its flyback by the timeout after 1.44 us (signoff sim of this revision; see Known limitations).
+at 2.5 V and 3.0 V (schematic, no mismatch, reference at its operating point, on this revision). The timeout, a
+gate-oxide ramp emptied by a tap of the reference, lies between 2.17 us (ff, 0 C, 2.5 V) and 2.98 us (ss, 27 C,
+3.0 V), and between 2.37 us and 2.75 us at the three corners, inside its window of 1.85 us to 3.29 us after the
+closing everywhere. The flyback bench at ff, 0 C and 3.0 V, a row of the sign-off, opens on its off-event at
+6.43 % of T/4 with no timeout (signoff sim of this revision).
 
-The same runs show the low-side window outside its 0.30 us to 0.55 us at two crossings: 0.27 us at ff, 0 C and
-3.0 V, with 85.8 uA still flowing when the low side opens, and 0.64 us at ss, 70 C and 2.5 V, where the current has
-reversed to -21.3 uA when it opens (see Known limitations).
+The same runs show the low-side window outside its 0.30 us to 0.55 us at two crossings: 0.28 us at ff, 0 C and
+3.0 V, with 90.2 uA still flowing when the low side opens, and 0.64 us at ss, 70 C and 2.5 V, where the current has
+reversed to -19.2 uA when it opens (see Known limitations).
 
 Crossings
 ~~~~~~~~~
@@ -329,12 +331,10 @@ macro should know are these.
 * Vs reaches 4.83 V in operation at Vres = 3.0 V (system bench at slow). After a lost on-event at 3.0 V it is
   estimated at about 5.3 V, above the 5.0 V gate rating (see Absolute limits); the lost-event run is made at 2.5 V
   only.
-* At ff, 0 C and 3.0 V the timeout (1.42 us) ends each flyback before its off-event, near the current peak, so
-  the switch timing rests on the timeout there (pending flyback_timeouts_cold). Above 3.29 us, at ss and 2.5 V from
-  27 C up (3.40 us at 27 C, 4.07 us at 70 C), a lost off-event would open the switch on a current that has already
-  reversed.
+* The timeout is a delay of C dV / I on the reference's current, so while the reference is not running it does not
+  end a flyback that the off_detector misses.
 * The low-side window, a delay of long nfets, lasts 0.64 us at ss, 70 C and 2.5 V, and the freewheel current has
-  reversed to -21.3 uA when the low side opens; at ff, 0 C and 3.0 V it lasts 0.27 us (``make timeouts``, see
+  reversed to -19.2 uA when the low side opens; at ff, 0 C and 3.0 V it lasts 0.28 us (``make timeouts``, see
   Verification outside CI). Neither is a corner of the sign-off.
 * The on_detector's divider float was measured over 100 ms. After a pause of the vibration of seconds, leakage
   moves the floating mid nodes, so the first on-event after the pause can come far below 1.6 Vres, near Vres when

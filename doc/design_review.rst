@@ -413,8 +413,8 @@ faults shown by a run, a model file or a worked case are kept.
    * - C13
      - At ff, 0 C and 3.0 V the timeout (1.42 us) ended each flyback before its off-event.
      - moderate
-     - Not mended: a poly-resistor timeout met the window, but the kit model's spurious operating points stalled a run.
-     - flyback_timeouts_cold (pending) and flyback_switch_timing_cold; ``make timeouts``.
+     - A gate-oxide ramp emptied by a tap of the reference: 2.17 us to 2.98 us over the ranges.
+     - flyback_timeouts_cold and flyback_switch_timing_cold; ``make timeouts``.
    * - C14
      - A supply rise of 10 ms or more leaves the reference dead with ok high.
      - serious

@@ -474,11 +474,11 @@ Reference dead after a slow supply rise
    not watch the current. Not mended; pending as ok_slow_supply.
 
 Timeout before the off-event at ff, 0 C and 3.0 V
-   The timeout's ramp is emptied by long nfets with their gates at vdd, in strong inversion, whose current follows
-   mobility and supply: the timeout reads 1.42 us at ff, 0 C and 3.0 V and 4.07 us at ss, 70 C and 2.5 V, nearly
+   The timeout's ramp was emptied by long nfets with their gates at vdd, in strong inversion, whose current follows
+   mobility and supply: the timeout read 1.42 us at ff, 0 C and 3.0 V and 4.07 us at ss, 70 C and 2.5 V, nearly
    three to one, against a window of 1.85 us to 3.29 us and a quarter period of 1.65 us (``make timeouts``). The
    corners run ff only at 70 C, so the cold fast case was never run; there the flyback bench, now with a row at the
-   fast corner's process and passives at 0 C and 3.0 V, sees its flyback ended by the timeout (timeouts 1, flyback
+   fast corner's process and passives at 0 C and 3.0 V, saw its flyback ended by the timeout (timeouts 1, flyback
    1.436 us). Attempt 1: the timeout's ramp emptied through a 4.4 Mohm xhigh poly resistor (four 150 um segments
    of res_xhigh_po_0p35) below the same switch. Its exponential fall depends on vdd only through ln(vdd / trip) and
    the resistor's negative temperature coefficient offsets most of the trip's fall, so the timeout lay between
@@ -490,4 +490,10 @@ Timeout before the off-event at ff, 0 C and 3.0 V
    the body by 1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2), which falls through zero above about 1.3 kV a segment, so
    a chain held only by resistors has spurious solutions with negative resistance. With the switch moved below the
    chain, so that the idle chain has one end, a direct operating point at ff, 0 C and 2.5 V still put a node at
-   -1.4e15 V. The attempt is withdrawn; the row stays pending as flyback_timeouts_cold.
+   -1.4e15 V. The attempt was withdrawn. Fix (attempt 2): the timeout's ramp is a gate-oxide capacitor emptied by a
+   w=3 l=2 tap of vbn. The reference's current moves less over the ranges than a long nfet's at vdd, an l=2 tap
+   follows the reference's long devices over the corners better than an l=1 tap (1.38 to 1 against 1.77 to 1 in
+   direct runs of the cell), and the oxide spreads less than the mim capacitor. ``make timeouts`` now gives 2.17 us
+   to 2.98 us over the ranges, and the flyback bench at ff, 0 C and 3.0 V opens on its off-event at 6.43 % of T/4
+   with no timeout. The tap lifts vbn by about 2.5 mV through a flyback; the flyback bench at tt and 2.5 V reads
+   7.66 % of T/4 against 7.71 % before.
