@@ -186,13 +186,19 @@ xst1 onb arm fly stuck vdd vss seq_nor3
 xdst stuck recover vdd vss seq_timer wcap=13.5 lcap=13.5
 
 * delays from the switch state
-* 0.3 us blanking, which also ends the reset pulse, and the timeout, 2.64 us to 2.75 us after the closing at tt
-* (window 1.85 us to 3.29 us). Over 0 C to 70 C and 2.5 V to 3.0 V at tt, ss and ff it lies between 2.17 us
-* (ff, 0 C, 2.5 V) and 2.98 us (ss, 27 C, 3.0 V), and between 2.37 us and 2.75 us at the three corners
-* (make timeouts). It follows the reference's current, so it is long while the reference is not running.
-* The timeout ramp starts at the end of the blanking, so it has run for less time when the off-event ends a flyback.
+* 0.3 us blanking, which also ends the reset pulse, and the timeout, which ends a flyback only once two ramps have
+* run out: one emptied by a tap of the reference, one by long nfets at vdd. The reference's ramp holds it past the
+* off-event where the long nfets are fast (ff, 0 C, 3.0 V: 1.42 us alone), and the long-nfet ramp holds it while
+* the reference's bias is still above its settled value after power-up. Over 0 C to 70 C and 2.5 V to 3.0 V at
+* tt, ss and ff the timeout lies between 2.17 us (ff, 0 C, 2.5 V) and 4.07 us (ss, 70 C, 2.5 V), above its window
+* of 1.85 us to 3.29 us only at ss and 2.5 V from 27 C up, and between 2.50 us and 3.02 us at the three corners
+* (make timeouts).
+* Both ramps start at the end of the blanking, so they have run for less time when the off-event ends a flyback.
 xd300 sw_fb d300 vdd vss seq_delay wcap=7.75 lcap=7.75
-xdto d300 tmo vdd vss vbn seq_timeout wcap=6.6 lcap=6.6
+xdtr d300 tmor vdd vss vbn seq_timeout wcap=6.6 lcap=6.6
+xdtn d300 tmon vdd vss seq_timer wcap=11.8 lcap=11.8
+xdta tmor tmon tmob vdd vss seq_nand2
+xdtb tmob tmo vdd vss seq_inv
 
 * open state, switch commanded and seen open
 xop1 fly sw_fb open vdd vss seq_nor2

@@ -136,9 +136,9 @@ Blocks
        210 ms after power-up (see Known limitations)
    * - sequencer
      - static 5 V gates and delay cells that discharge MIM ramps through long nfets with their gates at vdd,
-       ordering the eleven steps of a flyback and the recovery path. Only the timeout rests on the reference: a tap
-       of vbn empties its gate-oxide ramp, so it stays between 1.85 us and 3.29 us over the ranges (``make timeouts``,
-       no mismatch). A delay cell has
+       ordering the eleven steps of a flyback and the recovery path. The timeout also waits for a gate-oxide ramp
+       that a tap of vbn empties, so it is never shorter than 2.17 us over the ranges (``make timeouts``, no
+       mismatch). A delay cell has
        no feedback onto its ramp, so it has one consistent state for each input. The flyback latch drives the
        switch command through a Muller element, which moves only once both sides of the latch have crossed, and a
        loss of ok forces the damping switch only once the switch is seen open
@@ -210,7 +210,7 @@ Freewheel window and level-sensed damping
    damping pfet then closes once lx is back above about 1 V, sensed through an nfet whose gate is at vdd, or after
    its own maximum delay, so lx never rings above vs and a flyback that opens at low current still ends. The window
    also needs ok, because at power-up the switch reads as just opened. Of the sequencer's delays only the timeout
-   rests on the picoamp reference.
+   rests on the picoamp reference as well.
 
 Recovery path
    The published design had no answer to a lost event. Here on high for about 3 us while the sequencer is not
@@ -275,11 +275,13 @@ Timeout and low-side window over the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make timeouts`` runs the sequencer bench at the process and passives of each corner, at 0 C, 27 C and 70 C and
-at 2.5 V and 3.0 V (schematic, no mismatch, reference at its operating point, on this revision). The timeout, a
-gate-oxide ramp emptied by a tap of the reference, lies between 2.17 us (ff, 0 C, 2.5 V) and 2.98 us (ss, 27 C,
-3.0 V), and between 2.37 us and 2.75 us at the three corners, inside its window of 1.85 us to 3.29 us after the
-closing everywhere. The flyback bench at ff, 0 C and 3.0 V, a row of the sign-off, opens on its off-event at
-6.43 % of T/4 with no timeout (signoff sim of this revision).
+at 2.5 V and 3.0 V (schematic, no mismatch, reference at its operating point, on this revision). The timeout ends
+a flyback once two ramps have run out, one emptied by long nfets in strong inversion, which follow mobility and
+supply, and one emptied by a tap of the reference. It lies between 2.17 us (ff, 0 C, 2.5 V) and 4.07 us (ss, 70 C,
+2.5 V), and between 2.50 us and 3.02 us at the three corners, against its window of 1.85 us to 3.29 us after the
+closing, which it exceeds only at ss and 2.5 V from 27 C up (3.41 us at 27 C). The flyback bench at ff, 0 C and
+3.0 V, a row of the sign-off, opens on its off-event at 6.47 % of T/4 with no timeout (signoff sim of this
+revision).
 
 The same runs show the low-side window outside its 0.30 us to 0.55 us at two crossings: 0.28 us at ff, 0 C and
 3.0 V, with 90.2 uA still flowing when the low side opens, and 0.64 us at ss, 70 C and 2.5 V, where the current has
@@ -331,8 +333,13 @@ macro should know are these.
 * Vs reaches 4.83 V in operation at Vres = 3.0 V (system bench at slow). After a lost on-event at 3.0 V it is
   estimated at about 5.3 V, above the 5.0 V gate rating (see Absolute limits); the lost-event run is made at 2.5 V
   only.
-* The timeout is a delay of C dV / I on the reference's current, so while the reference is not running it does not
-  end a flyback that the off_detector misses.
+* The timeout waits for a delay of C dV / I on the reference's current, so while the reference is not running it
+  does not end a flyback that the off_detector misses.
+* At ss and 2.5 V from 27 C up the timeout's long-nfet ramp lasts past 3.29 us (3.41 us at 27 C, 4.07 us at 70 C),
+  so a lost off-event there would open the switch on a current that has already reversed.
+* While the reference's bias still overshoots after power-up, the timeout rests on its long-nfet ramp alone, which
+  at ff, 0 C and 3.0 V runs out at 1.42 us (``make timeouts`` of commit 3b026a6, which had that ramp alone), before
+  the off-event; no power-up run is made there.
 * The low-side window, a delay of long nfets, lasts 0.64 us at ss, 70 C and 2.5 V, and the freewheel current has
   reversed to -19.2 uA when the low side opens; at ff, 0 C and 3.0 V it lasts 0.28 us (``make timeouts``, see
   Verification outside CI). Neither is a corner of the sign-off.

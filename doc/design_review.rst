@@ -413,7 +413,7 @@ faults shown by a run, a model file or a worked case are kept.
    * - C13
      - At ff, 0 C and 3.0 V the timeout (1.42 us) ended each flyback before its off-event.
      - moderate
-     - A gate-oxide ramp emptied by a tap of the reference: 2.17 us to 2.98 us over the ranges.
+     - The timeout waits for both a ramp emptied by a tap of the reference and the long-nfet ramp.
      - flyback_timeouts_cold and flyback_switch_timing_cold; ``make timeouts``.
    * - C14
      - A supply rise of 10 ms or more leaves the reference dead with ok high.

@@ -490,10 +490,14 @@ Timeout before the off-event at ff, 0 C and 3.0 V
    the body by 1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2), which falls through zero above about 1.3 kV a segment, so
    a chain held only by resistors has spurious solutions with negative resistance. With the switch moved below the
    chain, so that the idle chain has one end, a direct operating point at ff, 0 C and 2.5 V still put a node at
-   -1.4e15 V. The attempt was withdrawn. Fix (attempt 2): the timeout's ramp is a gate-oxide capacitor emptied by a
-   w=3 l=2 tap of vbn. The reference's current moves less over the ranges than a long nfet's at vdd, an l=2 tap
-   follows the reference's long devices over the corners better than an l=1 tap (1.38 to 1 against 1.77 to 1 in
-   direct runs of the cell), and the oxide spreads less than the mim capacitor. ``make timeouts`` now gives 2.17 us
-   to 2.98 us over the ranges, and the flyback bench at ff, 0 C and 3.0 V opens on its off-event at 6.43 % of T/4
-   with no timeout. The tap lifts vbn by about 2.5 mV through a flyback; the flyback bench at tt and 2.5 V reads
-   7.66 % of T/4 against 7.71 % before.
+   -1.4e15 V. The attempt was withdrawn. Attempt 2: the ramp a gate-oxide capacitor emptied by a w=3 l=2 tap of
+   vbn alone. The reference's current moves less over the ranges than a long nfet's at vdd, and an l=2 tap follows
+   the reference's long devices over the corners better than an l=1 tap (1.38 to 1 against 1.77 to 1 in direct
+   runs of the cell), so ``make timeouts`` gave 2.17 us to 2.98 us over the ranges and the cold fast flyback opened
+   on its off-event. Its clean-clone CI run (commit c1d2cbc, stopped after 40 minutes) showed one flyback of each
+   system run ended by the timeout: the second, about 30 ms after power-up, at 1.68 us at tt and 3.0 V and 1.64 us
+   at slow and 3.0 V, just before the off-event. The reference's bias is then still above its settled value
+   (reference_bias_error), which shortens that ramp; vbn was not saved in those runs. Fix (attempt 3): the timeout
+   ends a flyback only once both the tap's ramp and the long-nfet ramp have run out. ``make timeouts`` gives
+   2.17 us to 4.07 us over the ranges, above 3.29 us only at ss and 2.5 V from 27 C up, and 2.50 us to 3.02 us at
+   the corners. The flyback bench at ff, 0 C and 3.0 V opens on its off-event at 6.47 % of T/4 with no timeout.
