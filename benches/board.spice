@@ -24,12 +24,14 @@ cpad lx vss 1p
 .ends
 
 * step hold for whole-circuit benches
-* A 50 MHz sine on a capacitor holds the step near 3 ns through the truncation error from the start of the
-* on_detector's regeneration (its set_b leaving vdd), an on-event or a recovery trip until about 0.1 us after the
-* damping switch is seen closed again, so no decision of the sequencer or the detectors is solved across one step.
-* It starts ahead of on, because a single step of 0.2 us could otherwise hold on's rise and the request delay.
+* A 50 MHz sine on a capacitor holds the step near 1.5 ns through the truncation error from an on-event or a
+* recovery trip until about 0.1 us after the damping switch is seen closed again, so no decision of the sequencer or
+* the detectors is solved across one step. A 12.5 MHz sine holds it near 5 ns through the on_detector's
+* regeneration before that (its set_b leaving vdd), which lasts up to about 20 us while vs creeps up, so that a
+* single step of 0.2 us cannot hold on's rise and the request delay.
 .subckt step_hold set_b on high damped vss
 vwave wave vss sin(0 1 50meg)
+vslow slow vss sin(0 1 12.5meg)
 * Each condition is a tanh step that is exactly 0 or 1 away from its threshold, so a residue of a few millivolts on
 * a resting input does not keep the hold on between flybacks.
 * An on_detector left deciding for over about 70 us, or set for over about 7 us, which no running sequencer
@@ -42,14 +44,16 @@ cdecided decided vss 1p
 bset set vss v = 0.5*(1 + tanh(100*(v(on, vss) - {0.1*vdd})))
 rset set held 10meg
 cheld held vss 1p
-bgate gate vss v = max(max(v(deciding, vss)*0.5*(1 + tanh(100*(0.5 - v(decided, vss))))
-+ *0.5*(1 + tanh(100*(0.5 - v(held, vss)))),
-+ v(set, vss)*0.5*(1 + tanh(100*(0.5 - v(held, vss))))),
+bslowgate slow_gate vss v = v(deciding, vss)*0.5*(1 + tanh(100*(0.5 - v(decided, vss))))
++ *0.5*(1 + tanh(100*(0.5 - v(held, vss))))
+bgate gate vss v = max(v(set, vss)*0.5*(1 + tanh(100*(0.5 - v(held, vss)))),
 + max(0.5*(1 + tanh(100*(v(high, vss) - {0.1*vdd}))), 0.5*(1 + tanh(100*({0.9*vdd} - v(damped, vss))))))
 rlag gate lag 100k
 clag lag vss 1p
-* the hold starts with its condition and ends about 0.1 us after it, through the lag
-bgrid grid vss v = v(wave, vss)*max(v(gate, vss), v(lag, vss))
+rslowlag slow_gate slow_lag 100k
+cslowlag slow_lag vss 1p
+* each hold starts with its condition and ends about 0.1 us after it, through its lag
+bgrid grid vss v = v(wave, vss)*max(v(gate, vss), v(lag, vss)) + v(slow, vss)*max(v(slow_gate, vss), v(slow_lag, vss))
 cgrid grid vss 1p
 .ends
 

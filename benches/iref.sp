@@ -32,8 +32,8 @@ xloadn okb ok 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 cw_vbp vbp 0 20f
 cw_vbn vbn 0 25f
 
-* step held near 3 ns through the burst by a 50 MHz sine gated by a window, as in the offset bench
-vwave wave 0 sin(0 1 50meg)
+* step held near 2 ns through the burst by a 25 MHz sine gated by a window, as in the offset bench
+vwave wave 0 sin(0 1 25meg)
 vwindow window 0 pwl(0 0 {t_burst-0.2u} 0 {t_burst-0.19u} 1 {t_burst+2.5u} 1 {t_burst+2.51u} 0)
 bgrid grid 0 v = v(wave)*v(window)
 cgrid grid 0 1p

@@ -59,13 +59,16 @@ einductor vl 0 lx vdd 1
 * A pulse train cannot hold the step here, because ngspice chains a pulse's breakpoints by comparing the time
 * within a period to a few ulps, which fails 30 ms after power-up, so the train stopped after its first period and
 * the bursts ran in steps of up to 270 ns. A 50 MHz sine on a capacitor, gated by a window whose corners are
-* breakpoints, holds the step near 3 ns through the truncation error while each burst lasts.
+* breakpoints, holds the step near 1 ns through the truncation error through the burst at the real slope, and a
+* 12.5 MHz sine holds it near 3.5 ns through the two bursts with slow ramps, whose ramps move lx by 0.7 mV at most
+* in that time.
 vwave wave 0 sin(0 1 50meg)
-vwindow window 0 pwl(0 0
-+ {t1-0.3u} 0 {t1-0.29u} 1 {e1+0.7u} 1 {e1+0.71u} 0
+vwindow window 0 pwl(0 0 {t1-0.3u} 0 {t1-0.29u} 1 {e1+0.7u} 1 {e1+0.71u} 0)
+vslow slow 0 sin(0 1 12.5meg)
+vslow_window slow_window 0 pwl(0 0
 + {t2-0.3u} 0 {t2-0.29u} 1 {e2+0.7u} 1 {e2+0.71u} 0
 + {t3-0.3u} 0 {t3-0.29u} 1)
-bgrid grid 0 v = v(wave)*v(window)
+bgrid grid 0 v = v(wave)*v(window) + v(slow)*v(slow_window)
 cgrid grid 0 1p
 
 .option reltol=1e-4 abstol=1e-15

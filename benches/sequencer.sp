@@ -46,9 +46,16 @@ csw_b sw_b 0 25f
 * the run starts from the operating point with these held, so the reference starts at its working point
 .ic v(cres)={vdd} v(lx)={vdd} v(vs)={1.6*vdd}
 
+* step held near 2 ns through each flyback and its low-side window by a 25 MHz sine gated by a window, as in the
+* reference bench, and capped at 50 ns between the flybacks, where only the reference and the idle gates move
+vwave wave 0 sin(0 1 25meg)
+vwindow window 0 pwl(0 0 19.5u 0 19.51u 1 25u 1 25.01u 0 59.5u 0 59.51u 1 66u 1 66.01u 0)
+bgrid grid 0 v = v(wave)*v(window)
+cgrid grid 0 1p
+
 .control
 save v(cres) v(lx) i(v.xl.vsense) v(sw_fb) v(xseq.tmo) v(ls_on) v(en) v(rst_on)
-tran 2n 80u
+tran 2n 80u 0 50n
 wrdata sequencer.txt v(cres) v(lx) i(v.xl.vsense) v(sw_fb) v(xseq.tmo) v(ls_on) v(en) v(rst_on)
 .endc
 .end

@@ -468,6 +468,25 @@ CI past its time limit with a planted fault on the start-up bench
    runs of the iref deck at tt and 3.0 V, gear (152 s against 108 s), KLU (113 s) and itl4 of 30 and 100 (the same
    iterations) gave the reference's start-up no saving, and trtol 3 moved its drift figure from 0.001 % to -0.127 %.
 
+CI past its time limit after the timeout's reference tap
+   The clean-clone CI run of commit 6a56747 had not ended after 143 minutes: the harvester's spec check took 127
+   minutes, the off_detector's 114 minutes on two cores, and three planted faults were still running. The sequencer
+   bench, which now carries the reference for the timeout's tap, ran its 80 us under a 2 ns cap (43646 steps, 565 s
+   at tt and 3.0 V in that run), and long_freewheel_window reran it six times one after another. The whole-macro
+   benches held the step near 1.3 ns through the on_detector's regeneration, over half of a system run's held
+   steps, and the offset bench held it near 1 ns through its two slow ramps. Fix: the sequencer bench holds near
+   2 ns only through each flyback and its low-side window (9810 steps), the regeneration is held near 5 ns by a
+   12.5 MHz sine while the 50 MHz hold from the on-event on is as before, the offset bench's slow ramps are held
+   near 3.5 ns and the reference bench's burst near 2 ns, the low-side window has a row for each supply so that its
+   fault reruns three runs, and the reference bench runs tt at 3.0 V once. Unlike the 12 ns hold tried before, no
+   step from the on-event to 0.5 us after the opening exceeds 3 ns. Old against new hold, ``signoff sim`` without
+   mismatch: flyback at tt and 3.0 V 7.05 % and 7.01 % of T/4 (90.211 % both), at slow and 2.5 V 7.92 % and 7.89 %
+   (91.127 % both); system at tt and 3.0 V the same five closings within 0.3 us, 6.73 % to 7.04 % and 6.79 % to
+   7.01 %, 303.97 pJ and 303.96 pJ, and a quiescent current of 1.127 nA and 1.168 nA, a figure already known to move
+   with the step; sequencer at tt and 3.0 V 2.7552 us and 2.7551 us; offset at slow -3.144 mV and -3.139 mV.
+   The planted fault on_event_held_low had not applied in that run either, since the sequencer's instance line that
+   it edits had gained the vbn pin; the patch now carries it.
+
 Reference dead after a slow supply rise
    With the supply raised over 10 ms or 100 ms, the iref deck at tt and 3.0 V read a tail of 0.005 uA and 0.002 uA
    3 s later, against 0.97 uA, with ok high. The start-up kick acts only while its capacitor is low, and ok does
