@@ -485,7 +485,8 @@ CI past its time limit after the timeout's reference tap
    7.01 %, 303.97 pJ and 303.96 pJ, and a quiescent current of 1.127 nA and 1.168 nA, a figure already known to move
    with the step; sequencer at tt and 3.0 V 2.7552 us and 2.7551 us; offset at slow -3.144 mV and -3.139 mV.
    The planted fault on_event_held_low had not applied in that run either, since the sequencer's instance line that
-   it edits had gained the vbn pin; the patch now carries it.
+   it edits had gained the vbn pin; the patch now carries it. The clean-clone CI run of commit cb5227c passed in
+   5726 s, with 722 minutes of summed run time, the off_detector's spec check in 45 minutes.
 
 Reference dead after a slow supply rise
    With the supply raised over 10 ms or 100 ms, the iref deck at tt and 3.0 V read a tail of 0.005 uA and 0.002 uA
