@@ -102,8 +102,8 @@ xdet ramp y vdd vss seq_detect wcap={wcap} lcap={lcap}
 * (1.78 to 2.23 fF/um2), so the delay spreads 1.4 to 1 over the ranges against 2.9 to 1 for the long-nfet cell.
 * The tap's drain is switched, so it idles at vss and draws nothing between flybacks.
 .subckt seq_timeout a y vdd vss vbn wcap=5 lcap=5
-xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, the ramp has the whole time between flybacks to recharge
+xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drops a few mV at the tap's current, so the tap alone sets the ramp
 xtap tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 0.12 uA; l=2 tracks the reference's long devices over the corners better than l=1, and its area lifts vbn by only about 2.5 mV through a flyback
 xcap vss ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w={wcap} l={lcap} ad={0.29*wcap} as={0.29*wcap} pd={2*wcap+0.58} ps={2*wcap+0.58} $ gate oxide, inverted over the whole swing down to the trip point
 xtrip ramp y vdd vss seq_trip
@@ -197,6 +197,7 @@ xdst stuck recover vdd vss seq_timer wcap=13.5 lcap=13.5
 xd300 sw_fb d300 vdd vss seq_delay wcap=7.75 lcap=7.75
 xdtr d300 tmor vdd vss vbn seq_timeout wcap=6.6 lcap=6.6
 xdtn d300 tmon vdd vss seq_timer wcap=11.8 lcap=11.8
+* timeout once both ramps have run out
 xdta tmor tmon tmob vdd vss seq_nand2
 xdtb tmob tmo vdd vss seq_inv
 
