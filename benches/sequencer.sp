@@ -47,7 +47,7 @@ csw_b sw_b 0 25f
 .ic v(cres)={vdd} v(lx)={vdd} v(vs)={1.6*vdd}
 
 * step held near 2 ns through each flyback and its low-side window by a 25 MHz sine gated by a window, as in the
-* reference bench, and capped at 50 ns between the flybacks, where only the reference and the idle gates move
+* reference bench, and capped at 50 ns between them, where no figure is read
 vwave wave 0 sin(0 1 25meg)
 vwindow window 0 pwl(0 0 19.5u 0 19.51u 1 25u 1 25.01u 0 59.5u 0 59.51u 1 66u 1 66.01u 0)
 bgrid grid 0 v = v(wave)*v(window)

@@ -247,8 +247,9 @@ Verification outside CI
 Every whole-circuit bench holds its step below 3 ns from an on-event or a recovery trip until about 0.1 us after
 the damping switch is seen closed again, with a 50 MHz sine on a bench capacitor, and near 5 ns through the
 on_detector's regeneration before that (its set_b leaving vdd), with a 12.5 MHz sine (``step_hold`` in
-``benches/board.spice``). In ``signoff sim`` runs of the flyback bench on this revision at tt and 3.0 V and at slow
-and 2.5 V, no step from the on-event to 0.5 us after the opening exceeds 3 ns. ``make halved``
+``benches/board.spice``). In ``signoff sim`` runs of the flyback bench of commit cb5227c at tt and 3.0 V and at slow
+and 2.5 V (schematic, drawn off_detector extracted), no step from the on-event to 0.5 us after the opening exceeds
+3 ns. ``make halved``
 runs the system bench with its own 5 us cap and with the cap halved, and ``doc/halved_table.py`` compares the two
 closing by closing. The table below comes from ``make halved`` on commit 0cf4408, on the schematic with the drawn
 off_detector extracted. The aim is the same closings within 0.05 ms and the same switch timings within 0.5 % of T/4.
