@@ -6,7 +6,7 @@ reference power-up, settling, ok and bursts on vbn
 .param rise=10u
 .csparam t_read={t_read} t_burst={t_burst} t_end={t_end} step_cap={step_cap}
 
-* supply step from 0, its edge 10 us unless a run sets rise
+* supply rise from 0, linear over 10 us unless a run sets rise
 vsupply supply 0 pwl(0 0 {rise} {vdd})
 rsupply supply vdd 100
 
@@ -38,6 +38,14 @@ vwindow window 0 pwl(0 0 {t_burst-0.2u} 0 {t_burst-0.19u} 1 {t_burst+2.5u} 1 {t_
 bgrid grid 0 v = v(wave)*v(window)
 cgrid grid 0 1p
 
+* step held near 0.25 ms through the supply rise and as long again after it by a 200 Hz sine gated by a window: a
+* linear rise leaves the truncation error nothing to act on, and under the 5 ms cap alone the bench read the lowest
+* tail after ok 0.195 uA in place of 0.92 uA after a 1 s rise at tt
+vrise_wave rise_wave 0 sin(0 1 200)
+vrise_window rise_window 0 pwl(0 1 {2*rise} 1 {2*rise+10u} 0)
+brise_grid rise_grid 0 v = v(rise_wave)*v(rise_window)
+crise_grid rise_grid 0 1p
+
 .control
 set num_threads=1
 save v(supply) v(ok) v(vbn) v(vbp) i(vsupply) i(vprobe)
@@ -66,6 +74,9 @@ let in_burst = (time ge t_burst)*(time le t_burst + 2.1e-6)
 let vbn_low = vecmin(v(vbn) + 10*(1 - in_burst))
 let vbn_high = vecmax(v(vbn) - 10*(1 - in_burst))
 meas tran vbn_after find v(vbn) at=$&t_after
+* lowest tail current while ok is high, from its first rise to the reading
+let ok_high = (time ge t_ok)*(time le t_read)
+let tail_ok_min_ua = 1e6*vecmin(-i(vprobe)*ok_high + (1 - ok_high))
 let iref_start_ms = t_ok*1e3
 let iref_settle_ms = t_settle*1e3
 let bias_error_pct = 100*(i_at_ok - i_settled)/i_settled
@@ -82,6 +93,7 @@ echo "iref_settle_ms = $&iref_settle_ms"
 echo "bias_error_pct = $&bias_error_pct"
 echo "iref_pa = $&iref_pa"
 echo "tail_ua = $&tail_ua"
+echo "tail_ok_min_ua = $&tail_ok_min_ua"
 echo "tail_drift_pct = $&tail_drift_pct"
 echo "ok_v = $&ok_v"
 echo "vbn_v = $&vbn_v"

@@ -265,6 +265,30 @@ def startup_figures(time, wave):
     return figures
 
 
+def startup_rise_figures(time, wave):
+    """The first flyback after a linear rise of Vres and Vs from 0 V, timed from the end of the rise, and the
+    macro's highest supply current during the rise while ok is low.
+
+    Closings during the rise are left out: Vs is held at Vres then, and below about 1 V of supply the switch state
+    fed back drifts with no inductor current.
+    """
+    rise_end = float(time[np.argmax(wave["ramp"] >= np.max(wave["ramp"]))])
+    pairs = [pair for pair in flybacks(time, wave) if pair[0] > rise_end]
+    if not pairs:
+        raise WaveformError("no flyback after the rise")
+    close = pairs[0][0]
+    figures = Figures({
+        "first_flyback_ms": [(close - rise_end) * 1e3],
+        "trip_ratio": [at(time, wave["vs"], close) / at(time, wave["vres"], close)],
+    })
+    figures.add("switch timing", lambda: {"switch_timing_pct": switch_timing(time, wave, pairs[:1])})
+    figures.add("ok", lambda: {"iref_start_ms": [reference_start(time, wave) * 1e3]})
+    # the macro's draw while ok is low, before the charge that its logic takes as ok rises
+    held = time <= min(rise_end, figures["iref_start_ms"][0] * 1e-3 if "iref_start_ms" in figures else rise_end)
+    figures["rise_draw_ua"] = [float(np.max(wave["ivdd"][held])) * 1e6]
+    return figures
+
+
 def trip_figures(time, wave, pairs):
     valid = [close for close, _ in pairs
              if TRIP_RATIO[0] <= at(time, wave["vs"], close) / at(time, wave["vres"], close) <= TRIP_RATIO[1]]
@@ -520,6 +544,7 @@ FLYBACK = ["vs", "vres", "lx", "il", "sw_fb", "ok", "sw_in", "damp", "ls_on", "r
 BENCHES = {
     "system": (system_figures, ["vs", "vres", "lx", "il", "sw_fb", "ivdd", "tmo", "off", "ls_on", "rst", "inp", "inn"]),
     "startup": (startup_figures, ["vs", "vres", "sw_fb", "ok"]),
+    "startup_rise": (startup_rise_figures, ["vs", "vres", "lx", "il", "sw_fb", "ok", "ramp", "ivdd"]),
     "lost_event": (lost_event_figures, ["vs", "vres", "sw_fb", "on", "arm", "recover", "seen"]),
     "flyback": (flyback_figures, FLYBACK),
     "sequencer": (sequencer_figures, ["vres", "lx", "il", "sw_fb", "tmo", "ls_on", "en", "rst_on"]),

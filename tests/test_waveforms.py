@@ -569,3 +569,52 @@ def test_reset_fall_after_the_closing_step_is_refused():
     time, wave = reset_record(2.5e-6)
     with pytest.raises(waveforms.WaveformError):
         waveforms.mid_differences(time, wave, [(2.001e-6, 3.5e-6)])
+
+
+def startup_rise_record(lag):
+    """Vres and Vs raised from 0 V to 2.5 V over 20 ms, a draw of 1 uA peaking at 15 ms, ok at 19 ms with a draw of
+    5 uA just after it, and one flyback at Vs = 4.0 V at 35 ms."""
+    time = np.concatenate((np.linspace(0, 34.99e-3, 3500), np.linspace(35e-3, 35.01e-3, 100001)[:-1],
+                           np.linspace(35.01e-3, 36e-3, 100)))
+    ramp = 2.5 * np.clip(time / 20e-3, 0, 1)
+    close = 35e-3 + 1e-6
+    vs = ramp.copy()
+    vs[(time > 22e-3) & (time < close + 1.6e-6)] = 4.0
+    il, lx = flyback_waves(time, [close], 1.6e-6, 1.6e-6 + lag)
+    wave = {"vs": vs, "vres": ramp, "lx": lx, "il": il, "sw_fb": step(time, [(close, close + 1.6e-6 + lag)], 2.5),
+            "ok": step(time, [(19e-3, 1.0)], 2.5), "ramp": ramp,
+            "ivdd": 1e-6 * np.exp(-(((time - 15e-3) / 1e-3) ** 2)) + 5e-6 * (np.abs(time - 19.2e-3) < 0.05e-3)}
+    return time, wave
+
+
+def test_startup_rise_times_the_first_flyback_from_the_end_of_the_rise():
+    time, wave = startup_rise_record(0.05 * T4)
+    figures = waveforms.startup_rise_figures(time, wave)
+    assert figures["first_flyback_ms"][0] == pytest.approx(15.001, abs=1e-3)
+    assert figures["trip_ratio"][0] == pytest.approx(1.6, abs=1e-3)
+    assert figures["switch_timing_pct"][0] == pytest.approx(5.0, abs=0.3)
+    assert figures["iref_start_ms"][0] == pytest.approx(19.0, abs=0.01)
+    assert figures["rise_draw_ua"][0] == pytest.approx(1.0, abs=1e-3)
+    assert figures.void == []
+
+
+def test_startup_rise_leaves_out_the_timing_of_an_opening_that_lx_never_shows():
+    time, wave = startup_rise_record(0.05 * T4)
+    wave["lx"] = np.full_like(time, 2.5)
+    figures = waveforms.startup_rise_figures(time, wave)
+    assert "switch_timing_pct" not in figures
+    assert figures.void and figures.void[0].startswith("switch timing")
+
+
+def test_startup_rise_leaves_out_a_closing_during_the_rise():
+    time, wave = startup_rise_record(0.05 * T4)
+    wave["sw_fb"] = wave["sw_fb"] + step(time, [(5e-3, 6e-3)], 1.0)
+    figures = waveforms.startup_rise_figures(time, wave)
+    assert figures["first_flyback_ms"][0] == pytest.approx(15.001, abs=1e-3)
+
+
+def test_startup_rise_needs_a_flyback():
+    time, wave = startup_rise_record(0.05 * T4)
+    wave["sw_fb"] = np.zeros_like(time)
+    with pytest.raises(waveforms.WaveformError):
+        waveforms.startup_rise_figures(time, wave)
