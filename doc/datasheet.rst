@@ -4,7 +4,8 @@ libflyback datasheet
 libflyback is the interface macro of a battery-free vibration-harvesting node on SKY130. It takes energy from a
 MEMS comb-drive electrostatic transducer, whose two antiphase capacitors swing between 2.156 pF and 8.624 pF, and
 stores it in the node's reservoir capacitor Cres. It needs no supply other than Cres, and it reaches its own
-operating point from Vres = Vs = 2.5 V when the supply rises within about 1 ms (see Known limitations).
+operating point from Vres = Vs = 2.5 V, its reference starting after a supply rise of 10 us to 1 s (see Start-up
+over supply rise).
 
 A double charge pump moves charge from Cres onto the storage capacitor Cs through the transducer. When Vs reaches
 1.6 Vres, a high-side switch connects Cs to an external inductor whose other end is Cres. The current rises for a
@@ -61,7 +62,7 @@ Operating conditions
    * - transducer
      - 2.156 pF to 8.624 pF at 500 Hz, two antiphase capacitors to vss
    * - supply rise
-     - within about 1 ms: after a rise of 10 ms or more the reference stays dead (see Known limitations)
+     - 10 us to 1 s, linear, from 0 V (see Start-up over supply rise)
 
 Absolute limits
 ---------------
@@ -127,7 +128,9 @@ Blocks
    * - iref
      - self-biased MOS-only picoamp reference with start-up, a tap for the on_detector and the recovery comparator,
        a static gate bias with built-in gain for the burst tail, and ok, held low until the long stack of the
-       reference has drained after the start-up kick. The pair's weak-inversion ratio of 8.9 stands well above the
+       reference has drained after the start-up kick. The kick lasts until the self-cascode's gate, held near the
+       supply, stands two nfet thresholds up, so that it ends above the core's working point however slowly the
+       supply rises. The pair's weak-inversion ratio of 8.9 stands well above the
        self-cascode's 5.7, so every mismatch sample that starts holds one operating point, near 22 pA a branch at
        tt. 3 s after power-up the tail current that vbn sets in a w=10 l=1 nfet is 0.97 uA at tt (0.68 uA to
        1.30 uA over 30 samples), 0.79 uA at slow (0.54 uA to 1.09 uA) and 1.24 uA at fast (0.94 uA to 1.58 uA), and
@@ -241,6 +244,94 @@ its reason.
 
    One flyback at tt and 3.0 V, flyback bench of the same run.
 
+Start-up over supply rise
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows reference_rise_tail, reference_rise_ok and reference_rise_ok_tail raise the supply of the reference alone
+linearly from 0 V over 10 us to 1 s and read it 3 s after the start (iref bench); startup_rise_timing and
+startup_rise_closing raise Cres and Cs of the whole macro together from 0 V to 2.5 V over 20 ms through 100 ohm
+switches that open at the end of the rise (startup_rise bench). The start-up kick holds the mirror on until the
+self-cascode's gate, which it holds near the supply, stands two nfet thresholds up, at a supply of 1.65 V to 2.36 V
+over the corners (iref deck outside the sign-off, rises of 10 us to 1 s); ok stays low while the kick holds.
+
+Reference alone, tail current that vbn sets 3 s after the start of the rise, and the lowest tail from ok's first
+rise to then, in uA (``signoff sim`` of this revision, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - rise
+     - tt, 3.0 V
+     - slow, 2.5 V
+     - fast, 3.0 V
+   * - 10 us
+     - 0.971, 0.795
+     - 0.793, 0.673
+     - 1.244, 0.818
+   * - 1 ms
+     - 0.971, 0.971
+     - 0.793, 0.730
+     - 1.243, 1.106
+   * - 3 ms
+     - 0.971, 0.971
+     - 0.793, 0.783
+     - 1.244, 1.244
+   * - 10 ms
+     - 0.971, 0.971
+     - 0.793, 0.793
+     - 1.244, 1.244
+   * - 100 ms
+     - 0.971, 0.971
+     - 0.793, 0.793
+     - 1.244, 1.244
+   * - 1 s
+     - 0.971, 0.908
+     - 0.793, 0.754
+     - 1.244, 1.085
+
+ok rises 1.9 ms to 4.1 ms after the start of a rise of up to 3 ms, and about 1 ms to 3 ms after the kick lets go in
+a slower rise (70.2 ms, 90.3 ms and 62.1 ms into a 100 ms rise at tt, slow and fast). The tail current is then
+2.4 to 40 times its settled value after rises of 1 ms to 1 s, against 1.4 to 5.4 times after a 10 us rise, and it
+stays within 5 % of its settled value from 132 ms to 207 ms after the start of a 10 us rise and from 0.95 s to
+1.09 s after the start of a 1 s rise (the same runs). After a 20 ms rise the 30 mismatch samples of each corner
+settle at 0.733 uA to 1.335 uA at tt, 0.583 uA to 1.125 uA at slow and 1.005 uA to 1.617 uA at fast, moving by at
+most 0.17 % from 2 s to 3 s (``signoff sim`` of the same reference netlist under the bench's 5 ms step cap alone,
+before the step was held through the rise; the settled tail read 0.971 uA at tt after a 1 s rise under both).
+
+Whole macro after a 20 ms rise to 2.5 V (startup_rise bench, ``signoff sim`` of this revision, drawn off_detector
+extracted, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first flyback after the rise
+     - Vs/Vres at the closing
+     - switch opening from the current peak
+     - ok after the start of the rise
+     - highest draw while ok is low
+   * - tt
+     - 15.43 ms
+     - 1.598
+     - 7.18 % of T/4
+     - 18.08 ms
+     - 4.98 uA
+   * - slow
+     - 17.50 ms
+     - 1.595
+     - 7.55 % of T/4
+     - 19.21 ms
+     - 3.38 uA
+   * - fast
+     - 14.24 ms
+     - 1.590
+     - 6.78 % of T/4
+     - 16.84 ms
+     - 1.95 uA
+
+The draw while ok is low is the reference's mirror and the blocks' bias taps held on by the kick, largest just
+before it lets go; as ok rises the macro's logic takes about 0.4 nC at once (slow, from 18 ms to 20.1 ms).
+
 Verification outside CI
 -----------------------
 
@@ -328,8 +419,8 @@ macro should know are these.
   further, up to 0.6 ms later.
 * The bias that the reference sets reaches 5 % of its final value only 130 ms to 210 ms after power-up, while ok
   rises at 2.6 ms to 4.3 ms. The block benches and the flyback and quiescent benches of the whole circuit
-  therefore start from the operating point, with the bias settled; the system, startup and lost_event benches run
-  from power-up, on a bias that is still moving.
+  therefore start from the operating point, with the bias settled; the system, startup, startup_rise and
+  lost_event benches run from power-up, on a bias that is still moving.
 * The junctions of the pump's isolated p-wells to their deep n-wells are not in the schematic, because the kit's
   model stops the transient.
 * Vs reaches 4.83 V in operation at Vres = 3.0 V (system bench at slow). After a lost on-event at 3.0 V it is
@@ -348,8 +439,7 @@ macro should know are these.
 * The on_detector's divider float was measured over 100 ms. After a pause of the vibration of seconds, leakage
   moves the floating mid nodes, so the first on-event after the pause can come far below 1.6 Vres, near Vres when
   hot. The flyback that it starts resets the dividers, and the trips that follow are normal.
-* The reference starts only when the supply rises within about 1 ms. After a rise of 10 ms or more it stays dead
-  while ok is high, and the detectors are then unbiased (pending ok_slow_supply; the iref deck with its supply
-  raised over 1 ms, 10 ms and 100 ms at tt and 3.0 V, no mismatch, run outside the sign-off: after 1 ms it
-  starts, after 10 ms and 100 ms its tail is 0.005 uA and 0.002 uA 3 s later against 0.97 uA).
+* During a slow supply rise the start-up kick holds the reference's mirror on until the supply reaches 1.65 V to
+  2.36 V, and the macro then draws up to 5.0 uA from Cres (see Start-up over supply rise). A source that charges
+  Cres with less than that stalls the rise below the kick's release; no run with such a source was made.
 * The Python model and the sequencer's SystemVerilog are not built yet.

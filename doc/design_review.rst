@@ -416,7 +416,7 @@ faults shown by a run, a model file or a worked case are kept.
      - The timeout waits for both a ramp emptied by a tap of the reference and the long-nfet ramp.
      - flyback_timeouts_cold and flyback_switch_timing_cold; ``make timeouts``.
    * - C14
-     - A supply rise of 10 ms or more leaves the reference dead with ok high.
+     - A supply rise of 10 ms or more left the reference dead with ok high.
      - serious
-     - Not mended: the datasheet states the rise within which it starts.
-     - The iref deck with slow rises, outside the sign-off; ok_slow_supply.
+     - The kick lasts until a two-nfet detector sees the self-cascode gate near the supply.
+     - The reference_rise and startup_rise rows.

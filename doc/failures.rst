@@ -489,9 +489,29 @@ CI past its time limit after the timeout's reference tap
    5726 s, with 722 minutes of summed run time, the off_detector's spec check in 45 minutes.
 
 Reference dead after a slow supply rise
-   With the supply raised over 10 ms or 100 ms, the iref deck at tt and 3.0 V read a tail of 0.005 uA and 0.002 uA
-   3 s later, against 0.97 uA, with ok high. The start-up kick acts only while its capacitor is low, and ok does
-   not watch the current. Not mended; pending as ok_slow_supply.
+   With the supply raised linearly over 10 ms or more the reference died while ok rose: 3 s after a 20 ms rise the
+   iref deck read a tail of 0.0019 uA at tt and 3.0 V against 0.97 uA (the same in mismatch samples 1 and 2), and
+   the whole macro after a 20 ms rise at slow and 2.5 V opened its first switch on the timeout, at +88.8 % of T/4.
+   The start-up kick ended as soon as the mirror had charged its capacitor, at a supply of 0.75 V to 1.2 V, with
+   scm lifted only to 0.58 V against 0.92 V at the working point. Below about 0.7 V the core charges scm's 4 pF
+   by only 0.02 pA to 0.1 pA (a DC sweep with the kick held), so it sinks toward its leakage state instead, and ok,
+   which waited only for the kick, rose at 10 ms. Fix: the kick's charger now reaches the kick capacitor through a
+   pfet that a detector of scm turns on, two nfets against a pfet pull-up supplied from kickb, so the kick, which
+   also holds ok low, lasts until scm, held near the supply, stands two thresholds up; it lets go at a supply of
+   1.65 V to 2.36 V over the corners. Attempt 1, a pull-up of w=0.42 l=20: after a 1 s rise at fast the reference
+   was dead again, because near 0.6 V of supply that pull-up was weaker than the nfets' leak at ff and 70 C and
+   the charger ended the kick at 0.59 V. Attempt 2, hold devices on the kick node itself (an nfet gated by the
+   detector, the same with its source at the diode node, a long pull-down gated by kickb): the kick stuck on after
+   a 20 ms rise at fast, or still ended near 0.6 V after a 1 s rise, or never ended. Attempt 3, the pull-up of
+   w=1 l=2, holds at 0.6 V: all seven rises from 10 us to 1 s at tt, slow and fast end at the settled tail of a
+   step, and the 30 mismatch samples of each corner after a 20 ms rise settle within the 0.35 uA to 2.0 uA band
+   (runs of the iref deck outside the sign-off). The rows reference_rise_tail, reference_rise_ok,
+   reference_rise_ok_tail, startup_rise_timing and startup_rise_closing now hold the case. Two bench faults came
+   first: under the iref bench's 5 ms cap alone a linear rise gave the truncation error nothing to act on, and the
+   lowest tail after ok read 0.195 uA after a 1 s rise at tt against 0.899 uA with a 1 ms cap, so the step is now
+   held near 0.25 ms through the rise; and the startup_rise bench's step hold read the undefined logic levels below
+   about 1 V of supply as a flyback under way and held 1.5 ns steps through the rise, so it now sees the macro only
+   from the end of the rise.
 
 Timeout before the off-event at ff, 0 C and 3.0 V
    The timeout's ramp was emptied by long nfets with their gates at vdd, in strong inversion, whose current follows
