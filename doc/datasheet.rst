@@ -132,9 +132,9 @@ Blocks
        supply, stands two nfet thresholds up, so that it ends above the core's working point however slowly the
        supply rises. The pair's weak-inversion ratio of 8.9 stands well above the
        self-cascode's 5.7, so every mismatch sample that starts holds one operating point, near 22 pA a branch at
-       tt. 3 s after power-up the tail current that vbn sets in a w=10 l=1 nfet is 0.97 uA at tt (0.68 uA to
-       1.30 uA over 30 samples), 0.79 uA at slow (0.54 uA to 1.09 uA) and 1.24 uA at fast (0.94 uA to 1.58 uA), and
-       it moves by at most 0.09 % from 2 s to 3 s (iref bench, signoff sim of this revision). The bias still
+       tt. 3 s after power-up the tail current that vbn sets in a w=10 l=1 nfet is 0.97 uA at tt (0.73 uA to
+       1.33 uA over 30 samples), 0.79 uA at slow (0.58 uA to 1.13 uA) and 1.24 uA at fast (1.00 uA to 1.62 uA), and
+       it moves by at most 0.13 % from 2 s to 3 s (iref bench, clean-clone CI run of commit 79e0560). The bias still
        settles within 5 % only 130 ms to
        210 ms after power-up (see Known limitations)
    * - sequencer
@@ -418,7 +418,8 @@ macro should know are these.
 * An on-event lost while unarmed is cleared within 3 us, but the on_detector sets again only once Vs has risen
   further, up to 0.6 ms later.
 * The bias that the reference sets reaches 5 % of its final value only 130 ms to 210 ms after power-up, while ok
-  rises at 2.6 ms to 4.3 ms. The block benches and the flyback and quiescent benches of the whole circuit
+  rises at 2.2 ms to 3.9 ms, with the tail current 41 % to 437 % above its settled value (2.4 to 40 times it
+  after a supply rise of 1 ms to 1 s). The block benches and the flyback and quiescent benches of the whole circuit
   therefore start from the operating point, with the bias settled; the system, startup, startup_rise and
   lost_event benches run from power-up, on a bias that is still moving.
 * The junctions of the pump's isolated p-wells to their deep n-wells are not in the schematic, because the kit's

@@ -511,7 +511,9 @@ Reference dead after a slow supply rise
    lowest tail after ok read 0.195 uA after a 1 s rise at tt against 0.899 uA with a 1 ms cap, so the step is now
    held near 0.25 ms through the rise; and the startup_rise bench's step hold read the undefined logic levels below
    about 1 V of supply as a flyback under way and held 1.5 ns steps through the rise, so it now sees the macro only
-   from the end of the rise.
+   from the end of the rise. With the longer kick ok rises earlier after a step, at 2.2 ms to 3.9 ms, and the tail
+   then stands 41 % to 437 % above its settled value, against 15 % to 286 % before (reference_bias_error, pending;
+   clean-clone CI runs of commits 68a7c8e and 79e0560).
 
 Timeout before the off-event at ff, 0 C and 3.0 V
    The timeout's ramp was emptied by long nfets with their gates at vdd, in strong inversion, whose current follows

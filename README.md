@@ -76,8 +76,8 @@ value. In the clean-clone CI run of commit e01a5db the tt system run at 3.0 V mi
 Results), so it exits with 1.
 
 `bash .ci/run` installs what the tests need and runs `make test`, as CI does. The CI run of commit 87fe55a when it
-landed passed in 6832 s (114 minutes, against the 120-minute limit), and a clean-clone run of commit cb5227c on 8
-cores passed in 5726 s (95 minutes). CI stays over its 30-minute aim and its 3
+landed passed in 6832 s (114 minutes, against the 120-minute limit), and a clean-clone run of commit 79e0560 on 8
+cores passed in 5440 s (91 minutes). CI stays over its 30-minute aim and its 3
 hours of summed run time (`ci_time` in `signoff/pending`).
 
 ## Sign-off
