@@ -250,9 +250,8 @@ Start-up over supply rise
 The rows reference_rise_tail, reference_rise_ok and reference_rise_ok_tail raise the supply of the reference alone
 linearly from 0 V over 10 us to 1 s and read it 3 s after the start (iref bench); startup_rise_timing and
 startup_rise_closing raise Cres and Cs of the whole macro together from 0 V to 2.5 V over 20 ms through 100 ohm
-switches that open at the end of the rise (startup_rise bench). The start-up kick holds the mirror on until the
-self-cascode's gate, which it holds near the supply, stands two nfet thresholds up, at a supply of 1.65 V to 2.36 V
-over the corners (iref deck outside the sign-off, rises of 10 us to 1 s); ok stays low while the kick holds.
+switches that open at the end of the rise (startup_rise bench). The start-up kick lets go at a supply of 1.65 V to
+2.36 V over the corners (iref deck outside the sign-off, rises of 10 us to 1 s), and ok stays low while it holds.
 
 Reference alone, tail current that vbn sets 3 s after the start of the rise, and the lowest tail from ok's first
 rise to then, in uA (``signoff sim`` of this revision, no mismatch):
@@ -440,7 +439,7 @@ macro should know are these.
 * The on_detector's divider float was measured over 100 ms. After a pause of the vibration of seconds, leakage
   moves the floating mid nodes, so the first on-event after the pause can come far below 1.6 Vres, near Vres when
   hot. The flyback that it starts resets the dividers, and the trips that follow are normal.
-* During a slow supply rise the start-up kick holds the reference's mirror on until the supply reaches 1.65 V to
-  2.36 V, and the macro then draws up to 5.0 uA from Cres (see Start-up over supply rise). A source that charges
-  Cres with less than that stalls the rise below the kick's release; no run with such a source was made.
+* While the start-up kick holds during a slow supply rise, the macro draws up to 5.0 uA from Cres (see Start-up
+  over supply rise). A source that charges Cres with less than that stalls the rise below the kick's release; no
+  run with such a source was made.
 * The Python model and the sequencer's SystemVerilog are not built yet.
