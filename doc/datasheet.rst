@@ -341,10 +341,16 @@ on_detector's regeneration before that (its set_b leaving vdd), with a 12.5 MHz 
 and 2.5 V (schematic, drawn off_detector extracted), no step from the on-event to 0.5 us after the opening exceeds
 3 ns. ``make halved``
 runs the system bench with its own 5 us cap and with the cap halved, and ``doc/halved_table.py`` compares the two
-closing by closing. The table below comes from ``make halved`` on commit 0cf4408, on the schematic with the drawn
+closing by closing. The table below comes from ``make halved`` on commit c93e9d7, on the schematic with the drawn
 off_detector extracted. The aim is the same closings within 0.05 ms and the same switch timings within 0.5 % of T/4.
 
 .. include:: halved_step.rst
+
+At fast and 3.0 V the aim is missed by the third flyback alone, 6.655 % against 7.174 % of T/4. Its off-event and
+opening agree within 0.2 ns in the two runs, but with the cap halved the step hold lapsed from about 1.15 us after
+the closing, with steps up to 63.5 ns against at most 4.8 ns in every other flyback of the eight runs, so the
+current peak was read 8.4 ns apart. The cause is not found (pending step_hold_lapse). The quiescent current at tt
+and 3.0 V reads 1.161 nA with the own cap and 1.141 nA with it halved.
 
 The flyback bench uses the same hold and a 5 us cap outside it. At fast and 3.0 V its figures with the cap halved
 to 2.5 us agree within 0.001 % in efficiency and 0.04 % of T/4 in switch timing (90.009 % against 90.009 %, 6.76 %

@@ -515,6 +515,13 @@ Reference dead after a slow supply rise
    then stands 41 % to 437 % above its settled value, against 15 % to 286 % before (reference_bias_error, pending;
    clean-clone CI runs of commits 68a7c8e and 79e0560).
 
+Step hold lapsed in one flyback with the cap halved
+   ``make halved`` on commit c93e9d7: the system bench at fast and 3.0 V with its cap halved took steps up to
+   63.5 ns inside its third flyback, from about 1.15 us after the closing, against at most 4.8 ns in every other
+   flyback of the eight runs. Its off-event and opening agree with the own-cap run within 0.2 ns, but the current
+   peak is read 8.4 ns apart, 0.519 % of T/4 against the 0.5 % aim. The hold's condition signals were not saved in
+   that run, so the cause is not found; not mended (pending step_hold_lapse).
+
 Timeout before the off-event at ff, 0 C and 3.0 V
    The timeout's ramp was emptied by long nfets with their gates at vdd, in strong inversion, whose current follows
    mobility and supply: the timeout read 1.42 us at ff, 0 C and 3.0 V and 4.07 us at ss, 70 C and 2.5 V, nearly
