@@ -349,7 +349,8 @@ off_detector extracted. The aim is the same closings within 0.05 ms and the same
 At fast and 3.0 V the aim is missed by the third flyback alone, 6.655 % against 7.174 % of T/4. Its off-event and
 opening agree within 0.2 ns in the two runs, but with the cap halved the step hold lapsed from about 1.15 us after
 the closing, with steps up to 63.5 ns against at most 4.8 ns in every other flyback of the eight runs, so the
-current peak was read 8.4 ns apart. The cause is not found (pending step_hold_lapse). The quiescent current at tt
+current peak was read 8.4 ns apart. The hold's gate stayed on; the steps outgrew the sine's period, where its
+truncation error no longer binds them (pending step_hold_lapse). The quiescent current at tt
 and 3.0 V reads 1.161 nA with the own cap and 1.141 nA with it halved.
 
 The flyback bench uses the same hold and a 5 us cap outside it. At fast and 3.0 V its figures with the cap halved

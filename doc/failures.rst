@@ -519,8 +519,11 @@ Step hold lapsed in one flyback with the cap halved
    ``make halved`` on commit c93e9d7: the system bench at fast and 3.0 V with its cap halved took steps up to
    63.5 ns inside its third flyback, from about 1.15 us after the closing, against at most 4.8 ns in every other
    flyback of the eight runs. Its off-event and opening agree with the own-cap run within 0.2 ns, but the current
-   peak is read 8.4 ns apart, 0.519 % of T/4 against the 0.5 % aim. The hold's condition signals were not saved in
-   that run, so the cause is not found; not mended (pending step_hold_lapse).
+   peak is read 8.4 ns apart, 0.519 % of T/4 against the 0.5 % aim. A rerun with the hold's nodes saved shows its
+   gate on throughout, while the steps grew from 4 ns to 9 ns after about 20 ns to 63.5 ns at 1.2 us, with the
+   50 MHz grid sampled at unrelated phases: once a step passes about a quarter of the sine's period, the truncation
+   error of the grid capacitor appears to be estimated from aliased samples and no longer binds the step. Not
+   mended (pending step_hold_lapse).
 
 Timeout before the off-event at ff, 0 C and 3.0 V
    The timeout's ramp was emptied by long nfets with their gates at vdd, in strong inversion, whose current follows
