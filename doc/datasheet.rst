@@ -134,7 +134,7 @@ Blocks
        self-cascode's 5.7, so every mismatch sample that starts holds one operating point, near 22 pA a branch at
        tt. 3 s after power-up the tail current that vbn sets in a w=10 l=1 nfet is 0.97 uA at tt (0.73 uA to
        1.33 uA over 30 samples), 0.79 uA at slow (0.58 uA to 1.13 uA) and 1.24 uA at fast (1.00 uA to 1.62 uA), and
-       it moves by at most 0.13 % from 2 s to 3 s (iref bench, clean-clone CI run of commit 79e0560). The bias still
+       it moves by at most 0.13 % from 2 s to 3 s (iref bench, schematic, clean-clone CI run of commit 79e0560). The bias still
        settles within 5 % only 130 ms to
        210 ms after power-up (see Known limitations)
    * - sequencer
@@ -251,10 +251,11 @@ The rows reference_rise_tail, reference_rise_ok and reference_rise_ok_tail raise
 linearly from 0 V over 10 us to 1 s and read it 3 s after the start (iref bench); startup_rise_timing and
 startup_rise_closing raise Cres and Cs of the whole macro together from 0 V to 2.5 V over 20 ms through 100 ohm
 switches that open at the end of the rise (startup_rise bench). The start-up kick lets go at a supply of 1.65 V to
-2.36 V over the corners (iref deck outside the sign-off, rises of 10 us to 1 s), and ok stays low while it holds.
+2.36 V over the corners (iref deck outside the sign-off, schematic of the reference of commit 79e0560, rises of 10 us
+to 1 s), and ok stays low while it holds.
 
 Reference alone, tail current that vbn sets 3 s after the start of the rise, and the lowest tail from ok's first
-rise to then, in uA (``signoff sim`` of this revision, no mismatch):
+rise to then, in uA (``signoff sim`` of commit 79e0560's circuit, schematic, no mismatch):
 
 .. list-table::
    :header-rows: 1
@@ -294,11 +295,11 @@ a slower rise (70.2 ms, 90.3 ms and 62.1 ms into a 100 ms rise at tt, slow and f
 stays within 5 % of its settled value from 132 ms to 207 ms after the start of a 10 us rise and from 0.95 s to
 1.09 s after the start of a 1 s rise (the same runs). After a 20 ms rise the 30 mismatch samples of each corner
 settle at 0.733 uA to 1.335 uA at tt, 0.583 uA to 1.125 uA at slow and 1.005 uA to 1.617 uA at fast, moving by at
-most 0.17 % from 2 s to 3 s (``signoff sim`` of the same reference netlist under the bench's 5 ms step cap alone,
+most 0.17 % from 2 s to 3 s (``signoff sim``, schematic, of the same reference netlist under the bench's 5 ms step cap alone,
 before the step was held through the rise; the settled tail read 0.971 uA at tt after a 1 s rise under both).
 
-Whole macro after a 20 ms rise to 2.5 V (startup_rise bench, ``signoff sim`` of this revision, drawn off_detector
-extracted, no mismatch):
+Whole macro after a 20 ms rise to 2.5 V (startup_rise bench, ``signoff sim`` of commit 79e0560's circuit, schematic
+with the drawn off_detector extracted, no mismatch):
 
 .. list-table::
    :header-rows: 1
