@@ -37,10 +37,10 @@ bhold_damped hold_damped 0 v = time < {rise} ? {vdd} : v(xdut.dmp_fb)
 bend_state end_state 0 v = time < {rise} ? 0 : v(xdut.sw_fb)
 
 .control
-save v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) v(xdut.ok) v(ramp) i(vam_vdd) v(timer)
+save v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) v(xdut.ok) v(ramp) i(vam_vdd) v(xdut.xseq.tmo) v(timer)
 stop when v(timer) > 1
 tran 5u $&t_end uic
 wrdata startup_rise.txt v(vs) v(cres) v(lx) i(v.xl.vsense) v(xdut.sw_fb) v(xdut.ok) v(ramp)
-+ i(vam_vdd)
++ i(vam_vdd) v(xdut.xseq.tmo)
 .endc
 .end

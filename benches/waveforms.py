@@ -21,6 +21,8 @@ COMMAND_LEAD = 20e-9
 RECLOSE_SPAN = 20e-6
 LOST_EVENT_BLIND = 1e-3
 POWER_UP = 0.1e-6
+CUT_PEAK = 50e-9
+SLOPE_SPAN = 40e-9
 
 
 class WaveformError(Exception):
@@ -91,17 +93,36 @@ def flybacks(time, wave):
 
 
 def switch_timing(time, wave, pairs):
-    """Switch opening (lx falling through 0 V) against the inductor-current peak, in percent of T/4."""
+    """Switch opening (lx falling through 0 V) against the inductor-current peak, in percent of T/4.
+
+    A switch that opens while the current still rises cuts the peak off, and the highest current is then the one
+    at the opening, within CUT_PEAK of lx's fall; the peak is then the one that the resonance would have reached
+    (natural_peak).
+    """
     figures = []
     for close, open_ in pairs:
-        window = (time >= close) & (time <= open_ + 1e-6)
-        peak = time[window][np.argmax(wave["il"][window])]
         falls = crossings(time, wave["lx"], 0.0, False)
         falls = falls[falls >= open_ - 0.2e-6]
         if not len(falls):
             raise WaveformError(f"lx never falls through 0 V after the opening at {open_:.4e} s")
+        window = (time >= close) & (time <= open_ + 1e-6)
+        peak = time[window][np.argmax(wave["il"][window])]
+        if abs(peak - falls[0]) < CUT_PEAK:
+            peak = natural_peak(time, wave["il"], falls[0] - CUT_PEAK)
         figures.append(100 * (falls[0] - peak) / QUARTER_PERIOD)
     return figures
+
+
+def natural_peak(time, il, instant):
+    """Time at which a current still rising at instant would peak on the resonance of L and Cs.
+
+    For i = A sin(w t) the phase at instant is atan2(w i, di/dt), read over the SLOPE_SPAN before instant.
+    """
+    middle = instant - SLOPE_SPAN / 2
+    slope = (at(time, il, instant) - at(time, il, instant - SLOPE_SPAN)) / SLOPE_SPAN
+    omega = 1 / math.sqrt(L_FLY * C_S)
+    phase = math.atan2(omega * at(time, il, middle), slope)
+    return middle + (math.pi / 2 - phase) / omega
 
 
 def closures_per_trip(pairs, span=20e-6):
@@ -266,8 +287,9 @@ def startup_figures(time, wave):
 
 
 def startup_rise_figures(time, wave):
-    """The first flyback after a linear rise of Vres and Vs from 0 V, timed from the end of the rise, and the
-    macro's highest supply current during the rise while ok is low.
+    """The first flyback after a linear rise of Vres and Vs from 0 V, timed from the end of the rise, its
+    efficiency and whether the timeout ended it, and the macro's highest supply current during the rise while ok
+    is low.
 
     Closings during the rise are left out: Vs is held at Vres then, and below about 1 V of supply the switch state
     fed back drifts with no inductor current.
@@ -280,7 +302,9 @@ def startup_rise_figures(time, wave):
     figures = Figures({
         "first_flyback_ms": [(close - rise_end) * 1e3],
         "trip_ratio": [at(time, wave["vs"], close) / at(time, wave["vres"], close)],
+        "timeouts": [timeouts(time, wave, pairs[:1])],
     })
+    figures.add("efficiency", lambda: {"efficiency_pct": [flyback_efficiency(time, wave, *pairs[0])]})
     figures.add("switch timing", lambda: {"switch_timing_pct": switch_timing(time, wave, pairs[:1])})
     figures.add("ok", lambda: {"iref_start_ms": [reference_start(time, wave) * 1e3]})
     # the macro's draw while ok is low, before the charge that its logic takes as ok rises
@@ -382,6 +406,19 @@ class Figures(dict):
             self.void.append(f"{group}: {error}")
 
 
+def flyback_efficiency(time, wave, close, open_):
+    """Energy that Cres gains over the energy that Cs gives, in percent, from 0.5 us before the closing to 3 us
+    after the opening; Cres also feeds the control meanwhile."""
+    start, stop = close - 0.5e-6, open_ + 3e-6
+    if stop > time[-1]:
+        raise WaveformError("the run ends before the flyback settles")
+    lost = 0.5 * C_S * (at(time, wave["vs"], start) ** 2 - at(time, wave["vs"], stop) ** 2)
+    gained = 0.5 * C_RES * (at(time, wave["vres"], stop) ** 2 - at(time, wave["vres"], start) ** 2)
+    if lost <= 0:
+        raise WaveformError("Cs lost no energy")
+    return 100 * gained / lost
+
+
 def flyback_figures(time, wave):
     every = flybacks(time, wave)
     if not every:
@@ -392,17 +429,12 @@ def flyback_figures(time, wave):
     # the feed keeps charging Cs, so a later trip may come before the run ends; only the first flyback is judged
     pairs = every[:1]
     start, stop = close - 0.5e-6, open_ + 3e-6
-    if stop > time[-1]:
-        raise WaveformError("the run ends before the flyback settles")
-    lost = 0.5 * C_S * (at(time, wave["vs"], start) ** 2 - at(time, wave["vs"], stop) ** 2)
-    gained = 0.5 * C_RES * (at(time, wave["vres"], stop) ** 2 - at(time, wave["vres"], start) ** 2)
-    if lost <= 0:
-        raise WaveformError("Cs lost no energy")
+    efficiency = flyback_efficiency(time, wave, close, open_)
     through_switch = integral(time, wave["il"], close, open_)
     left_vs = C_S * (at(time, wave["vs"], start) - at(time, wave["vs"], stop))
     after = (time > open_) & (time < stop)
     figures = Figures({
-        "efficiency_pct": [100 * gained / lost],
+        "efficiency_pct": [efficiency],
         "trip_ratio": [at(time, wave["vs"], close) / at(time, wave["vres"], close)],
         "trip_us": [close * 1e6],
         "flyback_us": [(open_ - close) * 1e6],
@@ -544,7 +576,7 @@ FLYBACK = ["vs", "vres", "lx", "il", "sw_fb", "ok", "sw_in", "damp", "ls_on", "r
 BENCHES = {
     "system": (system_figures, ["vs", "vres", "lx", "il", "sw_fb", "ivdd", "tmo", "off", "ls_on", "rst", "inp", "inn"]),
     "startup": (startup_figures, ["vs", "vres", "sw_fb", "ok"]),
-    "startup_rise": (startup_rise_figures, ["vs", "vres", "lx", "il", "sw_fb", "ok", "ramp", "ivdd"]),
+    "startup_rise": (startup_rise_figures, ["vs", "vres", "lx", "il", "sw_fb", "ok", "ramp", "ivdd", "tmo"]),
     "lost_event": (lost_event_figures, ["vs", "vres", "sw_fb", "on", "arm", "recover", "seen"]),
     "flyback": (flyback_figures, FLYBACK),
     "sequencer": (sequencer_figures, ["vres", "lx", "il", "sw_fb", "tmo", "ls_on", "en", "rst_on"]),

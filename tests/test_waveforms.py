@@ -571,19 +571,26 @@ def test_reset_fall_after_the_closing_step_is_refused():
         waveforms.mid_differences(time, wave, [(2.001e-6, 3.5e-6)])
 
 
-def startup_rise_record(lag):
+def startup_rise_record(lag, efficiency=0.9):
     """Vres and Vs raised from 0 V to 2.5 V over 20 ms, a draw of 1 uA peaking at 15 ms, ok at 19 ms with a draw of
-    5 uA just after it, and one flyback at Vs = 4.0 V at 35 ms."""
+    5 uA just after it, and one flyback from Vs = 4.0 V to 2.5 V at 35 ms that passes efficiency of its energy to
+    Cres."""
     time = np.concatenate((np.linspace(0, 34.99e-3, 3500), np.linspace(35e-3, 35.01e-3, 100001)[:-1],
                            np.linspace(35.01e-3, 36e-3, 100)))
     ramp = 2.5 * np.clip(time / 20e-3, 0, 1)
     close = 35e-3 + 1e-6
+    open_ = close + 1.6e-6 + lag
     vs = ramp.copy()
-    vs[(time > 22e-3) & (time < close + 1.6e-6)] = 4.0
+    vs[(time > 22e-3) & (time < close + 0.1e-6)] = 4.0
+    vs = np.where((time >= close + 0.1e-6) & (time < open_), np.interp(time, [close + 0.1e-6, open_], [4.0, 2.5]), vs)
+    lost = 0.5 * waveforms.C_S * (4.0**2 - 2.5**2)
+    v_end = math.sqrt(2.5**2 + 2 * efficiency * lost / waveforms.C_RES)
+    vres = np.where(time < close, ramp, np.interp(time, [close, open_, 1.0], [2.5, v_end, v_end]))
     il, lx = flyback_waves(time, [close], 1.6e-6, 1.6e-6 + lag)
-    wave = {"vs": vs, "vres": ramp, "lx": lx, "il": il, "sw_fb": step(time, [(close, close + 1.6e-6 + lag)], 2.5),
+    wave = {"vs": vs, "vres": vres, "lx": lx, "il": il, "sw_fb": step(time, [(close, open_)], 2.5),
             "ok": step(time, [(19e-3, 1.0)], 2.5), "ramp": ramp,
-            "ivdd": 1e-6 * np.exp(-(((time - 15e-3) / 1e-3) ** 2)) + 5e-6 * (np.abs(time - 19.2e-3) < 0.05e-3)}
+            "ivdd": 1e-6 * np.exp(-(((time - 15e-3) / 1e-3) ** 2)) + 5e-6 * (np.abs(time - 19.2e-3) < 0.05e-3),
+            "tmo": np.zeros_like(time)}
     return time, wave
 
 
@@ -595,7 +602,45 @@ def test_startup_rise_times_the_first_flyback_from_the_end_of_the_rise():
     assert figures["switch_timing_pct"][0] == pytest.approx(5.0, abs=0.3)
     assert figures["iref_start_ms"][0] == pytest.approx(19.0, abs=0.01)
     assert figures["rise_draw_ua"][0] == pytest.approx(1.0, abs=1e-3)
+    assert figures["efficiency_pct"][0] == pytest.approx(90.0, abs=0.2)
+    assert figures["timeouts"] == [0]
     assert figures.void == []
+
+
+def test_startup_rise_counts_a_first_flyback_that_the_timeout_ended():
+    time, wave = startup_rise_record(-0.1 * T4, efficiency=0.85)
+    wave["tmo"] = step(time, [(35e-3 + 1e-6 + 1.4e-6, 35e-3 + 1e-6 + 1.5e-6)], 2.5)
+    figures = waveforms.startup_rise_figures(time, wave)
+    assert figures["timeouts"] == [1]
+    assert figures["efficiency_pct"][0] == pytest.approx(85.0, abs=0.2)
+
+
+def cut_flyback(cut):
+    """A resonant current from the closing at 1 us, with the switch opening cut after the closing: lx falls
+    through 0 V then and the current falls from there."""
+    time = np.linspace(0, 6e-6, 60001)
+    omega = 1 / math.sqrt(waveforms.L_FLY * waveforms.C_S)
+    close, fall = 1e-6, 1e-6 + cut
+    rising = 180e-6 * np.sin(omega * np.clip(time - close, 0, None))
+    il = np.where(time < fall, rising, np.interp(fall, time, rising) * np.clip(1 - (time - fall) / 1e-6, 0, 1))
+    il = np.where(time < close, 0.0, il)
+    lx = np.where(time < fall, 4.0, -0.3)
+    return time, {"il": il, "lx": lx}, close, fall
+
+
+@pytest.mark.parametrize("cut", [0.7 * T4, 0.88 * T4, 0.99 * T4])
+def test_switch_timing_of_an_opening_before_the_peak(cut):
+    time, wave, close, fall = cut_flyback(cut)
+    timing = waveforms.switch_timing(time, wave, [(close, fall - 10e-9)])
+    assert timing[0] == pytest.approx(100 * (cut - T4) / T4, abs=0.3)
+
+
+def test_switch_timing_of_an_opening_after_the_peak_reads_the_peak():
+    time, wave, close, _ = cut_flyback(2 * T4)
+    fall = close + 1.07 * T4
+    wave["lx"] = np.where(time < fall, 4.0, -0.3)
+    timing = waveforms.switch_timing(time, wave, [(close, fall - 10e-9)])
+    assert timing[0] == pytest.approx(7.0, abs=0.1)
 
 
 def test_startup_rise_leaves_out_the_timing_of_an_opening_that_lx_never_shows():
