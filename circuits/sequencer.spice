@@ -109,6 +109,22 @@ xcap vss ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w={wcap} l={lcap} ad={0.29*wc
 xtrip ramp y vdd vss seq_trip
 .ends
 
+* the timeout's second ramp, emptied by the five times weaker sink of long nfets at vdd
+* A gate-oxide capacitor leaves out the mim capacitor's own spread (1.78 to 2.23 fF/um2), which put the slow
+* corner's high capacitors on top of its slow sink, and a pfet gate adds capacitance only below vdd less its
+* threshold, so more of the swing is slowed at 3.0 V than at 2.5 V, where the sink is weaker. Over the ranges the
+* ramp spreads 2.1 to 1 against 2.9 to 1 for a mim ramp on the same sink (the 18 points of make timeouts on a
+* copy whose timeout waits for this ramp alone).
+.subckt seq_backstop a y vdd vss wcap=5 lcap=5 wmos=4 lmos=4
+xpre ramp a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsw ramp a tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsink1 tail t1 vdd vss seq_sink
+xsink2 t1 vss vdd vss seq_sink
+xcap vss ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w={wcap} l={lcap} ad={0.29*wcap} as={0.29*wcap} pd={2*wcap+0.58} ps={2*wcap+0.58} $ gate oxide, inverted over the whole swing down to the trip point
+xmos vdd ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={wmos} l={lmos} ad=0.24 as=0.24 pd=2.26 ps=2.26 $ gate capacitor only, its junctions sit at vdd on both sides
+xtrip ramp y vdd vss seq_trip
+.ends
+
 * low-side window delay
 * a pfet gate on the ramp adds capacitance only below vdd less its threshold, so more of the swing is slowed at
 * 3.0 V than at 2.5 V and the window no longer shrinks with vdd
@@ -187,16 +203,16 @@ xdst stuck recover vdd vss seq_timer wcap=13.5 lcap=13.5
 
 * delays from the switch state
 * 0.3 us blanking, which also ends the reset pulse, and the timeout, which ends a flyback only once two ramps have
-* run out: one emptied by a tap of the reference, one by long nfets at vdd. The reference's ramp holds it past the
-* off-event where the long nfets are fast (ff, 0 C, 3.0 V: 1.42 us alone), and the long-nfet ramp holds it while
-* the reference's bias is still above its settled value after power-up. Over 0 C to 70 C and 2.5 V to 3.0 V at
-* tt, ss and ff the timeout lies between 2.17 us (ff, 0 C, 2.5 V) and 4.07 us (ss, 70 C, 2.5 V), above its window
-* of 1.85 us to 3.29 us only at ss and 2.5 V from 27 C up, and between 2.50 us and 3.02 us at the three corners
-* (make timeouts).
+* run out: one emptied by a tap of the reference, one by long nfets at vdd. The long-nfet ramp alone lasts 1.87 us
+* (ff, 0 C, 3.0 V) to 3.94 us (ss, 70 C, 2.5 V) over 0 C to 70 C and 2.5 V to 3.0 V at tt, ss and ff, past the
+* off-event, so it holds the timeout while the reference's bias is still above its settled value after power-up
+* and the tap's ramp runs out early. With the bias settled the timeout lies between 2.17 us (ff, 0 C, 2.5 V) and
+* 3.94 us, above its window of 1.85 us to 3.29 us at 70 C at tt and 2.5 V and at ss, and between 2.52 us and
+* 3.17 us at the three corners (make timeouts).
 * Both ramps start at the end of the blanking, so they have run for less time when the off-event ends a flyback.
 xd300 sw_fb d300 vdd vss seq_delay wcap=7.75 lcap=7.75
 xdtr d300 tmor vdd vss vbn seq_timeout wcap=6.6 lcap=6.6
-xdtn d300 tmon vdd vss seq_timer wcap=11.8 lcap=11.8
+xdtn d300 tmon vdd vss seq_backstop wcap=4.1 lcap=4.1 wmos=12.4 lmos=12.4 $ sized for 1.87 us at ff, 0 C, 3.0 V, past the off-event at about 1.72 us, which leaves it at most 3.17 us at the corners (fast, 2.5 V)
 * timeout once both ramps have run out
 xdta tmor tmon tmob vdd vss seq_nand2
 xdtb tmob tmo vdd vss seq_inv

@@ -420,3 +420,8 @@ faults shown by a run, a model file or a worked case are kept.
      - serious
      - The kick lasts until a two-nfet detector sees the self-cascode gate near the supply.
      - The reference_rise and startup_rise rows.
+   * - C15
+     - At ff, 0 C, 3.0 V, with the bias still settling, the timeout (1.42 us) ended the first flyback.
+     - moderate
+     - The long-nfet ramp on gate oxide with a pfet gate, at least 1.87 us.
+     - The startup_rise_cold rows.
