@@ -139,8 +139,10 @@ Blocks
        210 ms after power-up (see Known limitations)
    * - sequencer
      - static 5 V gates and delay cells that discharge MIM ramps through long nfets with their gates at vdd,
-       ordering the eleven steps of a flyback and the recovery path. The timeout also waits for a gate-oxide ramp
-       that a tap of vbn empties, so it is never shorter than 2.17 us over the ranges (``make timeouts``, no
+       ordering the eleven steps of a flyback and the recovery path. The timeout waits for two gate-oxide ramps,
+       one that a tap of vbn empties and one of long nfets at vdd. The long-nfet ramp alone is never shorter than
+       1.87 us over the ranges, past the off-event, and holds the timeout while the bias still settles after
+       power-up; with the bias settled the timeout lies between 2.17 us and 3.94 us (``make timeouts``, no
        mismatch). A delay cell has
        no feedback onto its ramp, so it has one consistent state for each input. The flyback latch drives the
        switch command through a Muller element, which moves only once both sides of the latch have crossed, and a
@@ -332,6 +334,12 @@ with the drawn off_detector extracted, no mismatch):
 The draw while ok is low is the reference's mirror and the blocks' bias taps held on by the kick, largest just
 before it lets go; as ok rises the macro's logic takes about 0.4 nC at once (slow, from 18 ms to 20.1 ms).
 
+The rows startup_rise_cold_efficiency, startup_rise_cold_timing and startup_rise_cold_timeouts run the same bench
+to 3.0 V with the fast corner's process and passives at 0 C, where the timeout's long-nfet ramp is shortest. On
+commit d246ca2 (``signoff sim``, schematic with the drawn off_detector extracted, no mismatch) ok rises 14.76 ms after
+the start, and the first flyback, 14.54 ms after the rise at Vs/Vres = 1.584, opens on its off-event at 6.13 % of
+T/4 and passes 88.88 % of the energy that Cs gives to Cres.
+
 Verification outside CI
 -----------------------
 
@@ -375,13 +383,15 @@ Timeout and low-side window over the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make timeouts`` runs the sequencer bench at the process and passives of each corner, at 0 C, 27 C and 70 C and
-at 2.5 V and 3.0 V (schematic, no mismatch, reference at its operating point, on this revision). The timeout ends
+at 2.5 V and 3.0 V (schematic, no mismatch, reference at its operating point, on commit d246ca2). The timeout ends
 a flyback once two ramps have run out, one emptied by long nfets in strong inversion, which follow mobility and
-supply, and one emptied by a tap of the reference. It lies between 2.17 us (ff, 0 C, 2.5 V) and 4.07 us (ss, 70 C,
-2.5 V), and between 2.50 us and 3.02 us at the three corners, against its window of 1.85 us to 3.29 us after the
-closing, which it exceeds only at ss and 2.5 V from 27 C up (3.41 us at 27 C). The flyback bench at ff, 0 C and
-3.0 V, a row of the sign-off, opens on its off-event at 6.47 % of T/4 with no timeout (signoff sim of this
-revision).
+supply, and one emptied by a tap of the reference. It lies between 2.17 us (ff, 0 C, 2.5 V) and 3.94 us (ss, 70 C,
+2.5 V), and between 2.52 us and 3.17 us at the three corners, against its window of 1.85 us to 3.29 us after the
+closing, which it exceeds only at 70 C, at tt and 2.5 V (3.51 us) and at ss (3.45 us at 3.0 V). The same points on
+a copy whose timeout waits for the long-nfet ramp alone, as it does while the reference's bias still overshoots
+after power-up, give 1.87 us (ff, 0 C, 3.0 V) to 3.94 us. The flyback bench at ff, 0 C and 3.0 V, a row of the
+sign-off, opens on its off-event at 6.47 % of T/4 with no timeout, and so does the first flyback after a 20 ms
+supply rise to 3.0 V there (see Start-up over supply rise; both ``signoff sim`` of commit d246ca2).
 
 The same runs show the low-side window outside its 0.30 us to 0.55 us at two crossings: 0.28 us at ff, 0 C and
 3.0 V, with 90.2 uA still flowing when the low side opens, and 0.64 us at ss, 70 C and 2.5 V, where the current has
@@ -413,8 +423,9 @@ Known limitations
 The open items of the sign-off are listed in ``signoff/pending`` with their reasons. The ones that a user of the
 macro should know are these.
 
-* The control draws 0.96 nA at tt and 3.0 V in the system bench against the 0.6 nA of the specification, most of it
-  the charge that the sequencer's delay cells and the off_detector's burst take in each flyback.
+* The control draws 1.14 nA at tt and 3.0 V in the system bench (``signoff sim`` of commit d246ca2, schematic with
+  the drawn off_detector extracted) against the 0.6 nA of the specification, most of it the charge that the
+  sequencer's delay cells and the off_detector's burst take in each flyback.
 * At fast and 3.0 V one flyback of six in a system run opened 18 ns after closing, because the off_detector's output
   was already high inside the blanking. Its low-side window then ended on -21.6 uA and lx rose 0.65 V above vs. The
   blanking delay cell was solved in its fired state in the first step after the closing, because its feedback
@@ -436,11 +447,10 @@ macro should know are these.
   only.
 * The timeout waits for a delay of C dV / I on the reference's current, so while the reference is not running it
   does not end a flyback that the off_detector misses.
-* At ss and 2.5 V from 27 C up the timeout's long-nfet ramp lasts past 3.29 us (3.41 us at 27 C, 4.07 us at 70 C),
-  so a lost off-event there would open the switch on a current that has already reversed.
-* While the reference's bias still overshoots after power-up, the timeout rests on its long-nfet ramp alone, which
-  at ff, 0 C and 3.0 V runs out at 1.42 us (``make timeouts`` of commit 3b026a6, which had that ramp alone), before
-  the off-event; no power-up run is made there.
+* At 70 C the timeout's long-nfet ramp lasts past 3.29 us at tt and 2.5 V (3.51 us) and at ss (3.45 us at 3.0 V,
+  3.94 us at 2.5 V), so a lost off-event there would open the switch on a current that has already reversed. While
+  the reference's bias still overshoots after power-up the timeout rests on that ramp alone, at least 1.87 us
+  (ff, 0 C, 3.0 V), past the off-event (``make timeouts`` of commit d246ca2 and its copy on that ramp alone).
 * The low-side window, a delay of long nfets, lasts 0.64 us at ss, 70 C and 2.5 V, and the freewheel current has
   reversed to -19.2 uA when the low side opens; at ff, 0 C and 3.0 V it lasts 0.28 us (``make timeouts``, see
   Verification outside CI). Neither is a corner of the sign-off.

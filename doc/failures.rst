@@ -557,15 +557,17 @@ Timeout before the off-event at ff, 0 C and 3.0 V
 Timeout before the off-event while the bias settles after power-up
    At ff, 0 C and 3.0 V with resistors and capacitors low, the first flyback after a 20 ms supply rise ended on the
    timeout 1.43 us after the closing, before its off-event, and passed 87.41 % of Cs's energy to Cres
-   (startup_rise_cold_efficiency); after a step of the supply the second flyback, about 30 ms in, did the same.
+   (startup_rise_cold_efficiency); a system run from a step of the supply there had two of its five flybacks ended
+   by the timeout, the second, 29.5 ms in, at -5.58 % of T/4.
    While the reference's bias still overshoots, the tap's ramp runs out early and the timeout rests on its
    long-nfet ramp, a mim capacitor emptied by long nfets at vdd: 1.42 us there and 4.07 us at ss, 70 C and 2.5 V,
    2.9 to 1 against the 1.78 to 1 of the window. The same ramp made 1.3 times longer would have put the slow corner
    at 2.5 V at 3.9 us, past the 3.29 us of timeout_window. A gate-oxide capacitor on that ramp (cell runs outside
    the sign-off) left out the mim's corner spread, and with a pfet gate capacitor, which slows more of the swing at
    3.0 V than at 2.5 V, the ramp spreads 2.1 to 1. Fix: that ramp, sized for 1.87 us at ff, 0 C and 3.0 V. The
-   flyback then opens on its off-event at 6.13 % of T/4 and passes 88.88 %; with the bias settled the timeout lies
-   between 2.17 us and 3.94 us, 2.52 us to 3.17 us at the corners (``make timeouts``).
+   flyback then opens on its off-event at 6.13 % of T/4 and passes 88.88 %, the system run has no timeout (6.37 %
+   to 6.52 %), and with the bias settled the timeout lies between 2.17 us and 3.94 us, 2.52 us to 3.17 us at the
+   corners (``make timeouts``).
 
 Switch timing of an opening before the current peak
    switch_timing took the highest inductor current as the peak. A switch that the timeout opens early cuts the
